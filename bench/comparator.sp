@@ -1,0 +1,177 @@
+comparator threshold, offset and decision time
+.include circuit/comparator.sp
+
+* One evaluation per chip as in reset. Segments of 92 evaluations ramp the
+* input difference by 0.25 mV per evaluation: four at input common modes of
+* 0, 20, 40 and 60 mV with a 24 mV reference, then one with REFP = REFN for
+* the offset. The last 16 evaluations hold the input at 24 mV and step the
+* reference to +-5 mV of overdrive for the decision time. CMP then stays low
+* for 20 periods, and the idle current is taken over the last 100 ns.
+.param T=15.625n
+
+* SUPPLIES
+VDDC vddc 0 {vdd}
+VDDL vddl 0 {vdd}
+
+* CLOCKS
+VCMP cmpsrc 0 pulse(0 {vdd} 0.45n 0.1n 0.1n 1.9n {T} 476)
+VCMPB cmpbsrc 0 pulse({vdd} 0 0.45n 0.1n 0.1n 1.9n {T} 476)
+RCMP cmpsrc cmp 50
+RCMPB cmpbsrc cmpb 50
+
+* INPUTS
+VINP inpsrc 0 pwl(
++ 0 7m {8*T} 7m {88*T} 17m
++ {92*T} 17m {92*T+1n} 27m {100*T} 27m {180*T} 37m
++ {184*T} 37m {184*T+1n} 47m {192*T} 47m {272*T} 57m
++ {276*T} 57m {276*T+1n} 67m {284*T} 67m {364*T} 77m
++ {368*T} 77m {368*T+1n} 15m {376*T} 15m {456*T} 25m
++ {460*T} 25m {460*T+1n} 32m {476*T} 32m)
+VINN innsrc 0 pwl(
++ 0 -7m {8*T} -7m {88*T} -17m
++ {92*T} -17m {92*T+1n} 13m {100*T} 13m {180*T} 3m
++ {184*T} 3m {184*T+1n} 33m {192*T} 33m {272*T} 23m
++ {276*T} 23m {276*T+1n} 53m {284*T} 53m {364*T} 43m
++ {368*T} 43m {368*T+1n} 25m {376*T} 25m {456*T} 15m
++ {460*T} 15m {460*T+1n} 8m {476*T} 8m)
+RINP inpsrc inp 1k
+RINN innsrc inn 1k
+XCLP inp 0 cap_cmim w=81.6u l=81.6u                        ; 10 pF load
+XCLN inn 0 cap_cmim w=81.6u l=81.6u                        ; 10 pF load
+
+* REFERENCES
+* Reference steps land 5 ns after an evaluation starts.
+VREFP refpsrc 0 pwl(
++ 0 32m {368*T+5n} 32m {368*T+6n} 20m {460*T+5n} 20m {460*T+6n} 34.5m
++ {468*T+5n} 34.5m {468*T+6n} 29.5m {469*T+5n} 29.5m {469*T+6n} 34.5m
++ {470*T+5n} 34.5m {470*T+6n} 29.5m {471*T+5n} 29.5m {471*T+6n} 34.5m
++ {472*T+5n} 34.5m {472*T+6n} 29.5m {473*T+5n} 29.5m {473*T+6n} 34.5m
++ {474*T+5n} 34.5m {474*T+6n} 29.5m {475*T+5n} 29.5m {475*T+6n} 34.5m)
+VREFN refnsrc 0 pwl(
++ 0 8m {368*T+5n} 8m {368*T+6n} 20m {460*T+5n} 20m {460*T+6n} 5.5m
++ {468*T+5n} 5.5m {468*T+6n} 10.5m {469*T+5n} 10.5m {469*T+6n} 5.5m
++ {470*T+5n} 5.5m {470*T+6n} 10.5m {471*T+5n} 10.5m {471*T+6n} 5.5m
++ {472*T+5n} 5.5m {472*T+6n} 10.5m {473*T+5n} 10.5m {473*T+6n} 5.5m
++ {474*T+5n} 5.5m {474*T+6n} 10.5m {475*T+5n} 10.5m {475*T+6n} 5.5m)
+RREFP refpsrc refp 1k
+RREFN refnsrc refn 1k
+XCRP refp 0 cap_cmim w=25.5u l=25.5u                       ; 1 pF decoupling
+XCRN refn 0 cap_cmim w=25.5u l=25.5u                       ; 1 pF decoupling
+
+* DEVICE UNDER TEST
+XDUT vddc 0 inp inn refp refn cmp cmpb q comparator
+
+* OUTPUT LOAD
+XCQ q 0 cap_cmim w=3.6u l=3.6u                             ; 20 fF wire
+XMLP qb q vddl vddl sg13_lv_pmos w=2u l=0.13u ng=1
+XMLN qb q 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
+
+.control
+save v(inp) v(inn) v(refp) v(refn) v(q) v(cmp) v(vddc) i(vddc)
+tran 62.5p 7.75u
+
+* SUPPLY AND KICKBACK
+meas tran vsup find v(vddc) at=1n
+meas tran isup avg i(vddc) from=0 to=7.4375u
+meas tran iidle avg i(vddc) from=7.65u to=7.75u
+meas tran kick_refp pp v(refp) from=31.25n to=46.875n
+meas tran kick_inp pp v(inp) from=31.25n to=46.875n
+let half = vsup/2
+let supply_ua = -isup*1e6
+let idle_na = -iidle*1e9
+let kickback_ref_mv = kick_refp*1e3
+let kickback_in_uv = kick_inp*1e6
+echo "supply_ua = $&supply_ua"
+echo "idle_na = $&idle_na"
+echo "kickback_ref_mv = $&kickback_ref_mv"
+echo "kickback_in_uv = $&kickback_in_uv"
+
+* DECISION TIME
+* Measured only where the sampled Q shows the toggle, so a failed measure
+* never reaches a figure.
+meas tran q472 find v(q) at=7.384375u
+meas tran q473 find v(q) at=7.400u
+meas tran q474 find v(q) at=7.415625u
+let vin = v(inp) - v(inn)
+let vref = v(refp) - v(refn)
+meas tran vin473 find vin at=7.3911875u
+meas tran vref473 find vref at=7.3911875u
+let overdrive_mv = 1000*(vin473 - vref473)
+let delay_rise_ns = 999
+let delay_fall_ns = 999
+if (q472 < half) & (q473 > half)
+  meas tran trise trig v(cmp) val=$&half rise=1 td=7.390625u targ v(q) val=$&half rise=1 td=7.390625u
+  let delay_rise_ns = trise*1e9
+end
+if (q473 > half) & (q474 < half)
+  meas tran tfall trig v(cmp) val=$&half rise=1 td=7.40625u targ v(q) val=$&half fall=1 td=7.40625u
+  let delay_fall_ns = tfall*1e9
+end
+let delay_ns = delay_rise_ns
+if delay_fall_ns > delay_ns
+  let delay_ns = delay_fall_ns
+end
+echo "delay_ns = $&delay_ns"
+echo "delay_rise_ns = $&delay_rise_ns"
+echo "delay_fall_ns = $&delay_fall_ns"
+echo "overdrive_mv = $&overdrive_mv"
+
+* SAMPLES AT EVERY EVALUATION
+* The input is read as CMP crosses half supply, Q 10 ns later.
+set halfv = "$&half"
+linearize v(inp) v(inn) v(q)
+let half = $halfv
+let vd = v(inp) - v(inn)
+let qv = v(q)
+
+* THRESHOLD SEARCH
+* A segment whose Q starts high or never trips reports 999.
+let seg = 0
+while seg < 5
+  let k = seg*92 + 8
+  let kend = seg*92 + 91
+  let trip = 999
+  if qv[(k-1)*250 + 160] < half
+    while (k <= kend) & (trip = 999)
+      if qv[k*250 + 160] > half
+        let trip = 500*(vd[k*250 + 9] + vd[(k-1)*250 + 9])
+      end
+      let k = k + 1
+    end
+  end
+  if seg = 0
+    let thr_cm0_mv = trip
+  end
+  if seg = 1
+    let thr_cm20_mv = trip
+  end
+  if seg = 2
+    let thr_cm40_mv = trip
+  end
+  if seg = 3
+    let thr_cm60_mv = trip
+  end
+  if seg = 4
+    let offset_mv = trip
+  end
+  let seg = seg + 1
+end
+let error = abs(thr_cm0_mv - 24)
+if abs(thr_cm20_mv - 24) > error
+  let error = abs(thr_cm20_mv - 24)
+end
+if abs(thr_cm40_mv - 24) > error
+  let error = abs(thr_cm40_mv - 24)
+end
+if abs(thr_cm60_mv - 24) > error
+  let error = abs(thr_cm60_mv - 24)
+end
+let threshold_error_pct = error/24*100
+echo "thr_cm0_mv = $&thr_cm0_mv"
+echo "thr_cm20_mv = $&thr_cm20_mv"
+echo "thr_cm40_mv = $&thr_cm40_mv"
+echo "thr_cm60_mv = $&thr_cm60_mv"
+echo "threshold_error_pct = $&threshold_error_pct"
+echo "offset_mv = $&offset_mv"
+.endc
+.end

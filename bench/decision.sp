@@ -1,0 +1,60 @@
+Norcel decision testbench
+.include circuit/norcel.sp
+.include bench/offsets.inc
+.include bench/pattern_source.sp
+.include bench/logic.inc
+
+.param stimulus=1 mchips=64 amplitude=0.1 bridge_delay=0.3n
+.param period={1u/mchips} nreset=24 tstart=2n
+.param offset={stimulus==3 ? offset_3 : stimulus==4 ? offset_4 : stimulus==5 ? offset_5 : 0}
+.param polarity={stimulus==2 ? 0 : 1}
+.param vcm=0.2 vthcm=0.036 vth=0.024
+
+* The first rising edge after RST_N rises starts chip 0 of the first period.
+* The decision is latched by CMP in chip 0 of the next period.
+.csparam period={period}
+.csparam supply={vdd}
+.csparam stimulus_number={stimulus}
+.csparam tchip0={tstart+(nreset+1)*period}
+.csparam tdecide={tstart+(nreset+1+127)*period}
+.param tstop={tstart+(nreset+1+127)*period+0.45*period}
+
+* SUPPLY AND REFERENCES
+* The supply rises from zero because the operating point at full supply does
+* not converge at ss_cold. The reset chips cover the bias start-up.
+VDD vdd 0 pwl(0 0 1n {vdd})
+VTHP vthp_s 0 {vthcm+vth/2}
+VTHN vthn_s 0 {vthcm-vth/2}
+RTHP vthp_s vthp 1k
+RTHN vthn_s vthn 1k
+
+* CLOCK AND RESET
+VCLK clk_s 0 pulse(0 {vdd} {tstart} 100p 100p {period/2-100p} {period})
+RCLK clk_s clk 50
+VRST rst_n 0 pwl(0 0 {tstart+nreset*period+2n} 0 {tstart+nreset*period+2.1n} {vdd})
+
+* CHIP STREAM
+VAMP amp 0 {amplitude}
+XSOURCE chip amp inp inn pattern_source vcm={vcm}
+
+* DEVICE UNDER TEST
+XDUT vdd 0 inp inn vthp vthn clk code frame da db norcel
+XLDA da 0 cap_cmim w=3.6u l=3.6u
+XLDB db 0 cap_cmim w=3.6u l=3.6u
+
+.tran 0.2n {tstop}
+.save v(xdut.xcore.outp) v(xdut.xcore.outn) v(da) v(db) i(vdd)
+
+.control
+* XSPICE drops trtol to 1 whenever an A device is present, which triples the
+* run time. 7 is the default that the analog-only benches run with.
+set xtrtol=7
+run
+wrdata decision.dat v(xdut.xcore.outp) v(xdut.xcore.outn) v(da) v(db) i(vdd)
+echo "period = $&period" > decision.times
+echo "tchip0 = $&tchip0" >> decision.times
+echo "tdecide = $&tdecide" >> decision.times
+echo "supply = $&supply" >> decision.times
+echo "stimulus = $&stimulus_number" >> decision.times
+.endc
+.end

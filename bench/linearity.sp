@@ -1,0 +1,67 @@
+Norcel linearity testbench
+.include circuit/norcel.sp
+.include bench/pattern_source.sp
+.include bench/logic.inc
+
+.param mchips=64 bridge_delay=0.3n offset=0 polarity=1
+.param period={1u/mchips} nreset=24 tstart=2n
+.param amplitude_1=0.02 amplitude_2=0.06 amplitude_3=0.1 amplitude_4=0.15
+.param vcm=0.2 vthcm=0.036 vth=0.024
+
+* One in-phase period at each amplitude, back to back after reset. The
+* amplitude steps between chip 126's sample and chip 0's.
+.param tchip0={tstart+(nreset+1)*period}
+.param tcode={127*period}
+.csparam period={period}
+.csparam supply={vdd}
+.csparam tchip0={tchip0}
+.csparam amplitude_1={amplitude_1}
+.csparam amplitude_2={amplitude_2}
+.csparam amplitude_3={amplitude_3}
+.csparam amplitude_4={amplitude_4}
+.param tstop={tchip0+4*tcode+0.45*period}
+
+* SUPPLY AND REFERENCES
+* The supply rises from zero because the operating point at full supply does
+* not converge at ss_cold. The reset chips cover the bias start-up.
+VDD vdd 0 pwl(0 0 1n {vdd})
+VTHP vthp_s 0 {vthcm+vth/2}
+VTHN vthn_s 0 {vthcm-vth/2}
+RTHP vthp_s vthp 1k
+RTHN vthn_s vthn 1k
+
+* CLOCK AND RESET
+VCLK clk_s 0 pulse(0 {vdd} {tstart} 100p 100p {period/2-100p} {period})
+RCLK clk_s clk 50
+VRST rst_n 0 pwl(0 0 {tstart+nreset*period+2n} 0 {tstart+nreset*period+2.1n} {vdd})
+
+* CHIP STREAM
+VAMP amp 0 pwl(0 {amplitude_1}
++ {tchip0+tcode-2n} {amplitude_1} {tchip0+tcode-1.9n} {amplitude_2}
++ {tchip0+2*tcode-2n} {amplitude_2} {tchip0+2*tcode-1.9n} {amplitude_3}
++ {tchip0+3*tcode-2n} {amplitude_3} {tchip0+3*tcode-1.9n} {amplitude_4})
+XSOURCE chip amp inp inn pattern_source vcm={vcm}
+
+* DEVICE UNDER TEST
+XDUT vdd 0 inp inn vthp vthn clk code frame da db norcel
+XLDA da 0 cap_cmim w=3.6u l=3.6u
+XLDB db 0 cap_cmim w=3.6u l=3.6u
+
+.tran 0.2n {tstop}
+.save v(xdut.xcore.outp) v(xdut.xcore.outn)
+
+.control
+* XSPICE drops trtol to 1 whenever an A device is present, which triples the
+* run time. 7 is the default that the analog-only benches run with.
+set xtrtol=7
+run
+wrdata linearity.dat v(xdut.xcore.outp) v(xdut.xcore.outn)
+echo "period = $&period" > linearity.times
+echo "tchip0 = $&tchip0" >> linearity.times
+echo "supply = $&supply" >> linearity.times
+echo "amplitude_1 = $&amplitude_1" >> linearity.times
+echo "amplitude_2 = $&amplitude_2" >> linearity.times
+echo "amplitude_3 = $&amplitude_3" >> linearity.times
+echo "amplitude_4 = $&amplitude_4" >> linearity.times
+.endc
+.end

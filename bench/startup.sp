@@ -1,0 +1,28 @@
+Norcel bias start-up testbench
+.include circuit/bias.sp
+.include circuit/correlator.sp
+
+* SUPPLY RAMP
+Vsupply vsupply 0 pwl(0 0 10u {vdd})
+Rsupply vsupply vdd 10
+
+* BIAS AND ITS LOAD
+XDUT vdd 0 ib bias
+Vib ib_load ib 0
+XLOAD vdd 0 inp inn ib_load 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd outp outn correlator
+
+* INPUTS
+Vicm icm 0 0.2
+Rinp icm inp 1k
+Rinn icm inn 1k
+
+* The injector's drain current is read from the kit device inside XMS3.
+.save i(vib) @n.xdut.xms3.nsg13_lv_nmos[ids]
+.tran 20n 30u
+
+.control
+run
+wrdata startup_trace.txt i(vib) @n.xdut.xms3.nsg13_lv_nmos[ids]
+.endc
+
+.end

@@ -1,0 +1,45 @@
+Design notes
+============
+
+Failures met while the first cut was built, each with its cause and fix.
+Figures come from the schematic unless a note says otherwise.
+
+Pedestal on plate A
+-------------------
+
+Plate A carries the follower level (about 0.69 V at tt) into every share
+through its parasitic capacitance, because plate B drops to VSS under it in
+PC. The first switch sizes (sample gates 2 um and 4 um, steering gates 1 um)
+put the drain junctions of six transistors on plate A. With the 5 fF wire
+estimate this made about 17 fF, a pedestal near 180 mV, and a load common mode
+of about 53 mV at the end of a period at tt, well above the 20 mV that the
+comparator reference was planned for. The sample gates were halved
+(1 um and 2 um) and the steering gates cut to 0.5 um. Settling is not at risk,
+since the sample phase lasts about 7 ns against a time constant of a few
+hundred picoseconds. The pedestal is common to both loads. Only the one extra
+share of C_L+ reaches the difference, a fraction of a millivolt.
+
+Spurious frame after a late reset release
+-----------------------------------------
+
+FRAME is set on the falling CLK edge. When RST_N rose after the falling edge
+of the last reset chip, FRAME stayed high through the first half of the next
+chip, which already carried code chip 1. PR then cleared chip 0's share and
+the first period summed only 126 chips. The sequencer now has a running flag
+that is set by the first rising edge after release. The LFSR advances only
+once running is set, and FRAME stays high until then, so the first whole
+period starts with chip 0 wherever RST_N is released. The pattern source in
+the testbench follows the same rule.
+
+Simulation time of the whole circuit
+------------------------------------
+
+The first whole-circuit period took about 13 CPU minutes, against a budget of
+3 to 5. Two settings were to blame.
+
+- ngspice limits the time step to the print step of .tran when no maximum is
+  given. A 20 ps print step forced 20 ps steps through the whole period. The
+  benches now print every 0.2 ns and let the step control refine the edges.
+- XSPICE lowers trtol from 7 to 1 for the whole circuit as soon as an A device
+  (the d_cosim instance and its bridges) is present. The whole-circuit benches
+  set xtrtol to 7 before the run, the value that every analog-only bench uses.
