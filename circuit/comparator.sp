@@ -5,51 +5,58 @@
 * reference cannot steer current from one pair to the other. The tails are
 * kept weak so the first stage charges its outputs slowly enough to amplify
 * before the NMOS latch fires.
-XMTS tail_signal CMPB VDD VDD sg13_lv_pmos w=4u l=0.5u ng=1     ; speed against offset
-XMTR tail_reference CMPB VDD VDD sg13_lv_pmos w=4u l=0.5u ng=1  ; same as signal tail
+XMTS tail_signal CMPB VDD VDD sg13_lv_pmos w=5u l=0.5u ng=1           ; speed against offset
+XMTR tail_reference CMPB VDD VDD sg13_lv_pmos w=5u l=0.5u ng=1        ; as signal tail
 
 * INPUT PAIRS
 * The gates sit near VSS, so the pairs stay saturated only while their
 * drains are below about 0.47 V. The NMOS latch below fires under that level.
 XMSP first_n INP tail_signal VDD sg13_lv_pmos w=24u l=0.75u ng=6      ; offset, strong inversion
 XMSN first_p INN tail_signal VDD sg13_lv_pmos w=24u l=0.75u ng=6      ; offset, strong inversion
-XMRP first_p REFP tail_reference VDD sg13_lv_pmos w=24u l=0.75u ng=6  ; same as signal pair
-XMRN first_n REFN tail_reference VDD sg13_lv_pmos w=24u l=0.75u ng=6  ; same as signal pair
+XMRP first_p REFP tail_reference VDD sg13_lv_pmos w=24u l=0.75u ng=6  ; as signal pair
+XMRN first_n REFN tail_reference VDD sg13_lv_pmos w=24u l=0.75u ng=6  ; as signal pair
 
 * FIRST-STAGE LATCH
-XMNP first_n first_p VSS VSS sg13_lv_nmos w=6u l=0.35u ng=2     ; offset over first-stage gain
-XMNN first_p first_n VSS VSS sg13_lv_nmos w=6u l=0.35u ng=2     ; offset over first-stage gain
-XMDP first_p CMPB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMDN first_n CMPB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMNP first_n first_p VSS VSS sg13_lv_nmos w=8u l=0.4u ng=2            ; offset over first-stage gain
+XMNN first_p first_n VSS VSS sg13_lv_nmos w=8u l=0.4u ng=2            ; offset over first-stage gain
+XMDP first_p CMPB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1            ; reset
+XMDN first_n CMPB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1            ; reset
 
 * SECOND STAGE
 * An NMOS StrongARM turns the first stage's 0.1 to 0.7 V split into full-swing
 * active-low set and reset. It resets every evaluation, so the first stage
 * sees the same load whatever Q holds.
-XM2T second_tail CMP VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
-XM2P second_p first_p second_tail VSS sg13_lv_nmos w=2u l=0.13u ng=1
-XM2N second_n first_n second_tail VSS sg13_lv_nmos w=2u l=0.13u ng=1
-XM3P set_n reset_n second_p VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XM3N reset_n set_n second_n VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XM4P set_n reset_n VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
-XM4N reset_n set_n VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
-XM5P second_p CMP VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-XM5N second_n CMP VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-XM6P set_n CMP VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-XM6N reset_n CMP VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XM2T second_tail CMP VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1           ; speed
+XM2P second_p first_p second_tail VSS sg13_lv_nmos w=3u l=0.13u ng=1  ; input
+XM2N second_n first_n second_tail VSS sg13_lv_nmos w=3u l=0.13u ng=1  ; input
+XM3P set_n reset_n second_p VSS sg13_lv_nmos w=0.5u l=0.13u ng=1      ; latch, minimum
+XM3N reset_n set_n second_n VSS sg13_lv_nmos w=0.5u l=0.13u ng=1      ; latch, minimum
+XM4P set_n reset_n VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1           ; latch, minimum
+XM4N reset_n set_n VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1           ; latch, minimum
+XM5P second_p CMP VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1            ; precharge
+XM5N second_n CMP VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1            ; precharge
+XM6P set_n CMP VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1               ; precharge
+XM6N reset_n CMP VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1             ; precharge
 
 * SR LATCH
-XMQ1 hold set_n VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-XMQ2 hold hold_n VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-XMQ3 hold set_n hold_mid VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XMQ4 hold_mid hold_n VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XMQ5 hold_n reset_n VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-XMQ6 hold_n hold VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-XMQ7 hold_n reset_n hold_n_mid VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XMQ8 hold_n_mid hold VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+* Inverters keep the latch's state-dependent gate load off set_n and reset_n.
+* Loaded directly, the second stage favoured the held state by about 3 mV at
+* ff_hot.
+XMSI set set_n VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1                 ; isolation
+XMSJ set set_n VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1                 ; isolation
+XMRI reset reset_n VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1             ; isolation
+XMRJ reset reset_n VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1             ; isolation
+XMQ1 hold_top reset VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1            ; NOR
+XMQ2 hold hold_n hold_top VDD sg13_lv_pmos w=2u l=0.13u ng=1          ; NOR
+XMQ3 hold reset VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1                ; NOR
+XMQ4 hold hold_n VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1               ; NOR
+XMQ5 hold_n_top set VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1            ; NOR
+XMQ6 hold_n hold hold_n_top VDD sg13_lv_pmos w=2u l=0.13u ng=1        ; NOR
+XMQ7 hold_n set VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1                ; NOR
+XMQ8 hold_n hold VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1               ; NOR
 
 * OUTPUT DRIVER
-XMOP Q hold_n VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1            ; 20 fF plus a gate
-XMON Q hold_n VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XMOP Q hold_n VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1                  ; 20 fF plus a gate
+XMON Q hold_n VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1                  ; output
 
 .ends comparator

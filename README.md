@@ -38,7 +38,24 @@ are cleared.
 
 ## Results
 
-RESULTS_TABLE
+Every figure comes from the schematic: no block is drawn yet, so no row has
+been judged on an extracted layout. Each names the run that made it, and
+doc/verification.rst has the rest. "Met" means met in these runs; the
+verdict is the last line of `signoff run`.
+
+| Row | Limit | Figure | Run |
+|---|---|---|---|
+| tt_decision | no wrong decision at typical | DA at +57.0 mV in phase, DB at -56.1 mV in anti-phase | decision bench, tt, stimulus 1 and 2 |
+| corner_decision | no wrong decision at any corner, with mismatch | correct at tt, ss_cold and ff_hot without mismatch; in phase 56.0 to 57.0 mV, anti-phase -55.0 to -56.1 mV, worst offset -1.6 to -1.8 mV | decision bench, each corner, stimulus 1 to 3, no mismatch samples |
+| linearity | at most 5 % | 0.10 to 0.37 % | linearity bench, each corner |
+| power | at most 0.8 mW | 0.162 mW | decision bench, tt, stimulus 1 |
+| startup | at most 10 % | below 1e-6 % at every corner, -40 and 85 C | startup bench |
+| decision_128 (stretch) | no wrong decision | DA and DB latch correctly at tt, but at ss_cold the latches rise before the decision because PR is too short to clear the loads | decision bench, 128 Mchip/s |
+| model and agreement rows | | not built (signoff/pending) | |
+| logic and flow rows | | not built (signoff/pending) | |
+
+The sequencer's power is not in the power figure. It comes from the flow,
+which is not built yet.
 
 ## Use
 
