@@ -19,7 +19,7 @@ offsets:
 
 # BENCHES
 sim: rtl
-	$(SIM) decision --corner tt
+	$(SIM) decision --corner tt --at stimulus=1,2,3,4,5 --at mchips=64 --samples 0
 
 # CHECKS
 test: rtl pytest signoff pending
@@ -37,11 +37,12 @@ pending:
 # RECORDS
 # Runs too long for CI, kept in doc/ with their results.
 records: rtl
-	for corner in tt ss_cold ff_hot; do $(SIM) bias --corner $$corner --at temp=-40,27,85; done
-	for corner in tt ss_cold ff_hot; do $(SIM) comparator --corner $$corner; done
-	for corner in tt ss_cold ff_hot; do $(SIM) phases --corner $$corner --at mchips=64,128; done
-	$(SIM) decision --corner tt --at bridge_delay=50p
-	$(SIM) linearity --corner tt --at periods=2
+	$(SIM) bias --corner tt,ss_cold,ff_hot --at temp=-40,27,85
+	$(SIM) comparator --corner tt,ss_cold,ff_hot
+	$(SIM) phases --corner tt,ss_cold,ff_hot --at mchips=64,128
+	$(SIM) decision --corner tt --at stimulus=1 --at bridge_delay=0.3n,50p --at mchips=64 --samples 0
+	$(SIM) linearity --corner tt --at amplitude_2=0.02
+	$(SIM) linearity --corner tt,ss_cold,ff_hot
 
 clean:
 	rm -rf build
