@@ -1,12 +1,6 @@
 comparator threshold, offset and decision time
 .include circuit/comparator.sp
 
-* One evaluation per chip as in reset. Segments of 92 evaluations ramp the
-* input difference by 0.25 mV per evaluation: four at input common modes of
-* 0, 20, 40 and 60 mV with a 24 mV reference, then one with REFP = REFN for
-* the offset. The last 16 evaluations hold the input at 24 mV and step the
-* reference to +-5 mV of overdrive for the decision time. CMP then stays low
-* for 20 periods, and the idle current is taken over the last 100 ns.
 .param T=15.625n
 
 * SUPPLIES
@@ -14,12 +8,16 @@ VDDC vddc 0 {vdd}
 VDDL vddl 0 {vdd}
 
 * CLOCKS
+* One evaluation per chip as in reset, then CMP stays low for the idle current.
 VCMP cmpsrc 0 pulse(0 {vdd} 0.45n 0.1n 0.1n 1.9n {T} 476)
 VCMPB cmpbsrc 0 pulse({vdd} 0 0.45n 0.1n 0.1n 1.9n {T} 476)
 RCMP cmpsrc cmp 50
 RCMPB cmpbsrc cmpb 50
 
 * INPUTS
+* Segments of 92 evaluations settle for 8 and then ramp the difference by
+* 0.25 mV per evaluation. The first four sit at common modes of 0, 20, 40 and
+* 60 mV, the fifth measures the offset, and the last 16 evaluations hold 24 mV.
 VINP inpsrc 0 pwl(
 + 0 7m {8*T} 7m {88*T} 17m
 + {92*T} 17m {92*T+1n} 27m {100*T} 27m {180*T} 37m
@@ -40,7 +38,9 @@ XCLP inp 0 cap_cmim w=81.6u l=81.6u                        ; 10 pF load
 XCLN inn 0 cap_cmim w=81.6u l=81.6u                        ; 10 pF load
 
 * REFERENCES
-* Reference steps land 5 ns after an evaluation starts.
+* REFP = REFN in the offset segment. In the last segment the difference
+* alternates between 29 and 19 mV (5 mV either side of the input) for the
+* decision time. Steps land 5 ns after an evaluation starts.
 VREFP refpsrc 0 pwl(
 + 0 32m {368*T+5n} 32m {368*T+6n} 20m {460*T+5n} 20m {460*T+6n} 34.5m
 + {468*T+5n} 34.5m {468*T+6n} 29.5m {469*T+5n} 29.5m {469*T+6n} 34.5m

@@ -20,30 +20,28 @@ difference just before that compare.
    * - Corner
      - In phase (stimulus 1)
      - Anti-phase (stimulus 2)
-     - Worst offset (stimulus 3)
      - Power
    * - tt
-     - 57.24 mV, DA
-     - -56.31 mV, DB
-     - see the CI run
+     - 57.04 mV, DA
+     - -56.11 mV, DB
      - 0.162 mW
    * - ss_cold
-     - 56.99 mV, DA
-     - -56.00 mV, DB
-     - -1.57 mV, neither
-     - 0.119 mW
+     - 56.80 mV, DA
+     - -55.82 mV, DB
+     - 0.120 mW
    * - ff_hot
-     - 56.20 mV, DA
-     - -55.24 mV, DB
-     - -1.80 mV, neither
-     - 0.216 mW
+     - 55.97 mV, DA
+     - -55.01 mV, DB
+     - 0.218 mW
 
-Commands: ``signoff sim signoff/norcel.toml decision --corner CORNER --at stimulus=1,2,3 --samples 0``.
-The ff_hot runs were made before the bias start-up pull-up was shortened
-(doc/bias.rst). That change only moves the start-up time, and the ff_hot runs
-started the bias well inside the reset chips.
+Command: ``signoff sim signoff/norcel.toml decision --corner tt,ff_hot,ss_cold --at stimulus=1,2 --at mchips=64 --samples 0``.
+The worst offset (stimulus 3, code offset 1) gave -1.57 mV at ss_cold and
+-1.80 mV at ff_hot, neither, in runs with an earlier cut of the comparator's
+latch (``--at stimulus=1,2,3``), and at ff_hot also of the bias start-up. The CI run covers all five stimuli at tt and
+three at every corner with mismatch.
 
-Linearity, from ``signoff sim signoff/norcel.toml linearity --corner CORNER``:
+Linearity, from the CI run of ``signoff run signoff/norcel.toml`` (the same
+deck as ``signoff sim signoff/norcel.toml linearity --corner CORNER``):
 
 .. list-table::
    :header-rows: 1
@@ -55,25 +53,29 @@ Linearity, from ``signoff sim signoff/norcel.toml linearity --corner CORNER``:
      - 150 mV
      - Deviation from the fit
    * - tt
-     - 11.74 mV
-     - 34.53 mV
-     - 57.24 mV
-     - 85.61 mV
-     - 0.25 %
+     - 11.78 mV
+     - 34.41 mV
+     - 57.03 mV
+     - 85.30 mV
+     - 0.04 %
    * - ss_cold
-     - 11.80 mV
-     - 34.40 mV
-     - 56.99 mV
-     - 85.19 mV
-     - 0.10 %
+     - 11.76 mV
+     - 34.29 mV
+     - 56.80 mV
+     - 84.91 mV
+     - 0.09 %
    * - ff_hot
-     - 11.65 mV
-     - 33.96 mV
-     - 56.20 mV
-     - 83.89 mV
+     - 11.61 mV
+     - 33.82 mV
+     - 55.97 mV
+     - 83.55 mV
      - 0.37 %
 
-The tt run was made with 12 reset chips and the slower start-up pull-up.
+The same CI run made 37 decision runs, all decided correctly: the five
+stimuli at tt, three stimuli at every corner with three mismatch samples each,
+and the five stimuli at 128 Mchip/s and tt. In phase the output lies between
+55.8 and 57.1 mV, in anti-phase between -54.8 and -56.2 mV, and at code
+offset 1 between -1.55 and -1.78 mV. Power at tt is 0.158 to 0.162 mW.
 
 Review runs
 -----------
@@ -108,4 +110,8 @@ Run time (finding 6)
   of wall time at tt, with four to six other single-threaded ngspice runs on
   the 8-core machine. That is about 4.6 minutes a period, above the 3-minute
   target. A run with reltol at 1e-3 stopped with a time step too small at the
-  reference node, so reltol stays at 1e-4.
+  reference node, so reltol stays at 1e-4. The whole CI run (.ci/run in a
+  fresh clone, 8 cores) took 46 minutes, of which the specification rows took
+  45 (2,718 s), above the 30-minute aim. With eight runs sharing the machine a
+  decision run took 7 to 8 minutes of wall time, and each four-period
+  linearity run about 30.

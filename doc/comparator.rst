@@ -1,0 +1,188 @@
+Comparator
+==========
+
+Design
+------
+
+The comparator decides whether the correlator's differential output exceeds
+the reference difference. Q goes high when (INP - INN) > (REFP - REFN) at an
+evaluation and low otherwise, and holds its value until the next evaluation.
+Comparator A of the core drives DA and comparator B drives DB.
+
+It is a two-stage dynamic comparator. The first stage has four inputs. Two
+PMOS pairs, one for the signal and one for the reference, each have their own
+tail switch from VDD. Their drains are cross-connected onto two nodes,
+``first_p`` and ``first_n``, so that the current difference between the nodes
+is proportional to (INP - INN) - (REFP - REFN). An NMOS cross-coupled pair on
+the same nodes regenerates that difference. The second stage is an NMOS
+StrongARM whose inputs are ``first_p`` and ``first_n``. It turns the first
+stage's split (roughly 0.1 V against 0.7 V) into full-swing active-low set and
+reset pulses. Two inverters buffer these into a NOR SR latch, and an inverter
+drives Q.
+
+While CMP is low and CMPB is high, both tails are off, the first-stage nodes
+are held at VSS and the second stage is precharged to VDD. No path conducts
+from VDD to VSS in that state, so only leakage flows between evaluations. When
+CMP rises, the tails switch on, the first stage integrates and regenerates,
+and the second stage fires once its inputs have separated. When CMP falls, all
+nodes reset and the SR latch keeps the decision.
+
+We did not use the plain PMOS-input StrongARM that the architecture names. Its PMOS
+latch pair sits on the input drains and starts to conduct only when those
+drains reach about 0.45 V. With the input gates near VSS the input pairs leave
+saturation at about the same drain voltage, so the latch resolved with almost
+no gain ahead of it (see the failures below). The NMOS pair used here fires at
+about V_tn, while the input pairs are still saturated.
+
+Ports
+-----
+
+======  ====================================================================
+Port    Function
+======  ====================================================================
+VDD     Supply, 1.08 to 1.32 V
+VSS     Ground
+INP     Signal input, positive (a 10 pF load of the correlator)
+INN     Signal input, negative
+REFP    Reference, positive (V_th above REFN, common mode about 20 mV)
+REFN    Reference, negative
+CMP     Evaluate, high for about 2 ns (second-stage tail and precharge)
+CMPB    Complement of CMP (first-stage tails and reset switches)
+Q       Decision, CMOS, held between evaluations
+======  ====================================================================
+
+Sizes
+-----
+
+============================  ===================  ====================================================
+Devices                       W / L (um)           Reason
+============================  ===================  ====================================================
+Tails (2, PMOS)               5 / 0.5              Weak enough that the tail node does not overshoot
+                                                   and push the pairs into triode before the latch
+                                                   fires. A narrower tail left almost no delay margin
+                                                   at ss_cold, and a wider one raised the offset.
+Input pairs (4, PMOS)         24 / 0.75            Offset. Six fingers. Roughly 0.15 V of overdrive at
+                                                   tt, so both pairs are in strong inversion.
+First-stage latch (2, NMOS)   8 / 0.4              Offset over the first-stage gain, against speed. Two
+                                                   fingers.
+Reset switches (2, NMOS)      0.5 / 0.13           Minimum.
+Second stage                  3 / 0.13             Inputs and tail, sized for speed only. Its offset is
+                                                   divided by the first stage's regenerated swing.
+SR latch                      2 / 0.13, 1 / 0.13   NOR gates fed through inverters (see the failures
+                                                   below).
+Output driver                 4 / 0.13, 2 / 0.13   Drives 20 fF and an inverter.
+============================  ===================  ====================================================
+
+Offset estimate
+---------------
+
+The kit's mismatch model gives, per device, a threshold spread of
+2.2 mV um / sqrt(WL) for PMOS and 3.9 mV um / sqrt(WL) for NMOS, a mobility
+spread of 0.33 % um / sqrt(WL) for PMOS and 0.5 % um / sqrt(WL) for NMOS, and
+a spread of 4 nm in W and 2 nm in L that does not scale with area. In a DC
+sweep of the model, 2 nm of L acts as 0.45 mV of threshold on a 0.5 um PMOS
+and 0.27 mV on a 1 um PMOS, so we take about 0.35 mV at 0.75 um.
+
+* Each input device (18 um2) contributes 0.52 mV of threshold, so one pair
+  gives 0.73 mV. With the length term the pair reaches about 0.9 mV.
+* Both pairs run at the same transconductance, so the signal and reference
+  pairs add in quadrature to about 1.25 mV at the input.
+* The first-stage NMOS pair (3.2 um2 per device) has a 3.1 mV spread. The
+  first stage's gain before the latch fires is about V_tn / V_ov, or 2.7,
+  which refers it to about 1.15 mV at the input.
+* In scratch runs with mismatch on the second stage and SR latch alone, the
+  trip point did not move.
+
+The estimate is therefore sigma = 1.7 mV at the input, against a budget of
+3 mV. The mismatch runs below give 2.3 to 2.6 mV from five samples each.
+
+Loads presented
+---------------
+
+These were estimated with small-signal runs of the schematic at the idle
+operating point and at the latched point with CMP high.
+
+=========  ==============================  =======================================
+Node       Capacitance                     Note
+=========  ==============================  =======================================
+INP, INN   45 fF idle, 220 fF evaluating   About 70 fC drawn per evaluation
+CMPB       21 fF idle, 66 fF evaluating    Tail gates
+CMP        5 to 7 fF                       Second-stage tail and precharge gates
+=========  ==============================  =======================================
+
+Recorded runs
+-------------
+
+Every figure below is from the schematic, measured by
+``signoff sim signoff/norcel.toml comparator --corner CORNER``. The testbench
+drives INP and INN through 1 kOhm onto 10 pF cap_cmim loads, and REFP and REFN
+through 1 kOhm onto 1 pF cap_cmim decoupling. CMP and CMPB are pulses with
+100 ps edges behind 50 ohm, and Q is loaded with 20 fF and an inverter. The
+comparator evaluates every 15.625 ns, as in reset. The threshold is found by
+ramping the input by 0.25 mV per evaluation with REFP - REFN = 24 mV. The
+offset is the trip point with REFP = REFN = 20 mV. The delay runs from CMP at
+half supply to Q at half supply with 5 mV of overdrive, taken as the worse of
+the rising and falling decisions.
+
+=======================  =======  =======  =======
+Figure                   tt       ss_cold  ff_hot
+=======================  =======  =======  =======
+Threshold at 0 mV (mV)   23.16    23.16    23.15
+Threshold at 20 mV (mV)  22.91    22.91    22.91
+Threshold at 40 mV (mV)  22.66    22.66    22.40
+Threshold at 60 mV (mV)  22.41    22.66    22.15
+Worst error (%)          6.6      5.6      7.7
+Offset (mV)              -0.13    0.14     -0.11
+Delay, rise (ns)         0.94     1.20     0.77
+Delay, fall (ns)         1.06     1.38     0.85
+Supply, average (uA)     53.8     40.3     70.5
+Idle current (nA)        2.8      1.8      38.8
+REFP kickback, pp (mV)   43       30       60
+INP kickback, pp (mV)    7.2      5.1      9.9
+=======================  =======  =======  =======
+
+The supply figure is for one evaluation every chip. At one evaluation per
+127 chips it falls to about 0.4 uA at tt. The idle current is the average over
+the last 100 ns of a pause of about 320 ns after the last evaluation. At
+ff_hot it is leakage.
+
+Mismatch was run with ``--samples 5`` at tt and at ss_cold.
+
+========  =========================================  ===================
+Corner    Offsets of the five samples (mV)           Sigma (mV)
+========  =========================================  ===================
+tt        2.37, -4.63, 0.11, 0.62, -0.21             2.6
+ss_cold   2.13, -3.89, 0.87, 0.87, -0.63             2.3
+========  =========================================  ===================
+
+The thresholds move with each sample's offset (18.4 to 26.2 mV at tt across
+the common-mode range), and the spread over common mode stays within 1.1 mV
+in every sample. The second sample's offset exceeds the 5 mV overdrive of the
+delay test at both corners, so Q does not toggle and its delay reads 999.
+
+Failures met
+------------
+
+* The first cut was the PMOS-input StrongARM. At tt with ``--samples 5`` it
+  gave offsets of -9.3, -2.0 and -4.8 mV, one sample outside the +-10 mV
+  search, and one run that did not finish. Scratch runs showed that a 10 mV
+  threshold shift in one latch PMOS moved the trip point by more than 30 mV,
+  because the input pairs were in triode before that latch conducted. The
+  NMOS first-stage latch and the NMOS second stage replaced it.
+* With a NAND latch driven straight from the second stage, the gate load on
+  the set and reset nodes depended on the stored state. At ff_hot that gave a
+  systematic offset of 2.84 mV toward the held value. Inverters between the
+  second stage and a NOR latch removed it (-0.11 mV).
+
+Open points
+-----------
+
+* The offset sigma (2.3 to 2.6 mV from five samples) is close to the 3 mV
+  budget. Five samples give only a rough figure.
+* The threshold sits about 1.1 mV below V_th at equal common mode at every
+  corner. We attribute this to the reference pair, whose 1 pF nodes rise by
+  20 to 30 mV in common mode during an evaluation and lower its
+  transconductance, but no run has isolated it.
+* The reference nodes see 30 to 60 mV of common-mode kickback on 1 pF, and
+  comparators A and B share them in the core. More decoupling on VTHP and
+  VTHN would reduce both this and the threshold shift.

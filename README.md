@@ -2,8 +2,8 @@
 
 Norcel is a one-channel analog despreading correlator on IHP SG13G2. A
 64 Mchip/s differential chip stream is correlated against a 127-chip
-m-sequence in the charge domain, and two StrongARM comparators decide once per
-code period whether the stream is in phase with the local code (DA), in
+m-sequence in the charge domain, and two clocked comparators (a four-input
+first stage and a StrongARM second stage) decide once per code period whether the stream is in phase with the local code (DA), in
 anti-phase (DB) or neither. It runs untrimmed from one rail of 1.08 to 1.32 V
 over -40 to 85 C.
 
@@ -39,20 +39,24 @@ are cleared.
 ## Results
 
 Every figure comes from the schematic: no block is drawn yet, so no row has
-been judged on an extracted layout. Each names the run that made it, and
-doc/verification.rst has the rest. "Met" means met in these runs; the
-verdict is the last line of `signoff run`.
+been judged on an extracted layout. The figures are those of the CI run of
+`signoff run signoff/norcel.toml` (fixed seeds, three mismatch samples a
+corner), and doc/verification.rst has the block and review runs.
 
-| Row | Limit | Figure | Run |
+| Row | Limit | Figure | Runs |
 |---|---|---|---|
-| tt_decision | no wrong decision at typical | DA at +57.0 mV in phase, DB at -56.1 mV in anti-phase | decision bench, tt, stimulus 1 and 2 |
-| corner_decision | no wrong decision at any corner, with mismatch | correct at tt, ss_cold and ff_hot without mismatch; in phase 56.0 to 57.0 mV, anti-phase -55.0 to -56.1 mV, worst offset -1.6 to -1.8 mV | decision bench, each corner, stimulus 1 to 3, no mismatch samples |
-| linearity | at most 5 % | 0.10 to 0.37 % | linearity bench, each corner |
+| tt_decision | no wrong decision at typical | DA at +57.0 mV in phase, DB at -56.1 mV in anti-phase, neither at -1.61, -1.36 and -1.29 mV for code offsets 1, 56 and 126 | decision bench, tt, stimulus 1 to 5 |
+| corner_decision | no wrong decision at any corner, with mismatch | none wrong in 27 runs; in phase 55.8 to 57.1 mV, anti-phase -54.8 to -56.2 mV, offset 1 at -1.55 to -1.78 mV | decision bench, tt, ss_cold and ff_hot, stimulus 1 to 3, 3 samples each |
+| linearity | at most 5 % | 0.04 % at tt, 0.09 % at ss_cold, 0.37 % at ff_hot | linearity bench, each corner |
 | power | at most 0.8 mW | 0.162 mW | decision bench, tt, stimulus 1 |
-| startup | at most 10 % | below 1e-6 % at every corner, -40 and 85 C | startup bench |
-| decision_128 (stretch) | no wrong decision | DA and DB latch correctly at tt, but at ss_cold the latches rise before the decision because PR is too short to clear the loads | decision bench, 128 Mchip/s |
+| startup | at most 10 % | 3e-7 % or less at every corner, -40 and 85 C | startup bench |
+| decision_128 (stretch) | no wrong decision | none wrong at tt, in phase +56.7 mV | decision bench, 128 Mchip/s, tt, stimulus 1 to 5 |
 | model and agreement rows | | not built (signoff/pending) | |
 | logic and flow rows | | not built (signoff/pending) | |
+
+At 128 Mchip/s and ss_cold, outside the stretch row's corner, an earlier run
+let DA and DB rise before the decision, because PR, which ends with PS, lasts
+under 1 ns there and does not clear the loads in reset.
 
 The sequencer's power is not in the power figure. It comes from the flow,
 which is not built yet.
