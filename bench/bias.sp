@@ -1,6 +1,6 @@
 Norcel bias testbench
 .include circuit/bias.sp
-.include circuit/correlator.sp
+.include circuit/core.sp
 
 * SUPPLY
 Vsupply vsupply 0 pwl(0 0 10u {vdd})
@@ -10,12 +10,17 @@ Vbias_supply vdd vdd_bias 0
 * BIAS AND ITS LOAD
 XDUT vdd_bias 0 ib bias
 Vib ib_load ib 0
-XLOAD vdd 0 inp inn ib_load 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd outp outn correlator
+* Every switch and both comparators are held idle.
+XLOAD vdd 0 inp inn ib_load vthp vthn 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd da db core
 
-* INPUTS
+* INPUTS AND REFERENCES
 Vicm icm 0 0.2
 Rinp icm inp 1k
 Rinn icm inn 1k
+Vthp vthp_s 0 0.048
+Vthn vthn_s 0 0.024
+Rthp vthp_s vthp 1k
+Rthn vthn_s vthn 1k
 
 .save i(vib) i(vbias_supply) v(ib) v(xdut.nr) v(xdut.vgn) v(xdut.vcn) v(xdut.su)
 .save @n.xdut.xms1a.nsg13_lv_pmos[ids]

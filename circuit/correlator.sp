@@ -79,13 +79,4 @@ XRPP OUTP PRB VSS VDD sg13_lv_pmos w=4u l=0.13u ng=2
 XRNN OUTN PR VSS VSS sg13_lv_nmos w=24u l=0.13u ng=8
 XRNP OUTN PRB VSS VDD sg13_lv_pmos w=4u l=0.13u ng=2
 
-* WIRE LOAD ESTIMATES
-* The kit's cap_cmim carries no plate parasitic. These stand in for the bottom
-* plate, the top-plate wiring and the switch routing until the core is extracted.
-XWPA PA VSS cparasitic c=5f
-XWPB PB VSS cparasitic c=8f
-XWSFP SFP VSS cparasitic c=3f
-XWSFN SFN VSS cparasitic c=3f
-XWOUTP OUTP VSS cparasitic c=40f
-XWOUTN OUTN VSS cparasitic c=40f
 .ends correlator

@@ -114,7 +114,7 @@ def test_unknown_stimulus_fails(tmp_path):
 
 def test_command_exits_nonzero_without_traces(tmp_path):
     result = subprocess.run(
-        [sys.executable, str(ROOT / "model" / "decision.py")],
+        [sys.executable, str(ROOT / "bench" / "decision.py")],
         env={"SIGNOFF_DIR": str(tmp_path), "PATH": "/usr/bin:/bin"},
         capture_output=True,
         text=True,

@@ -7,11 +7,11 @@ import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "bench"))
 
 import startup  # noqa: E402
 
-SCRIPT = ROOT / "model" / "startup.py"
+SCRIPT = ROOT / "bench" / "startup.py"
 CASES = ROOT / "tests" / "cases"
 TIME = np.linspace(0, 30e-6, 1501)
 

@@ -86,8 +86,8 @@ packages (numpy, scipy, pytest, matplotlib) come from PyPI.
 |---|---|
 | circuit/ | One block a file: bias, phases, correlator, comparator, core, norcel |
 | rtl/ | The sequencer |
-| bench/ | ngspice testbenches, the pattern source and its offset table |
-| model/ | The window model and the measurements that the benches run |
+| bench/ | ngspice testbenches, each with its measurement script, the pattern source and its offset table |
+| model/ | The window model |
 | signoff/ | norcel.toml, the locked limits and the open items |
 | tests/ | pytest, with cases/, fixtures/ and faults/ |
 | doc/ | Design review, block notes, design notes and records |
