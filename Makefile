@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/norcel.toml
 SIM := signoff sim $(CONFIG)
 
-.PHONY: all rtl offsets sim test pytest signoff pending records clean
+.PHONY: all rtl offsets sim test pytest signoff pending records clean layout layout-plot
 
 all: rtl
 
@@ -16,6 +16,13 @@ build/stimulus.vvp: rtl/sequencer.sv bench/pattern.sv bench/stimulus.sv
 # MODEL
 offsets:
 	$(PYTHON) model/window.py --write bench/offsets.inc
+
+# LAYOUT
+layout:
+	$(PYTHON_EXE) layout/core.py
+
+layout-plot: layout
+	$(PYTHON_EXE) layout/plot.py
 
 # BENCHES
 sim: rtl
@@ -46,3 +53,29 @@ records: rtl
 
 clean:
 	rm -rf build
+
+# CROSSINGS AND MARGINS
+# Hand runs outside CI, recorded in doc/crossings.rst and doc/margins.rst.
+CROSSINGS := ss_cold_high,ff_hot_low,ss_cold_bcs,ff_hot_wcs,ff_cold_high,ss_hot_low,sf_cold,sf_hot,fs_cold,fs_hot
+MISMATCH_CORNERS := tt,ss_cold,ff_hot
+
+.PHONY: crossings margins
+
+crossings:
+	signoff sim bench/crossings.toml bias --corner $(CROSSINGS) -j 2
+	signoff sim bench/crossings.toml startup --corner $(CROSSINGS) -j 2
+	signoff sim bench/crossings.toml comparator --corner $(CROSSINGS) -j 2
+	signoff sim bench/crossings.toml phases --corner $(CROSSINGS) -j 2
+
+margins:
+	signoff sim bench/margins.toml offset --corner $(MISMATCH_CORNERS) --samples 30 -j 2
+	signoff sim bench/margins.toml followers --corner $(MISMATCH_CORNERS) --samples 30 -j 2
+	signoff sim bench/margins.toml bias --corner $(MISMATCH_CORNERS) --samples 30 -j 2
+	$(PYTHON) bench/margins.py build/signoff
+
+# 128 MCHIP/S RECORDS
+# Hand runs outside CI, recorded in doc/phases.rst.
+.PHONY: records-128
+
+records-128: rtl
+	signoff sim $(CONFIG) decision --corner ss_cold,ff_hot --at stimulus=1,2,3 --at mchips=128 --samples 0 -j 3 --out build/signoff/records-128

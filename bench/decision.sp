@@ -5,7 +5,9 @@ Norcel decision testbench
 .include bench/logic.inc
 
 .param stimulus=1 mchips=64 amplitude=0.1 bridge_delay=0.3n
-.param period={1u/mchips} nreset=24 tstart=2n
+.param period={1u/mchips} tstart=2n
+.param nslow=2 tslow=187.5n nreset=1
+.param tfast={tstart+nslow*tslow}
 .param offset={stimulus==3 ? offset_3 : stimulus==4 ? offset_4 : stimulus==5 ? offset_5 : 0}
 .param polarity={stimulus==2 ? 0 : 1}
 .param vcm=0.2 vthcm=0.036 vth=0.024
@@ -15,9 +17,9 @@ Norcel decision testbench
 .csparam period={period}
 .csparam supply={vdd}
 .csparam stimulus_number={stimulus}
-.csparam tchip0={tstart+(nreset+1)*period}
-.csparam tdecide={tstart+(nreset+1+127)*period}
-.param tstop={tstart+(nreset+1+127)*period+0.45*period}
+.csparam tchip0={tfast+(nreset+1)*period}
+.csparam tdecide={tfast+(nreset+1+127)*period}
+.param tstop={tfast+(nreset+1+127)*period+0.45*period}
 
 * SUPPLY AND REFERENCES
 * The supply rises from zero because the operating point at full supply does
@@ -29,9 +31,14 @@ RTHP vthp_s vthp 1k
 RTHN vthn_s vthn 1k
 
 * CLOCK AND RESET
-VCLK clk_s 0 pulse(0 {vdd} {tstart} 100p 100p {period/2-100p} {period})
+* The bias takes about 330 ns to start at ss_cold. Two slow reset chips of
+* 187.5 ns cover that time and two more at the chip rate follow before
+* release. Every reset chip compares and resets, as at full rate, and the
+* simulator works through 4 reset chips rather than 25.
+VCLK clk_slow 0 pulse(0 {vdd} {tstart} 100p 100p {tslow/2-100p} {tslow} {nslow})
+VCLK_FAST clk_s clk_slow pulse(0 {vdd} {tfast} 100p 100p {period/2-100p} {period})
 RCLK clk_s clk 50
-VRST rst_n 0 pwl(0 0 {tstart+nreset*period+2n} 0 {tstart+nreset*period+2.1n} {vdd})
+VRST rst_n 0 pwl(0 0 {tfast+nreset*period+2n} 0 {tfast+nreset*period+2.1n} {vdd})
 
 * CHIP STREAM
 VAMP amp 0 {amplitude}
@@ -42,13 +49,15 @@ XDUT vdd 0 inp inn vthp vthn clk code frame da db norcel
 XLDA da 0 cap_cmim w=3.6u l=3.6u
 XLDB db 0 cap_cmim w=3.6u l=3.6u
 
-.tran 0.2n {tstop}
+.tran 0.2n {tstop} 0 1n
 .save v(xdut.xcore.outp) v(xdut.xcore.outn) v(da) v(db) i(vdd)
 
 .control
 * XSPICE drops trtol to 1 whenever an A device is present, which triples the
-* run time. 7 is the default that the analog-only benches run with.
-set xtrtol=7
+* run time. 3 matches the trtol option of the analog-only benches. At 7 the
+* output moved by up to 0.9 % against reltol = 1e-4, because the sampled
+* charge depends on how finely the simulator follows the PSB edge.
+set xtrtol=3
 run
 wrdata decision.dat v(xdut.xcore.outp) v(xdut.xcore.outn) v(da) v(db) i(vdd)
 echo "period = $&period" > decision.times

@@ -4,13 +4,15 @@ Norcel linearity testbench
 .include bench/logic.inc
 
 .param mchips=64 bridge_delay=0.3n offset=0 polarity=1
-.param period={1u/mchips} nreset=24 tstart=2n
+.param period={1u/mchips} tstart=2n
+.param nslow=2 tslow=187.5n nreset=1
+.param tfast={tstart+nslow*tslow}
 .param amplitude_1=0.02 amplitude_2=0.06 amplitude_3=0.1 amplitude_4=0.15
 .param vcm=0.2 vthcm=0.036 vth=0.024
 
 * One in-phase period at each amplitude, back to back after reset. The
 * amplitude steps between chip 126's sample and chip 0's.
-.param tchip0={tstart+(nreset+1)*period}
+.param tchip0={tfast+(nreset+1)*period}
 .param tcode={127*period}
 .csparam period={period}
 .csparam supply={vdd}
@@ -31,9 +33,12 @@ RTHP vthp_s vthp 1k
 RTHN vthn_s vthn 1k
 
 * CLOCK AND RESET
-VCLK clk_s 0 pulse(0 {vdd} {tstart} 100p 100p {period/2-100p} {period})
+* Two slow reset chips of 187.5 ns cover the bias start-up, then two at the
+* chip rate, as in the decision bench.
+VCLK clk_slow 0 pulse(0 {vdd} {tstart} 100p 100p {tslow/2-100p} {tslow} {nslow})
+VCLK_FAST clk_s clk_slow pulse(0 {vdd} {tfast} 100p 100p {period/2-100p} {period})
 RCLK clk_s clk 50
-VRST rst_n 0 pwl(0 0 {tstart+nreset*period+2n} 0 {tstart+nreset*period+2.1n} {vdd})
+VRST rst_n 0 pwl(0 0 {tfast+nreset*period+2n} 0 {tfast+nreset*period+2.1n} {vdd})
 
 * CHIP STREAM
 VAMP amp 0 pwl(0 {amplitude_1}
@@ -47,13 +52,15 @@ XDUT vdd 0 inp inn vthp vthn clk code frame da db norcel
 XLDA da 0 cap_cmim w=3.6u l=3.6u
 XLDB db 0 cap_cmim w=3.6u l=3.6u
 
-.tran 0.2n {tstop}
+.tran 0.2n {tstop} 0 1n
 .save v(xdut.xcore.outp) v(xdut.xcore.outn)
 
 .control
 * XSPICE drops trtol to 1 whenever an A device is present, which triples the
-* run time. 7 is the default that the analog-only benches run with.
-set xtrtol=7
+* run time. 3 matches the trtol option of the analog-only benches. At 7 the
+* output moved by up to 0.9 % against reltol = 1e-4, because the sampled
+* charge depends on how finely the simulator follows the PSB edge.
+set xtrtol=3
 run
 wrdata linearity.dat v(xdut.xcore.outp) v(xdut.xcore.outn)
 echo "period = $&period" > linearity.times

@@ -37,20 +37,31 @@ Rframe frame_source frame 100
 Xphases vdd 0 clk code frame ps psb pc pcb pip pipb pin pinb pr prb cmp cmpb phases
 
 * SWITCH LOADS
-XLS1N quiet_sample ps quiet_sample 0 sg13_lv_nmos w=2u l=0.13u ng=1
-XLS1P quiet_sample psb quiet_sample well sg13_lv_pmos w=4u l=0.13u ng=1
-XLS2N quiet_sample ps quiet_sample 0 sg13_lv_nmos w=2u l=0.13u ng=1
-XLS2P quiet_sample psb quiet_sample well sg13_lv_pmos w=4u l=0.13u ng=1
+XLS1N quiet_sample ps quiet_sample 0 sg13_lv_nmos w=1u l=0.13u ng=1
+XLS1P quiet_sample psb quiet_sample well sg13_lv_pmos w=2u l=0.13u ng=1
+XLS2N quiet_sample ps quiet_sample 0 sg13_lv_nmos w=1u l=0.13u ng=1
+XLS2P quiet_sample psb quiet_sample well sg13_lv_pmos w=2u l=0.13u ng=1
 XLCN quiet_low pc quiet_low 0 sg13_lv_nmos w=1u l=0.13u ng=1
 XLCP quiet_low pcb quiet_low well sg13_lv_pmos w=1u l=0.13u ng=1
-XLIPN quiet_low pip quiet_low 0 sg13_lv_nmos w=1u l=0.13u ng=1
-XLIPP quiet_low pipb quiet_low well sg13_lv_pmos w=1u l=0.13u ng=1
-XLINN quiet_low pin quiet_low 0 sg13_lv_nmos w=1u l=0.13u ng=1
-XLINP quiet_low pinb quiet_low well sg13_lv_pmos w=1u l=0.13u ng=1
-XLR1N quiet_low pr quiet_low 0 sg13_lv_nmos w=24u l=0.13u ng=8
-XLR1P quiet_low prb quiet_low well sg13_lv_pmos w=4u l=0.13u ng=2
+XLIPN quiet_low pip quiet_low 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
+XLIPP quiet_low pipb quiet_low well sg13_lv_pmos w=0.5u l=0.13u ng=1
+XLINN quiet_low pin quiet_low 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
+XLINP quiet_low pinb quiet_low well sg13_lv_pmos w=0.5u l=0.13u ng=1
 XLR2N quiet_low pr quiet_low 0 sg13_lv_nmos w=24u l=0.13u ng=8
 XLR2P quiet_low prb quiet_low well sg13_lv_pmos w=4u l=0.13u ng=2
+
+* RESET LOAD
+* One reset switch of the correlator clears a 10 pF load. A bench switch
+* charges the load to 120 mV in the second half of chips 7 and 12, so PR of
+* frame chips 8 and 13 starts from the highest level the loads reach.
+XLR1N load pr 0 0 sg13_lv_nmos w=24u l=0.13u ng=8
+XLR1P load prb 0 well sg13_lv_pmos w=4u l=0.13u ng=2
+XLOAD load 0 cap_cmim w=81.6u l=81.6u
+Vcharge_level charge_level 0 0.12
+Vcharge charge_gate 0 pwl(
++ 0 0 {7.55*tchip} 0 {7.55*tchip+0.1n} {vdd} {7.9*tchip} {vdd} {7.9*tchip+0.1n} 0
++ {12.55*tchip} 0 {12.55*tchip+0.1n} {vdd} {12.9*tchip} {vdd} {12.9*tchip+0.1n} 0 )
+XLCHARGE load charge_gate charge_level 0 sg13_lv_nmos w=24u l=0.13u ng=8
 
 * COMPARATOR CLOCK LOADS
 * The clock gates of each comparator (two PMOS tails and 2u of reset NMOS)
@@ -71,7 +82,7 @@ XLD3 quiet_low cmpb quiet_low 0 sg13_lv_nmos w=2u l=0.13u ng=1
 
 .tran 20p {16*tchip+3n}
 .save v(vdd) v(clk) v(ps) v(psb) v(pc) v(pcb) v(pip) v(pipb) v(pin) v(pinb)
-.save v(pr) v(prb) v(cmp) v(cmpb) i(vphases)
+.save v(pr) v(prb) v(cmp) v(cmpb) v(load) i(vphases)
 
 .control
 run
@@ -293,6 +304,23 @@ let cmp_end_ns = (off_time[108] - t_chip)*1e9
 let pr_start_ns = (on_time[128] - t_chip)*1e9
 let pr_end_ns = (off_time[128] - t_chip)*1e9
 
+* RESET RESIDUAL
+* The load level 150 ps before PR falls through 90 % in frame chips 8 and 13,
+* ahead of the switch's own charge injection, which is common to both loads.
+let residual_max = 0
+foreach k 8 13
+  let index = 120 + $k
+  let t_on = on_time[index]
+  let level = 1
+  if pulsed[index] gt 0
+    let t_end = t_on
+    meas tran t_end when v(pr)=$&v_high fall=1 from=$&t_on > /dev/null
+    let t_end = t_end - 150p
+    meas tran level find v(load) at=$&t_end > /dev/null
+  end
+  let residual_max = residual_max + (abs(level) - residual_max)*(abs(level) gt residual_max)
+end
+
 * SUPPLY
 * Ten chips, two of them frame chips.
 let t_from = chip_start[4]
@@ -312,6 +340,10 @@ let supply_ua = -supply*1e6
 print chip_ns nonoverlap_ns edge_ps
 print ps_start_ns ps_end_ns pi_start_ns pi_end_ns
 print cmp_start_ns cmp_end_ns pr_start_ns pr_end_ns
+let cmp_width_ns = cmp_end_ns - cmp_start_ns
+let pr_width_ns = pr_end_ns - pr_start_ns
+let reset_residual_uv = residual_max*1e6
+print cmp_width_ns pr_width_ns reset_residual_uv
 print steering_errors frame_errors sequence_errors failures supply_ua
 .endc
 .end

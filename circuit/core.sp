@@ -11,7 +11,11 @@ XCMPA VDD VSS OUTP OUTN VTHP VTHN CMP CMPB DA comparator
 XCMPB VDD VSS OUTN OUTP VTHP VTHN CMP CMPB DB comparator
 
 * REFERENCE DECOUPLING
-* 1 pF on each reference holds it through the comparators' kickback.
-XDTHP VTHP VSS cap_cmim w=25.8u l=25.8u
-XDTHN VTHN VSS cap_cmim w=25.8u l=25.8u
+* Two 1 pF units on each reference. Both comparators kick the same reference
+* nodes, and with one unit each the trip points at the core sat 0.8 to 1.3 mV
+* below those of a lone comparator on 1 pF.
+XDTHP1 VTHP VSS cap_cmim w=25.8u l=25.8u
+XDTHP2 VTHP VSS cap_cmim w=25.8u l=25.8u
+XDTHN1 VTHN VSS cap_cmim w=25.8u l=25.8u
+XDTHN2 VTHN VSS cap_cmim w=25.8u l=25.8u
 .ends core

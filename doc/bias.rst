@@ -59,7 +59,8 @@ drives SU to VDD and the injector XMS3 draws current from the PMOS diode node
 VGP into the XM1B and XM1 stack. The loop then regenerates. Once VGN rises,
 XMS2 pulls SU below 1.3 mV while VCN sits at least 0.3 V higher, so XMS3 is
 off by far more than a threshold. The pull-up has its gate on VCN and draws
-at most 0.47 uA once the loop runs (ff_hot, 85 C).
+at most 0.47 uA once the loop runs at the locked corners (ff_hot, 85 C), and
+0.50 uA at the ff_hot_wcs crossing (doc/crossings.rst).
 
 Sizes
 -----
@@ -242,7 +243,7 @@ Design notes
   planted fault still fails it at ss_cold and -40 C (100 %).
 * Mismatch is not part of the IB budget. The runs
   ``signoff sim signoff/norcel.toml bias --corner ff_hot --samples 3 --at temp=85``
-  and the same at ss_cold and -40 C give a sigma of 0.13 and 0.18 uA. One
-  ss_cold sample gave 7.95 uA, just outside 20 %. The corner margin of about
-  2 % does not cover a 3 sigma draw, so the 20 % limit holds at the nominal
-  corners only.
+  and the same at ss_cold and -40 C gave a sigma of 0.13 and 0.18 uA, and
+  30 samples a corner (doc/margins.rst) put several samples outside 20 %.
+  The corner margin of about 2 % does not cover a 3 sigma draw, so the 20 %
+  limit holds at the nominal corners only.

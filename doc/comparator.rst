@@ -44,7 +44,7 @@ VDD     Supply, 1.08 to 1.32 V
 VSS     Ground
 INP     Signal input, positive (a 10 pF load of the correlator)
 INN     Signal input, negative
-REFP    Reference, positive (V_th above REFN, common mode about 20 mV)
+REFP    Reference, positive (V_th above REFN, common mode 36 mV)
 REFN    Reference, negative
 CMP     Evaluate, high for about 2 ns (second-stage tail and precharge)
 CMPB    Complement of CMP (first-stage tails and reset switches)
@@ -119,34 +119,49 @@ drives INP and INN through 1 kOhm onto 10 pF cap_cmim loads, and REFP and REFN
 through 1 kOhm onto 1 pF cap_cmim decoupling. CMP and CMPB are pulses with
 100 ps edges behind 50 ohm, and Q is loaded with 20 fF and an inverter. The
 comparator evaluates every 15.625 ns, as in reset. The threshold is found by
-ramping the input by 0.25 mV per evaluation with REFP - REFN = 24 mV. The
-offset is the trip point with REFP = REFN = 20 mV. The delay runs from CMP at
-half supply to Q at half supply with 5 mV of overdrive, taken as the worse of
-the rising and falling decisions.
+ramping the input by 0.25 mV per evaluation with REFP = 48 mV and
+REFN = 24 mV, the core's reference, at signal common modes from 0 to 120 mV.
+The extracted core may end a period well above the schematic's common mode,
+so the range reaches 120 mV. The offset is the trip point with
+REFP = REFN = 36 mV and the signal at 36 mV. The delay runs from CMP at half
+supply to Q at half supply with 5 mV of overdrive, taken as the worse of the
+rising and falling decisions.
 
 =======================  =======  =======  =======
 Figure                   tt       ss_cold  ff_hot
 =======================  =======  =======  =======
-Threshold at 0 mV (mV)   23.16    23.16    23.15
-Threshold at 20 mV (mV)  22.91    22.91    22.91
-Threshold at 40 mV (mV)  22.66    22.66    22.40
-Threshold at 60 mV (mV)  22.41    22.66    22.15
-Worst error (%)          6.6      5.6      7.7
-Offset (mV)              -0.13    0.14     -0.11
-Delay, rise (ns)         0.94     1.20     0.77
-Delay, fall (ns)         1.06     1.38     0.85
-Supply, average (uA)     53.8     40.3     70.5
+Threshold at 0 mV (mV)   23.41    23.15    23.39
+Threshold at 36 mV (mV)  22.65    22.65    22.64
+Threshold at 60 mV (mV)  22.40    22.65    22.40
+Threshold at 90 mV (mV)  22.41    22.91    22.15
+Threshold at 120 mV (mV) 22.66    23.42    22.16
+Worst error (%)          6.7      5.6      7.7
+Offset (mV)              -0.13    0.13     -0.12
+Delay, rise (ns)         0.93     1.18     0.76
+Delay, fall (ns)         1.05     1.36     0.84
+Supply, average (uA)     52.7     39.3     69.3
 Idle current (nA)        2.8      1.8      38.8
-REFP kickback, pp (mV)   43       30       60
-INP kickback, pp (mV)    7.2      5.1      9.9
+REFP kickback, pp (mV)   42       29       59
+INP kickback, pp (mV)    7.3      5.2      10.0
+CPU time (s)             109      102      107
 =======================  =======  =======  =======
+
+The threshold stays within 7.7 % of V_th from 0 to 120 mV at every corner,
+inside the 10 % budget. It falls by about 0.75 mV from 0 to 36 mV at every
+corner, and above 60 mV it rises again at ss_cold (23.42 mV at 120 mV) and
+keeps falling at ff_hot. The CPU time is user plus system time of
+one run (bash ``time``). An earlier version of the bench held the reference at
+20 mV and swept the signal from 0 to 60 mV. It gave 22.2 to 23.2 mV and an
+offset of -0.13 to 0.14 mV over the three corners.
 
 The supply figure is for one evaluation every chip. At one evaluation per
 127 chips it falls to about 0.4 uA at tt. The idle current is the average over
-the last 100 ns of a pause of about 320 ns after the last evaluation. At
+the last 100 ns of a pause of about 310 ns after the last evaluation. At
 ff_hot it is leakage.
 
-Mismatch was run with ``--samples 5`` at tt and at ss_cold.
+Mismatch was first run with ``--samples 5`` at tt and at ss_cold, with the
+reference at 20 mV. doc/margins.rst has 30 samples at every corner with the
+reference at 36 mV.
 
 ========  =========================================  ===================
 Corner    Offsets of the five samples (mV)           Sigma (mV)
@@ -159,6 +174,66 @@ The thresholds move with each sample's offset (18.4 to 26.2 mV at tt across
 the common-mode range), and the spread over common mode stays within 1.1 mV
 in every sample. The second sample's offset exceeds the 5 mV overdrive of the
 delay test at both corners, so Q does not toggle and its delay reads 999.
+
+Threshold at the core
+---------------------
+
+Both comparators of the core share the decoupling on VTHP and VTHN, so the
+references take the kickback of two comparators at once. bench/threshold.sp
+measures the trip points of DA and DB on the core subcircuit itself, biased by
+a bias instance, with VTHP = 48 mV and VTHN = 24 mV through 1 kOhm and
+INP - INN = 50 mV about 0.2 V through 1 kOhm. Every phase input is a pulse
+source with 100 ps edges behind 50 ohm, timed as the phase generator times it
+at tt. The loads move only by the correlator's own shares.
+
+- A reset chip clears both loads. Then 52 shares onto C_L- (PIN) set OUTN near
+  25 mV.
+- 150 shares onto C_L+ (PIP) ramp OUTP by about 0.34 mV a chip near the trip.
+  Both comparators evaluate in each of the last 76 chips, where the
+  differential runs from about 10 to 35 mV.
+- The same sequence follows with the loads exchanged for DB.
+
+bench/threshold.py reads OUTP and OUTN (``v(xdut.outp)``, ``v(xdut.outn)``)
+1 ns into each evaluation chip, before the CMP edge, and DA and DB 12 ns into
+it. The trip point is the mean of the differentials of the last evaluation
+that reads low and the first that reads high, and the common mode is taken at
+the same two evaluations. ``stray_decisions`` counts evaluations after the
+trip where the tested latch reads low and evaluations where the other latch
+reads high. A window in which the differential does not rise, or the latch
+does not go from low to high, makes the script fail.
+
+Each row compares the trip point with the comparator bench's threshold at
+36 mV from the table above (the common-mode slope there is about 0.01 mV per
+mV, so the 1 mV difference in common mode does not matter). The figures come
+from ``signoff sim signoff/norcel.toml threshold --corner CORNER`` on the
+schematic.
+
+=========================  =======  =======  =======
+Figure                     tt       ss_cold  ff_hot
+=========================  =======  =======  =======
+Trip point of DA (mV)      22.76    22.70    22.90
+Trip point of DB (mV)      22.75    22.70    22.90
+Common mode at trip (mV)   37.2     37.1     35.5
+Against the bench (mV)     +0.11    +0.05    +0.26
+Step at the trip (mV)      0.34     0.33     0.34
+Reference kickback (mV)    63       45       85
+Stray decisions            0        0        0
+CPU time (s)               146      136      151
+=========================  =======  =======  =======
+
+The reference kickback is the larger peak-to-peak swing of VTHP and VTHN in
+one evaluation. The CPU time is ngspice's analysis time (``rusage all``).
+
+With one 1 pF unit on each reference (the first cut) the same bench gave
+trip points of 21.74 and 21.74 mV at tt, 21.69 and 21.36 mV at ss_cold, and
+21.86 and 21.86 mV at ff_hot, 0.8 to 1.3 mV below the comparator bench, with
+75 to 141 mV of kickback. We attribute the shift to the comparator that is
+far from its trip. It resolves hard in one direction, and its reference pair
+couples unequal charge into VTHP and VTHN. In one tt evaluation VTHN rose
+53 mV against 47 mV on VTHP, which lowers the reference difference that the
+deciding comparator sees. Each reference now has two units of cap_cmim at
+25.8 um (2 pF), and every trip point lies within 0.3 mV of the comparator
+bench.
 
 Failures met
 ------------
@@ -173,16 +248,19 @@ Failures met
   the set and reset nodes depended on the stored state. At ff_hot that gave a
   systematic offset of 2.84 mV toward the held value. Inverters between the
   second stage and a NOR latch removed it (-0.11 mV).
+* With one 1 pF unit on each reference, the trip points at the core sat up to
+  1.3 mV below the comparator bench's threshold (ss_cold, DB), because both
+  comparators kick the shared references unequally. A second unit on each
+  reference brought them within 0.3 mV.
 
 Open points
 -----------
 
-* The offset sigma (2.3 to 2.6 mV from five samples) is close to the 3 mV
-  budget. Five samples give only a rough figure.
-* The threshold sits about 1.1 mV below V_th at equal common mode at every
+* The threshold sits about 1.35 mV below V_th at equal common mode at every
   corner. We attribute this to the reference pair, whose 1 pF nodes rise by
   20 to 30 mV in common mode during an evaluation and lower its
-  transconductance, but no run has isolated it.
-* The reference nodes see 30 to 60 mV of common-mode kickback on 1 pF, and
-  comparators A and B share them in the core. More decoupling on VTHP and
-  VTHN would reduce both this and the threshold shift.
+  transconductance, but no run has isolated it. The model takes the measured
+  threshold, not V_th.
+* The threshold bench runs on the schematic. On the extracted core the
+  loads' common mode at the trip will follow the plate-A parasitic, and the
+  comparator bench covers up to 120 mV for that reason.

@@ -87,3 +87,137 @@ the review. The plan was fixed as below before the first circuit was written.
      - minor
      - Budget corrected. Still far below the 15 mV margin.
      - the model's noise parameter from .noise (pending)
+
+Review of the drawn core
+------------------------
+
+The first cut met its transistor rows on the schematic. Before the core was
+drawn, one reviewer who had no part in the plan read the specification, the
+updated plan, the work package for the drawn core, the locked limits and the
+circuit as built. The reviewer worked cases by hand through what breaks once
+the core is drawn and extracted and once the CPU budget applies. Nothing was
+simulated. The review of the first cut's runs added the first four rows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 30 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - One decision run cost about 3 CPU minutes at tt and a clean-clone CI
+       run 146 CPU minutes. A CI machine may have two cores and must finish
+       in 120 minutes, and the extracted core, its configuration, the model,
+       the flow and their faults are still to come.
+     - serious
+     - FIX_COST
+     - the comparison runs in doc/simulation.rst, the CPU figures that
+       .ci/run prints
+   * - At ss_cold and 128 Mchip/s PR ends with PS and lasts 0.45 ns, so the
+       loads are not cleared and DA and DB rise before the decision.
+     - serious
+     - FIX_PR
+     - phases bench at both chip rates and every corner, ``make records-128``
+       (doc/phases.rst)
+   * - Both comparators kick one 1 pF capacitor on each reference, about
+       twice what the comparator bench sees, and no run measured the
+       threshold with both comparators on the references.
+     - moderate
+     - FIX_DECOUPLING
+     - threshold bench at tt, ss_cold and ff_hot (doc/comparator.rst)
+   * - The measurement scripts lived in model/, which is meant for the model,
+       and circuit/norcel.sp did not include its blocks, so a deck ran only
+       through signoff.
+     - minor
+     - Each script sits beside its deck in bench/, and circuit/norcel.sp
+       includes bias.sp, phases.sp and core.sp.
+     - pytest, every bench
+   * - At 1.5 CPU minutes a decision run, the locked rows and the faults'
+       reruns need about 147 CPU minutes before DRC, builds and pytest, and
+       the target was set at tt although 22 of the 41 decision runs are at
+       ss_cold or ff_hot.
+     - serious
+     - At most 1.2 CPU minutes a decision run at the slowest corner, fault
+       reruns counted, and .ci/run prints each bench's CPU share and the
+       whole.
+     - the CPU table and total that .ci/run prints
+   * - The layout fault would stay uncaught: norcel.toml has no LVS and
+       signoff builds nothing, so a patch to layout/core.py leaves the clean
+       GDS in place. One C_L+ unit moved to OUTN shifts the output by only
+       about 4 mV, which no decision row notices.
+     - serious
+     - The fault sits in core.toml with ``build = "make layout"``, which
+       writes the GDS to a path inside the project copy, and
+       ``fails = "lvs"``.
+     - the faults check of core.toml
+   * - reltol = 1e-3, the setting that halves the cost, once stopped with a
+       time step too small at the reference node, where kickback is largest
+       at ff_hot. Checking tt and ss_cold at stimulus 1 and 3 leaves out the
+       runs most likely to void.
+     - serious
+     - The chosen options are compared against reltol = 1e-4 with gear at all
+       three corners, stimulus 1 to 3 with one mismatch sample, a linearity
+       run and every block bench.
+     - the comparison table in doc/simulation.rst
+   * - Unequal coupling of plate A to the steering lines adds charge to one
+       load on every share. 1 fF more to PIP than to PIPB gives about 2.7 mV
+       a period, and 60 um of plate A beside PIN about -14 mV, which with the
+       worst comparator sample leaves the off-peak case about 4 mV from
+       -V_th. A 1 % load mismatch moves the output only about 0.3 mV.
+     - serious
+     - The four steering devices form a mirrored quad at C_C, plate A is
+       short and shielded by VSS, PIP, PIPB and PIN, PINB run mirror-symmetric
+       about it, and the extracted coupling of plate A to each line is
+       reported with the PIP-side and PIN-side totals within 0.5 fF.
+     - doc/layout.rst, corner_decision and core_decision on the extracted
+       core
+   * - bench/startup.sp loaded the bias with the bare correlator, so the
+       start-up row could never run on the extracted core.
+     - minor
+     - The start-up and bias benches load the bias with the whole core, every
+       control line idle.
+     - startup row on the extracted core
+   * - The end-of-period common mode moves about 3.5 mV per fF on plate A and
+       can pass 60 mV at ss_cold, while the comparator bench covered signal
+       common modes of 0 to 60 mV with the reference at 20 mV.
+     - moderate
+     - The comparator bench also runs with the reference at the core's
+       common mode and the signal common mode up to 120 mV, and the
+       reference common mode is recentred on the extracted tt run, V_th
+       unchanged.
+     - comparator bench at every corner (doc/comparator.rst), doc/layout.rst
+   * - The window budget said that the plate-A parasitic lowers the gain. It
+       raises the shared charge slightly and mainly lifts the common mode and
+       the leak (a^63 from 0.73 to about 0.69 at 10 fF).
+     - minor
+     - The layout notes compare the extracted common mode and leak with the
+       schematic.
+     - doc/layout.rst
+   * - Dummy capacitors with a floating top plate add devices in LVS, and
+       OUTP, OUTN and plate A would lose their names in the extracted
+       netlist, so the benches' probes would find nothing.
+     - minor
+     - Both plates of every dummy are tied to VSS, and OUTP, OUTN and plate A
+       are labelled on metal in the top cell.
+     - LVS of core.toml, every bench that probes OUTP and OUTN on the
+       extracted core
+   * - The plan named code offset 126 as the worst off-peak case at 1.8 mV.
+       With chip n of the stream carrying code chip n + k, the model ranks
+       offset 1 first (1.77 mV), then 56 and 126.
+     - minor
+     - The ranking is quoted from model/window.py, which writes
+       bench/offsets.inc.
+     - tests/test_window.py (a stale table fails)
+   * - Different solver options in norcel.toml and core.toml would run
+       corner_decision and core_decision on the same core with different
+       solvers.
+     - minor
+     - Both configurations carry the same [spice] options.
+     - signoff/norcel.toml and signoff/core.toml
+   * - At ss_cold with a 150 mV input plate A starts PI near 0.28 V, not
+       120 mV as the levels table said.
+     - minor
+     - The levels table gives 0.3 V. The NMOS side of each steering gate
+       still conducts there, and the PMOS side takes over above it.
+     - linearity row at 150 mV at every corner

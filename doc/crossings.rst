@@ -1,0 +1,156 @@
+Crossings
+=========
+
+The three corners of the locked limits pair slow transistors with a low
+supply, cold and worst-case passives (ss_cold), and fast transistors with a
+high supply, heat and best-case passives (ff_hot). A block can also fail where
+the specification's ranges combine the other way. We ran each block's
+shortest bench once at the crossings below, outside CI. Every figure here
+comes from the schematic.
+
+bench/crossings.toml includes the locked limits, adds the crossing corners
+and lists the block benches with the [spice] options of signoff/norcel.toml.
+``make crossings`` runs all of them. It sits outside signoff/, so CI never
+runs it.
+
+=============  =======  ======  ===========  ================
+Corner         Process  Supply  Temperature  Resistors and
+                                             capacitors
+=============  =======  ======  ===========  ================
+ss_cold_high   ss       1.32 V  -40 C        wcs
+ff_hot_low     ff       1.08 V  85 C         bcs
+ss_cold_bcs    ss       1.08 V  -40 C        bcs
+ff_hot_wcs     ff       1.32 V  85 C         wcs
+ff_cold_high   ff       1.32 V  -40 C        bcs
+ss_hot_low     ss       1.08 V  85 C         wcs
+sf_cold        sf       1.08 V  -40 C        typical
+sf_hot         sf       1.08 V  85 C         typical
+fs_cold        fs       1.08 V  -40 C        typical
+fs_hot         fs       1.08 V  85 C         typical
+=============  =======  ======  ===========  ================
+
+The budgets are those of the architecture's block table: IB within 20 % of
+10 uA, a start-up branch below 1 % of IB once the loop runs, a comparator
+threshold within 10 % of V_th over the loads' common-mode range and a
+decision within 1.5 ns at 5 mV overdrive, and for the phase generator a
+non-overlap of at least 0.3 ns and edges of at most 150 ps.
+
+Bias
+----
+
+Command: ``signoff sim bench/crossings.toml bias --corner CORNERS -j 2``, where
+CORNERS is the list of the ten corners above, separated by commas (the
+CROSSINGS variable of the Makefile). The runs were made in two groups, the
+first eight corners and then ff_cold_high and ss_hot_low.
+IB and the bias supply current are means over 35 to 40 us after a 10 us
+supply ramp, and the pull-up current is that of XMS1A at 40 us.
+
+============  =================  ===================  =============
+Corner        IB                 Bias supply current  Pull-up
+============  =================  ===================  =============
+ss_cold_high  8.35 uA (-16.5 %)  8.40 uA              0.048 uA
+ff_hot_low    11.62 uA (+16.2 %) 11.85 uA             0.23 uA
+ss_cold_bcs   11.02 uA (+10.2 %) 10.95 uA             0.0001 uA
+ff_hot_wcs    8.80 uA (-12.0 %)  9.32 uA              0.50 uA
+ff_cold_high  11.71 uA (+17.1 %) 12.09 uA             0.36 uA
+ss_hot_low    8.35 uA (-16.5 %)  8.37 uA              0.040 uA
+sf_cold       9.61 uA (-3.9 %)   9.59 uA              0.015 uA
+sf_hot        9.70 uA (-3.0 %)   9.80 uA              0.11 uA
+fs_cold       9.79 uA (-2.1 %)   9.78 uA              0.021 uA
+fs_hot        9.84 uA (-1.6 %)   9.95 uA              0.12 uA
+============  =================  ===================  =============
+
+Every crossing lies inside the 20 % budget, between 8.35 and 11.71 uA, so
+the extremes stay those of the locked corners (8.22 and 11.75 uA in
+doc/bias.rst). IB follows the rsil corner rather than the transistors: ss
+with best-case resistors gives 11.02 uA and ff with worst-case resistors
+8.80 uA. The pull-up draws the most at ff_hot_wcs (0.50 uA), where VCN is
+lowest (0.29 V). It takes supply current only and does not reach IB.
+
+Start-up
+--------
+
+Command: ``signoff sim bench/crossings.toml startup --corner CORNERS -j 2``.
+The startup row of the locked limits sets the temperature to -40 and 85 C,
+so each crossing ran at both, and the sf and fs corners at -40 and 85 C each
+ran twice with the same result.
+
+============  ==================  ==================  ================
+Corner        settle_error_pct    ib_final_ua         Start-up branch
+              at -40 C / 85 C     at -40 C / 85 C     (% of IB, worst)
+============  ==================  ==================  ================
+ss_cold_high  5.9e-7 / 4.9e-7     8.35 / 8.46         1.8e-9
+ff_hot_low    3.0e-7 / 1.6e-7     11.57 / 11.62       5.2e-6
+ss_cold_bcs   1.2e-7 / 1.8e-7     11.02 / 11.16       5.8e-11
+ff_hot_wcs    1.4e-8 / 4.2e-7     8.73 / 8.80         2.8e-5
+ff_cold_high  1.0e-7 / 8.7e-8     11.71 / 11.75       7.7e-6
+ss_hot_low    1.5e-7 / 7.1e-8     8.22 / 8.35         1.1e-9
+sf            4.5e-8 / 2.8e-7     9.61 / 9.70         9.7e-9
+fs            5.8e-8 / 7.4e-8     9.79 / 9.84         9.5e-7
+============  ==================  ==================  ================
+
+The row (at most 10 %) holds at every crossing, with 5.9e-7 % at worst.
+
+Comparator
+----------
+
+Command: ``signoff sim bench/crossings.toml comparator --corner CORNERS -j 2``.
+The bench is described in doc/comparator.rst. The threshold range covers the
+signal common modes of 0 to 120 mV with the reference at 36 mV.
+
+============  ===============  ===========  ======  =====  ======
+Corner        Threshold range  Worst error  Offset  Delay  Supply
+============  ===============  ===========  ======  =====  ======
+ss_cold_high  22.34 to 23.33   6.9 %        0.09    0.90   69.4
+ff_hot_low    22.45 to 23.46   6.5 %        -0.08   1.14   44.1
+ss_cold_bcs   22.43 to 23.20   6.5 %        -0.11   1.36   39.3
+ff_hot_wcs    22.37 to 23.62   6.8 %        0.12    0.84   69.4
+ff_cold_high  22.05 to 23.28   8.1 %        0.10    0.74   82.8
+ss_hot_low    22.94 to 23.44   4.4 %        0.18    1.55   33.5
+sf_cold       22.17 to 24.17   7.6 %        -0.12   1.25   47.7
+sf_hot        22.21 to 24.23   7.5 %        -0.07   1.38   41.2
+fs_cold       22.41 to 23.43   6.6 %        -0.12   1.15   41.9
+fs_hot        22.69 to 23.45   5.5 %        -0.10   1.31   35.9
+============  ===============  ===========  ======  =====  ======
+
+Thresholds and offsets are in mV, the delay (the worse of rise and fall) in
+ns, and the supply (one evaluation every chip) in uA. Every crossing meets
+the threshold budget, with 8.1 % at worst (ff_cold_high, 120 mV).
+
+The decision misses its 1.5 ns budget at ss_hot_low, where the falling
+decision takes 1.55 ns (rising 1.37 ns). We list it and did not mend it.
+
+- The decision still completes, because CMP lasts 2.55 ns at ss, 1.08 V and
+  85 C (below).
+- In a scratch run at ss_hot_low, the second stage fired 1.14 ns after CMP
+  and the SR latch and output driver took the other 0.43 ns. A fall needs one
+  NOR stage more than a rise. Doubling the output NMOS and the PMOS of the NOR
+  that drives it gained only 0.08 ns (1.49 ns), too little to be worth a
+  change to a block that is being drawn.
+- A faster first stage needs wider tails, which raise the offset, and the
+  offset sigma is already at its budget at ff_hot (doc/margins.rst).
+
+The decision is fastest at ff_cold_high (0.74 ns), which is also where CMP is
+shortest (1.19 ns), so it fits there too.
+
+Phase generator
+---------------
+
+The phase generator was first run at three crossings with an earlier cut of
+circuit/phases.sp, starting from ss_cold or ff_hot with
+``signoff sim signoff/norcel.toml phases --corner CORNER`` and the ``--at``
+setting below, at 64 Mchip/s:
+
+==================== ========= =========== ======= ============ =======
+Case                 ``--at``  Non-overlap Edge    CMP          Supply
+==================== ========= =========== ======= ============ =======
+ss, 1.08 V, 85 C     temp=85   0.798 ns    131 ps  1.86 to 4.41 19.8 uA
+ff, 1.32 V, -40 C    temp=-40  0.352 ns    64 ps   0.81 to 2.00 26.7 uA
+ff, 1.08 V, 85 C     vdd=1.08  0.583 ns    97 ps   1.28 to 3.33 21.9 uA
+==================== ========= =========== ======= ============ =======
+
+The shortest dead time is found with the ff models at -40 C and the longest
+edges with the ss models at 85 C.
+
+The run of the phase generator's own bench at the crossings above waits for
+the final circuit/phases.sp. ``make crossings`` runs it as its last step.

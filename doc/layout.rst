@@ -1,0 +1,246 @@
+Layout of the core
+==================
+
+The core (the correlator and both comparators) is drawn by one script,
+``layout/core.py``, with KLayout's Python module and the kit's SG13_dev
+PCells. ``make layout`` writes ``build/layout/core.gds`` and
+``make layout-plot`` draws ``doc/layout.png`` from it.
+``signoff run signoff/core.toml`` checks the drawn core: DRC in the kit's
+KLayout deck, LVS against ``circuit/core.sp``, capacitance-only extraction,
+the core_decision row on the extracted netlist and the layout fault.
+
+.. image:: layout.png
+
+Floorplan
+---------
+
+The devices sit in one strip at the bottom: a PMOS row with the VDD rail
+above it, a channel of Metal3 tracks, and an NMOS row with the VSS rail below
+it. From the left the strip holds the followers, their current sources around
+the mirror diode, the plate-B switches, the front end between the two reset
+switches, the input stages of comparators A and B, and the reference
+decoupling (two 25.8 um cap_cmim units on each of VTHP and VTHN). Below the
+VSS rail, under each input stage, sits that comparator's second stage and SR
+latch. The load array lies above the strip.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Drawn as
+   * - C_L+ and C_L-
+     - 32 units of cap_cmim 20.3 um in 4 rows of 8 columns ordered ABBAABBA,
+       so both centroids fall on the centre, in a ring of 28 dummy units
+       whose plates are both on VSS. Each active column has a TopMetal2
+       strap to its TopMetal1 bus below the array.
+   * - Front end
+     - XSAP, the PMOS steering pair (XIPP, XINP), the NMOS steering pair
+       (XIPN, XINN), XSAN and C_C (cap_cmim 5.7 um) stacked on one axis,
+       mirror-symmetric about plate A
+   * - Followers
+     - Each of XMFP and XMFN split in two halves of two fingers, placed ABBA.
+       The XMFP halves have a well each, the two XMFN halves share one, and
+       every well is tied to the source of its follower by one ntap1.
+   * - Current sources
+     - XMCP and XMCN in halves of five fingers, placed ABBA around XMD1 and
+       XMD2
+   * - Comparator input stage
+     - XMSP and XMSN in halves of three fingers placed ABBA left of the
+       axis of the comparator, with XMRP and XMRN placed the same way
+       mirrored right of it. The tails sit at both ends and the first-stage latch and
+       reset below the pairs.
+   * - Second stage and latch
+     - Every NMOS above its PMOS partner in one column, the P side left of
+       the same axis and the N side mirrored right of it. XM2T is drawn as
+       two 1.5 um halves, one on each side, and the output driver sits
+       beside the latch.
+
+Plate A runs up the axis of the front end as the middle diffusion column of
+the four stacked devices, so the PIP and PIN sides (and PIPB and PINB) are
+mirror images of each other down to the diffusion. It rises to the top plate
+of C_C through one via stack, and a Metal3 plate on VSS lies between that
+rise and the gate lines of XIPN, XINN and XSAN. Every switched gate line
+leaves the front end sideways, one to each side.
+
+Routing
+-------
+
+Each pin of the PMOS row drops to its track on Metal2 and each pin of the
+NMOS row rises to it on Metal4, so the two rows never compete for a column.
+Tracks are packed left to right, except in the comparators. A comparator is
+placed mirror-symmetric about its own axis, with the P side of every stage
+left of it and the N side right of it. first_n and first_p take fixed tracks
+between the VSS and VDD tracks and swap tracks at the axis, so each sees the
+same neighbours over the same length.
+
+The second stage and latch are not routed through the channel. A gate or
+drain shared by an NMOS and the PMOS under it is one Metal1 column across a
+gap of 2.6 um, neighbours in a row that share a node (second_p,
+second_tail, hold_top, hold_n_top) are joined by a Metal1 jumper across
+their diffusions, and the remaining nets run on Metal2 beside the pins or on
+three lines in the gap. set_n and reset_n swap levels at the axis. The inputs
+first_p and first_n come down from the main channel on Metal2 through the
+VSS rail.
+
+The ports, OUTP, OUTN and PA are labelled in the top cell:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Labels
+     - Metal
+   * - VDD, VSS, PIP, PIPB, PIN, PINB, DA, DB
+     - Metal1
+   * - CMP
+     - Metal2
+   * - INP, INN, IB, VTHP, VTHN, PS, PSB, PC, PCB, PR, PRB, CMPB, OUTP, OUTN
+     - Metal3 (their track)
+   * - PA
+     - TopMetal1
+
+Results
+-------
+
+Figures come from the extracted layout unless a column says schematic.
+``signoff run signoff/core.toml`` passed (SIGNOFF PASS) with no DRC error, an
+LVS match of all devices and ports, and the layout fault caught by LVS. It
+gave the area of 56,986 um2 (285.8 by 199.4 um). LVS needed no change to the
+schematic.
+
+Wiring capacitance was read with ``signoff extract signoff/core.toml core``
+and ``python3 layout/wiring.py``, which sums every extracted capacitor on a
+net, to ground and to other nets alike. The schematic estimates were removed
+from circuit/correlator.sp when the core was drawn.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Removed estimate (fF)
+     - Extracted (fF)
+   * - OUTP
+     - 40
+     - 163.9
+   * - OUTN
+     - 40
+     - 146.0
+   * - PA (plate A)
+     - 5
+     - 3.50
+   * - PB (plate B)
+     - 8
+     - 13.9
+   * - SFP
+     - 3
+     - 35.8
+   * - SFN
+     - 3
+     - 25.0
+
+About two thirds of the load wiring goes to VSS, most of it the fringe of
+each unit's top plate to its own bottom plate. The wiring adds about 1.5 % to
+each 10 pF load, and the two loads differ by 18 fF, or 0.2 %.
+
+.. list-table:: Coupling of plate A to the steering lines
+   :header-rows: 1
+
+   * - Line
+     - Coupling (fF)
+   * - PIP
+     - 0.0507
+   * - PIPB
+     - 0.0524
+   * - PIN
+     - 0.0507
+   * - PINB
+     - 0.0524
+   * - PIP side (PIP and PIPB)
+     - 0.1031
+   * - PIN side (PIN and PINB)
+     - 0.1031
+   * - Difference
+     - 0.0000 (limit 0.5)
+
+Plate A couples 0.27 fF to each of OUTP and OUTN and 0.12 fF to each of PS
+and PSB (same command).
+
+Plate A's 3.5 fF lowers the leak factor only slightly. With
+a = C_L / (C_L + C_C + C_pA), C_C = 50 fF and the loads' own wiring included,
+a^63 is 0.72 against 0.73 with no plate parasitic. What the parasitic mainly
+moves is the loads' common mode. ``python3 layout/common_mode.py`` reads both
+loads just before the decision from the run folders of the signoff run and
+of ``signoff sim signoff/norcel.toml decision --corner ss_cold,ff_hot --at
+stimulus=1 --samples 0``, which runs the schematic core:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Schematic OUTP - OUTN (mV)
+     - Schematic common mode (mV)
+     - Extracted OUTP - OUTN (mV)
+     - Extracted common mode (mV)
+     - Extracted wrong
+   * - ss_cold, in phase
+     - 55.86
+     - 20.30
+     - 62.35
+     - 31.65
+     - 0
+   * - ff_hot, in phase
+     - 55.70
+     - 20.81
+     - 60.19
+     - 29.95
+     - 0
+   * - ss_cold, offset 1
+     - not run
+     - not run
+     - -1.81
+     - 32.06
+     - 0
+   * - ff_hot, offset 1
+     - not run
+     - not run
+     - -2.05
+     - 30.19
+     - 0
+
+The extracted core ends a period 9 to 11 mV higher in common mode than the
+schematic, about 3 mV per fF of plate A, and its in-phase output is 4.5 to
+6.5 mV larger. The reference common mode in bench/decision.sp (36 mV) was
+chosen on the schematic.
+
+Comparator B only has to stay low in core_decision, so we also ran the
+anti-phase stream on the extracted core with ``signoff sim signoff/core.toml
+decision --corner ss_cold,tt --at stimulus=2``. DB rose with OUTP - OUTN at
+-61.67 mV (ss_cold) and -61.63 mV (tt), and DA stayed low.
+
+The four extracted runs took 16.2 and 20.6 CPU minutes in two whole runs of
+``signoff run signoff/core.toml`` on a shared machine (user and system time,
+with DRC, LVS, extraction and the fault), 4 to 5 CPU minutes a decision run. The schematic command above
+took 11.7 CPU minutes for its four runs (two at 128 Mchip/s). Both are well
+over the 1.2 CPU minutes that the budget allows a decision run.
+
+Design failures
+---------------
+
+- The first core had its comparators routed through the channel of the
+  strip like every other block. Their second-stage and latch nodes carried 6 to
+  28 fF of wiring each (set_n 26 fF), the second stage did not resolve
+  before CMP fell at ss_cold, and DA stayed low with 58 mV in phase
+  (``signoff sim signoff/core.toml decision --corner ss_cold --at stimulus=1``).
+  We moved the second stage and latch into the column block below the VSS
+  rail, which brought set_n to 5.8 fF and hold_n to 8 fF, and DA rises.
+- In the packed channel first_n ran beside PS and PSB (5 fF to each) and
+  first_n and first_p met the tails and CMPB over different lengths, which
+  shifted the comparator's threshold. We kept the correlator's switched
+  lines out of the comparators and placed and routed each comparator
+  mirror-symmetric with twisted pairs. first_n and first_p now carry
+  23.3 and 23.2 fF, and their couplings to each neighbour differ by at most
+  0.25 fF.
+- Plate A coupled 0.63 fF to OUTN against 0.28 fF to OUTP while the OUTN bus
+  ran 1 um above C_C. We raised the array by 8 um, and the two now differ by
+  0.01 fF.
+- Two ntap1 taps in one follower well came closer than the 1.5 um nBuLay
+  spacing (NBL.b). Each well now has one tap.

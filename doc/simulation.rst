@@ -1,0 +1,154 @@
+Simulation cost
+===============
+
+The whole-circuit benches (decision and linearity) run the bias, the phase
+generator, the correlator and both comparators as transistors, and the
+sequencer and pattern source in Icarus under d_cosim. Nearly all the CPU time
+goes into evaluating the PSP devices, once per Newton iteration, so the cost
+of a run is its number of Newton iterations times the number of transistors.
+The iterations come from the timepoints, and those sit almost entirely at the
+phase generator's edges and at the switch transients that follow them. Every
+figure on this page is from the schematic.
+
+Cost figures
+------------
+
+We give CPU time as user plus system time of the whole command, from
+``/usr/bin/time``. The machine is shared by four workers, and the same run
+took between 0.85 and 1.3 ms of CPU time per Newton iteration depending on
+the load, so every comparison below was made within one batch, and we also
+give the Newton iterations (ngspice ``rusage all``), which do not depend on
+the load.
+
+The attempts were made on copies of the signoff run folder of
+``signoff sim build/cost.toml decision --corner CORNER --at stimulus=1 --at mchips=64 --samples 0``,
+where build/cost.toml is a scratch copy of signoff/norcel.toml. In each copy
+the ``.option`` line, the ``.tran`` line, ``set xtrtol`` or a cell was
+changed, ``rusage all`` was added after ``run``, and the deck was run with
+``ngspice -b run.sp``. The output is ``vout_mv`` of bench/decision.py on the
+copy's traces, against the same design at reltol = 1e-4 with gear and
+xtrtol = 7. Attempts on the first 600 ns stopped the transient there.
+
+Attempts
+--------
+
+On the first cut (24 reset chips, phase generator as first built, 2 pF of
+reference decoupling not yet in the core), stimulus 1 at tt:
+
+============================================ ======= ========== ========== ===============
+Setting                                      CPU s   Timepoints Iterations vout_mv (error)
+============================================ ======= ========== ========== ===============
+reltol 1e-4, gear (reference)                226     41,338     (1)        55.679
+reltol 1e-4, gear, first 600 ns              79.3    18,378     67,417
+chgtol 1e-13, first 600 ns                   47.5    7,938      34,646
+reltol 1e-3, first 600 ns                    45.9    7,432      30,921
+chgtol 1e-12, first 600 ns                   19.6    3,902      18,698
+reltol 1e-3                                  86      24,510     93,701     55.548 (-0.24 %)
+reltol 1e-3, maximum step 1 ns               79      18,259     81,441     55.565 (-0.20 %)
+reltol 1e-3, maximum step 0.5 ns             80      19,617     83,930     55.321 (-0.64 %)
+reltol 1e-3, maxord 3                        88      24,510     93,701     55.548 (-0.24 %)
+reltol 1e-3, 12 reset chips                  91      22,009     82,896     55.544 (-0.24 %)
+chgtol 1e-13                                 95      25,036     99,588     55.502 (-0.32 %)
+chgtol 3e-13                                 69      17,597     71,435     55.999 (+0.57 %)
+chgtol 1e-12                                 59      14,967     60,532     55.368 (-0.56 %)
+============================================ ======= ========== ========== ===============
+
+(1) Not counted. Timepoints include the rejected ones. The CPU times of this
+table were taken under a lighter load than those below. The error does not
+fall steadily as the settings tighten, and the same setting gave -0.20 % and
+-0.64 % with two maximum steps, so a single run at one corner shows little.
+
+Three quarters of the timepoints were steps under 50 ps. In a normal chip at
+reltol = 1e-4 there were about 240, in ten bursts at the edges of CLK, PI, PC,
+PS and the dead-time cells, and about 60 in between at the 0.2 ns maximum
+step that the print step sets. A reset chip took about 390, because both
+comparators fire and PR runs in every one of them.
+
+The loose runs were then compared chip by chip with the reference. The error
+builds up share by share, and it is fixed when PS opens: the sampled
+difference between the plates differed by up to 0.8 mV out of 100 mV. The
+plates float at about 0.75 V once the sample switches open, so the PMOS
+channel charge moves them by about 200 mV, and the small signal-dependent part
+of that charge sets the gain to within a few per cent. It depends on how
+finely the simulator follows the PSB edge, and at ss_cold also on how well it
+follows the slow settling of the plates through the weak sample switches
+during PS.
+
+Changes to the phase generator and the benches, each in one batch against
+the design before it, at reltol = 1e-3 with gear:
+
+======================================================= ========== ================================
+Change                                                  Iterations Effect
+======================================================= ========== ================================
+New frame logic, PS and PSB drivers 1u / 2u (tt)        80,093     -0.55 % against its reference
+Same, PS and PSB drivers 1.5u / 3u (tt)                 81,090     -0.04 %
+PI two gates after PC, two slow and four fast reset     63,304     -0.04 % (tt), 73 s
+chips, maximum step 1 ns in the benches (tt)
+Frame chain of seven stages, 8-transistor latches (tt)  62,206     60.9 s against 67.7 s
+Two slow and two fast reset chips (tt)                  58,156     55 s
+Same (ff_hot)                                           65,054     61.6 s, -0.38 %
+Delay cells with a fast second stage (ff_hot)           75,386     reverted
+Internal gates at L = 0.25u (ff_hot)                    68,587     reverted
+CLK edges of 200 ps in the bench (ff_hot)               62,408     -0.19 % in the design itself
+Maximum step 2 ns (ff_hot)                              65,169     none
+PSB two gates behind PS (ff_hot)                        67,403     -0.17 %, against -0.38 %
+PSB driver 3u / 6u, no lag (ff_hot)                     64,508     -0.67 %
+======================================================= ========== ================================
+
+abstol = 1e-10, vntol = 1e-5, itl4 = 30 and bypass = 1 left the iterations
+within 1 %. The dead-time cells with a fast second stage made sharper edges on
+their outputs, which cost more than the shorter tails saved.
+
+The slow reset chips are the largest single saving. The bias needs about
+330 ns to settle at ss_cold, which took 24 reset chips at the chip rate. The
+benches now clock two reset chips of 187.5 ns and then two at the chip rate,
+so every reset chip still compares and resets, and the bias has the same
+time to start. The first period stayed clean (see below).
+
+On the final design, which is the one of doc/phases.rst, the accuracy at
+reltol = 1e-3 with xtrtol = 7 still depended on the corner:
+
+=========================================== ========== ======== ======== ========
+Setting (xtrtol in the deck)                Iterations tt       ss_cold  ff_hot
+=========================================== ========== ======== ======== ========
+reltol 1e-4, gear, xtrtol 7 (reference)     137,289    56.587   55.805   55.694
+reltol 1e-3, xtrtol 7                       63,753     -0.02 %  +0.42 %  -0.40 %
+reltol 1e-3, xtrtol 7, asymmetric cells     63,753     .        +0.86 %  .
+reltol 1e-3, chgtol 5e-15, xtrtol 7         77,384     +0.05 %  -0.36 %  +0.11 %
+reltol 1e-4, xtrtol 70                      66,489     .        +0.86 %  .
+reltol 1e-4, xtrtol 35                      81,027     .        -0.37 %  .
+reltol 1e-3, xtrtol 5                       69,764     .        +0.22 %  .
+reltol 1e-3, xtrtol 4                       76,112     .        +0.45 %  -0.16 %
+reltol 1e-3, xtrtol 3                       82,995     .        +0.06 %  +0.06 %
+reltol 1e-3, xtrtol 2                       92,249     -0.10 %  -0.06 %  +0.07 %
+=========================================== ========== ======== ======== ========
+
+The iterations are those of ss_cold, and the reference's those of ff_hot.
+The asymmetric cells were a trial of dead-time cells that are slow in one
+direction only, and the errors of the rows below it are against that design's
+own reference (56.611, 55.861 and 55.703 mV). reltol = 1e-4 with xtrtol = 70
+gave the same answer as reltol = 1e-3 with xtrtol = 7, so the error comes from
+the time steps, not from the Newton tolerance. From xtrtol = 3 down the error
+stayed within 0.1 % at every corner, and above it it jumped between -0.4 and
++0.9 %.
+
+Chosen settings
+---------------
+
+signoff/norcel.toml sets ``reltol=1e-3 method=gear trtol=3`` in [spice], and
+the whole-circuit decks ``set xtrtol=3`` because XSPICE otherwise drops trtol
+to 1. The decks print every 0.2 ns with a maximum step of 1 ns.
+
+COMPARISON
+
+COST
+
+The goal of 1.2 CPU minutes a decision run is not met. The design changes and
+the slower reset clock took the reference setting from about 230 to about 140
+CPU seconds, and reltol = 1e-3 with xtrtol = 3 takes about 60 % of that. The
+remaining gap is the sampling described above: at xtrtol = 7 a run needs about
+64,000 iterations, or 55 to 80 CPU seconds, but moves the output by up to
+0.9 %. Sampling the bottom plate first, with its own earlier PSB line to the
+plate B switches, would make the sampled charge independent of the plate
+levels and should let the looser setting keep the answer. That switch belongs
+to the correlator.
