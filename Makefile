@@ -29,12 +29,13 @@ sim: rtl
 	$(SIM) decision --corner tt --at stimulus=1,2,3,4,5 --at mchips=64 --samples 0
 
 # CHECKS
-test: rtl pytest signoff pending
+test: rtl layout pytest signoff pending
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl layout
+	signoff run signoff/core.toml
 	signoff run $(CONFIG)
 
 pending:
@@ -47,6 +48,8 @@ records: rtl
 	$(SIM) bias --corner tt,ss_cold,ff_hot --at temp=-40,27,85
 	$(SIM) comparator --corner tt,ss_cold,ff_hot
 	$(SIM) phases --corner tt,ss_cold,ff_hot --at mchips=64,128
+	$(SIM) threshold --corner tt,ss_cold,ff_hot
+	$(SIM) followers --corner tt,ss_cold,ff_hot
 	$(SIM) decision --corner tt --at stimulus=1 --at bridge_delay=0.3n,50p --at mchips=64 --samples 0
 	$(SIM) linearity --corner tt --at amplitude_2=0.02
 	$(SIM) linearity --corner tt,ss_cold,ff_hot

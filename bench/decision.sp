@@ -10,7 +10,9 @@ Norcel decision testbench
 .param tfast={tstart+nslow*tslow}
 .param offset={stimulus==3 ? offset_3 : stimulus==4 ? offset_4 : stimulus==5 ? offset_5 : 0}
 .param polarity={stimulus==2 ? 0 : 1}
-.param vcm=0.2 vthcm=0.036 vth=0.024
+* The reference common mode sits at the extracted core's typical load level
+* at the end of a period (30.7 mV at tt), V_th unchanged.
+.param vcm=0.2 vthcm=0.031 vth=0.024
 
 * The first rising edge after RST_N rises starts chip 0 of the first period.
 * The decision is latched by CMP in chip 0 of the next period.
@@ -59,6 +61,7 @@ XLDB db 0 cap_cmim w=3.6u l=3.6u
 * charge depends on how finely the simulator follows the PSB edge.
 set xtrtol=3
 run
+rusage time
 wrdata decision.dat v(xdut.xcore.outp) v(xdut.xcore.outn) v(da) v(db) i(vdd)
 echo "period = $&period" > decision.times
 echo "tchip0 = $&tchip0" >> decision.times

@@ -8,7 +8,9 @@ Norcel linearity testbench
 .param nslow=2 tslow=187.5n nreset=1
 .param tfast={tstart+nslow*tslow}
 .param amplitude_1=0.02 amplitude_2=0.06 amplitude_3=0.1 amplitude_4=0.15
-.param vcm=0.2 vthcm=0.036 vth=0.024
+* The reference common mode sits at the extracted core's typical load level
+* at the end of a period (30.7 mV at tt), V_th unchanged.
+.param vcm=0.2 vthcm=0.031 vth=0.024
 
 * One in-phase period at each amplitude, back to back after reset. The
 * amplitude steps between chip 126's sample and chip 0's.
@@ -62,6 +64,7 @@ XLDB db 0 cap_cmim w=3.6u l=3.6u
 * charge depends on how finely the simulator follows the PSB edge.
 set xtrtol=3
 run
+rusage time
 wrdata linearity.dat v(xdut.xcore.outp) v(xdut.xcore.outn)
 echo "period = $&period" > linearity.times
 echo "tchip0 = $&tchip0" >> linearity.times

@@ -116,7 +116,9 @@ compose frame_bits values 0 1 1 1 0 0 0 0 1 0 0 0 0 1 0 0
 * Each window starts where its line is idle. Every crossing is searched only
 * once a level or an extreme shows that it exists, so no measurement fails. An
 * edge that cannot be found, a runt pulse for one, counts as 1 ns. The search
-* for the trailing edge starts no earlier than halfway through the pulse.
+* for the trailing edge starts no earlier than halfway through the pulse. Both
+* ends of an edge are searched from before it, since with reltol = 1e-3 a fast
+* edge can pass from below 50 % to above 90 % in one time step.
 set highs = ( ps pc pip pin cmp pr )
 set lows = ( psb pcb pipb pinb cmpb prb )
 compose offsets values 0 0 0.25 0.25 0.25 0 0
@@ -196,10 +198,10 @@ foreach n 1 2 3 4 5 6
             let last = 0
             if up gt 0
               meas tran first when v($line)=$&v_low rise=1 from=$&t_before > /dev/null
-              meas tran last when v($line)=$&v_high rise=1 from=$&middle > /dev/null
+              meas tran last when v($line)=$&v_high rise=1 from=$&t_before > /dev/null
             else
               meas tran first when v($line)=$&v_high fall=1 from=$&t_before > /dev/null
-              meas tran last when v($line)=$&v_low fall=1 from=$&middle > /dev/null
+              meas tran last when v($line)=$&v_low fall=1 from=$&t_before > /dev/null
             end
             let edge = last - first
           end

@@ -16,8 +16,8 @@ XLOAD vdd 0 inp inn ib_load vthp vthn 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd da db 
 Vicm icm 0 0.2
 Rinp icm inp 1k
 Rinn icm inn 1k
-Vthp vthp_s 0 0.048
-Vthn vthn_s 0 0.024
+Vthp vthp_s 0 0.043
+Vthn vthn_s 0 0.019
 Rthp vthp_s vthp 1k
 Rthn vthn_s vthn 1k
 
@@ -27,6 +27,7 @@ Rthn vthn_s vthn 1k
 
 .control
 run
+rusage time
 wrdata startup_trace.txt i(vib) @n.xdut.xms3.nsg13_lv_nmos[ids]
 .endc
 

@@ -170,7 +170,8 @@ a^63 is 0.72 against 0.73 with no plate parasitic. What the parasitic mainly
 moves is the loads' common mode. ``python3 layout/common_mode.py`` reads both
 loads just before the decision from the run folders of the signoff run and
 of ``signoff sim signoff/norcel.toml decision --corner ss_cold,ff_hot --at
-stimulus=1 --samples 0``, which runs the schematic core:
+stimulus=1 --at mchips=64 --samples 0``, which runs the schematic core. Both
+used the solver options of norcel.toml (reltol=1e-3 method=gear trtol=3).
 
 .. list-table::
    :header-rows: 1
@@ -182,45 +183,50 @@ stimulus=1 --samples 0``, which runs the schematic core:
      - Extracted common mode (mV)
      - Extracted wrong
    * - ss_cold, in phase
-     - 55.86
-     - 20.30
-     - 62.35
-     - 31.65
+     - 55.85
+     - 20.27
+     - 62.55
+     - 31.56
      - 0
    * - ff_hot, in phase
-     - 55.70
-     - 20.81
-     - 60.19
-     - 29.95
+     - 55.66
+     - 20.76
+     - 59.95
+     - 29.67
      - 0
    * - ss_cold, offset 1
      - not run
      - not run
-     - -1.81
-     - 32.06
+     - -1.80
+     - 31.96
      - 0
    * - ff_hot, offset 1
      - not run
      - not run
-     - -2.05
-     - 30.19
+     - -2.04
+     - 29.91
      - 0
 
 The extracted core ends a period 9 to 11 mV higher in common mode than the
-schematic, about 3 mV per fF of plate A, and its in-phase output is 4.5 to
-6.5 mV larger. The reference common mode in bench/decision.sp (36 mV) was
-chosen on the schematic.
+schematic, about 3 mV per fF of plate A, and its in-phase output is 4.3 to
+6.7 mV larger. The reference common mode of the decision and linearity
+benches was chosen on the schematic at 36 mV. It is now recentred on the
+extracted core's typical end-of-period level, 30.7 mV in the anti-phase tt
+run below, as VTHP = 43 mV and VTHN = 19 mV, with V_th still 24 mV. The
+threshold bench and the comparator bench keep their reference at 36 mV,
+within the common-mode range over which the comparator bench holds the
+threshold (doc/comparator.rst).
 
 Comparator B only has to stay low in core_decision, so we also ran the
 anti-phase stream on the extracted core with ``signoff sim signoff/core.toml
 decision --corner ss_cold,tt --at stimulus=2``. DB rose with OUTP - OUTN at
--61.67 mV (ss_cold) and -61.63 mV (tt), and DA stayed low.
+-61.86 mV (ss_cold) and -61.66 mV (tt), and DA stayed low.
 
-The four extracted runs took 16.2 and 20.6 CPU minutes in two whole runs of
-``signoff run signoff/core.toml`` on a shared machine (user and system time,
-with DRC, LVS, extraction and the fault), 4 to 5 CPU minutes a decision run. The schematic command above
-took 11.7 CPU minutes for its four runs (two at 128 Mchip/s). Both are well
-over the 1.2 CPU minutes that the budget allows a decision run.
+The whole ``signoff run signoff/core.toml``, with its four decision runs,
+DRC, LVS, extraction and the fault, took 8.8 CPU minutes (user and system
+time), about 2.1 CPU minutes a decision run. The two schematic runs above
+took 3.3 CPU minutes, 1.7 a run. Both are over the 1.2 CPU minutes that the
+budget allows a decision run.
 
 Design failures
 ---------------
