@@ -5,7 +5,7 @@ import sys
 from collections import defaultdict
 from pathlib import Path
 
-ANALYSIS = re.compile(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)", re.MULTILINE)
+ANALYSIS = re.compile(r"^ngspice CPU seconds: ([0-9.eE+-]+)", re.MULTILINE)
 
 
 def bench_of(log, top):
@@ -44,9 +44,9 @@ def main(argv):
     print(f"{'configuration':<24} {'bench':<16} {'runs':>5} {'CPU min':>8} {'share':>6}")
     for key in sorted(seconds.keys() | runs.keys(), key=lambda k: -seconds[k]):
         share = 100 * seconds[key] / total if total else 0.0
-        note = f"  ({missing[key]} runs printed no analysis time)" if missing[key] else ""
+        note = f"  ({missing[key]} runs printed no CPU time)" if missing[key] else ""
         print(f"{key[0]:<24} {key[1]:<16} {runs[key]:>5} {seconds[key] / 60:>8.2f} {share:>5.1f}%{note}")
-    print(f"ngspice analysis time of all runs: {total / 60:.2f} CPU minutes")
+    print(f"ngspice runs under build/signoff: {total / 60:.2f} CPU minutes")
     return 0
 
 

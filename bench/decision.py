@@ -28,10 +28,11 @@ def figures(traces, times):
     da = int(value_at(traces["da"], sample) > threshold)
     db = int(value_at(traces["db"], sample) > threshold)
 
-    # Both latches must read neither from the first reset compare until the decision
+    # Both latches must read neither through the judged period. Before chip 0
+    # they may still hold their power-up state until the reset chips compare.
     held_high = 0
     for name in ("da", "db"):
-        _, level = window(traces[name], period / 2, decide)
+        _, level = window(traces[name], chip0, decide)
         held_high += int(level.max() > threshold)
 
     wrong = int((da, db) != EXPECTED[stimulus] or held_high > 0)

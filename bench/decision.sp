@@ -56,12 +56,15 @@ XLDB db 0 cap_cmim w=3.6u l=3.6u
 
 .control
 * XSPICE drops trtol to 1 whenever an A device is present, which triples the
-* run time. 3 matches the trtol option of the analog-only benches. At 7 the
+* run time. 2 matches the trtol option of the analog-only benches. At 7 the
 * output moved by up to 0.9 % against reltol = 1e-4, because the sampled
-* charge depends on how finely the simulator follows the PSB edge.
-set xtrtol=3
+* charge depends on how finely the simulator follows the PSB edge, and at 3
+* one mismatch run at ff_hot stopped with a time step too small.
+set xtrtol=2
 run
-rusage time
+* ngspice reports only wall time, so its own CPU time is read from /proc
+* for the CPU table that CI prints.
+shell python3 -c "import os; p = os.getppid(); s = open('/proc/%d/stat' % p).read(); s = s if 'ngspice' in s.split(')')[0] else open('/proc/%s/stat' % s.rsplit(')', 1)[1].split()[1]).read(); f = s.rsplit(')', 1)[1].split(); print('ngspice CPU seconds:', (int(f[11]) + int(f[12])) / os.sysconf('SC_CLK_TCK'))"
 wrdata decision.dat v(xdut.xcore.outp) v(xdut.xcore.outn) v(da) v(db) i(vdd)
 echo "period = $&period" > decision.times
 echo "tchip0 = $&tchip0" >> decision.times

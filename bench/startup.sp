@@ -27,7 +27,9 @@ Rthn vthn_s vthn 1k
 
 .control
 run
-rusage time
+* ngspice reports only wall time, so its own CPU time is read from /proc
+* for the CPU table that CI prints.
+shell python3 -c "import os; p = os.getppid(); s = open('/proc/%d/stat' % p).read(); s = s if 'ngspice' in s.split(')')[0] else open('/proc/%s/stat' % s.rsplit(')', 1)[1].split()[1]).read(); f = s.rsplit(')', 1)[1].split(); print('ngspice CPU seconds:', (int(f[11]) + int(f[12])) / os.sysconf('SC_CLK_TCK'))"
 wrdata startup_trace.txt i(vib) @n.xdut.xms3.nsg13_lv_nmos[ids]
 .endc
 

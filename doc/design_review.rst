@@ -111,20 +111,29 @@ simulated. The review of the first cut's runs added the first four rows.
        in 120 minutes, and the extracted core, its configuration, the model,
        the flow and their faults are still to come.
      - serious
-     - FIX_COST
+     - Solver options reltol = 1e-3, gear and trtol (and xtrtol) 3, a 1 ns
+       maximum step, two slow reset chips of 187.5 ns and two at the chip
+       rate in place of 24, and a phase generator with fewer edges a chip.
+       A decision run fell from about 3.8 to about 2.4 CPU minutes on the
+       extracted core, so the 1.2-minute budget is still missed and stands
+       in signoff/pending with its attempts in doc/simulation.rst.
      - the comparison runs in doc/simulation.rst, the CPU figures that
        .ci/run prints
    * - At ss_cold and 128 Mchip/s PR ends with PS and lasts 0.45 ns, so the
        loads are not cleared and DA and DB rise before the decision.
      - serious
-     - FIX_PR
+     - CMP starts from the end of PI, CMP and PR are timed by their own chain
+       of long-channel stages inside a window that FRAME opens, and PI of
+       chip 0 waits for PR. PR lasts about 3.5 ns at ss_cold at both rates.
      - phases bench at both chip rates and every corner, ``make records-128``
        (doc/phases.rst)
    * - Both comparators kick one 1 pF capacitor on each reference, about
        twice what the comparator bench sees, and no run measured the
        threshold with both comparators on the references.
      - moderate
-     - FIX_DECOUPLING
+     - Two 1 pF units on each reference. With one, the trip points at the
+       core sat 0.8 to 1.3 mV below the comparator bench (DB at ss_cold
+       -1.29 mV); with two they lie within 0.26 mV of it.
      - threshold bench at tt, ss_cold and ff_hot (doc/comparator.rst)
    * - The measurement scripts lived in model/, which is meant for the model,
        and circuit/norcel.sp did not include its blocks, so a deck ran only

@@ -53,7 +53,7 @@ off first, while the PMOS half still holds the plate to its follower, so the
 NMOS channel charge goes back to the follower. The PMOS half then sets the
 sampled charge alone. At tt and ss_cold the NMOS half barely conducts at the
 plate level anyway, and at ff_hot the lag raised the in-phase output from
-54.2 to 55.7 mV, in line with the other corners.
+54.2 to 55.7 mV, in line with the other corners (doc/simulation.rst).
 
 We measure every non-overlap on the pair, so a switch counts as on from the
 earlier 50 % crossing of its two gate lines until the later one.
@@ -182,10 +182,37 @@ with the [spice] options of signoff/norcel.toml. Times are in ns within the
 chip, and PI ends after the next rising edge. In chip 8, a frame chip, PI
 starts after PR. Every run had zero steering, frame and sequence errors. The
 budget is a non-overlap of at least 0.3 ns, edges of at most 150 ps, CMP
-covering the comparator's decision (1.38 ns at ss_cold with 5 mV of overdrive,
+covering the comparator's decision (1.36 ns at ss_cold with 5 mV of overdrive,
 doc/comparator.rst), and PR clearing the loads to a few uV.
 
-RESULTS_TABLE
+Phases and supply:
+
+======= ====== =========== ====== ============ ============ =========
+Corner  Mchip  Non-overlap Edge   PS           PI           Supply
+======= ====== =========== ====== ============ ============ =========
+tt      64     0.503 ns    90 ps  0.90 to 8.10 8.80 to 0.23 24.4 uA
+ss_cold 64     0.624 ns    113 ps 1.23 to 8.25 9.16 to 0.35 20.6 uA
+ff_hot  64     0.396 ns    79 ps  0.73 to 8.02 8.63 to 0.17 30.7 uA
+tt      128    0.503 ns    91 ps  0.90 to 4.20 6.51 to 0.23 48.6 uA
+ss_cold 128    0.517 ns    114 ps 1.23 to 4.34 7.33 to 0.35 40.8 uA
+ff_hot  128    0.394 ns    79 ps  0.73 to 4.12 6.11 to 0.17 60.9 uA
+======= ====== =========== ====== ============ ============ =========
+
+Frame pulses in chip 8. The CMP and PR times and the residual do not depend
+on the chip rate, since the chain is timed from the end of PI:
+
+======= ========================== ========================== ========
+Corner  CMP (width)                PR (width)                 Residual
+======= ========================== ========================== ========
+tt      0.78 to 2.09 ns (1.31 ns)  2.67 to 5.81 ns (3.14 ns)  1.6 uV
+ss_cold 1.19 to 2.68 ns (1.49 ns)  3.33 to 6.81 ns (3.48 ns)  10.0 uV
+ff_hot  0.57 to 1.80 ns (1.24 ns)  2.33 to 5.39 ns (3.06 ns)  1.1 uV
+======= ========================== ========================== ========
+
+CMP covers the comparator's decision with 0.13 ns to spare at ss_cold, 0.26 ns
+at tt (1.05 ns) and 0.40 ns at ff_hot (0.84 ns). The residual is from 120 mV.
+At 128 Mchip/s PI of chip 0 starts 0.5 ns after PR ends at ss_cold and lasts
+0.85 ns. At 64 Mchip/s PI starts at its usual time, well after PR.
 
 The crossings of process, supply and temperature are recorded in
 doc/crossings.rst.
@@ -197,14 +224,35 @@ chips in ten rather than one in 127.
 The whole circuit at 128 Mchip/s, from
 ``make records-128`` (``signoff sim signoff/norcel.toml decision --corner ss_cold,ff_hot --at stimulus=1,2,3 --at mchips=128 --samples 0``):
 
-RECORDS_128
+============= =========== ======== ======= ==== ==== =========== ========
+Corner        Stimulus    vout_mv  wrong   DA   DB   held_high   Power
+============= =========== ======== ======= ==== ==== =========== ========
+ss_cold       1           60.951   1       1    0    2           0.137 mW
+ss_cold       2           -60.359  1       0    1    2           0.137 mW
+ss_cold       3           -1.792   1       0    0    2           0.137 mW
+ff_hot        1           60.804   0       1    0    0           0.247 mW
+ff_hot        2           -60.297  0       0    1    0           0.247 mW
+ff_hot        3           -2.038   0       0    0    0           0.247 mW
+============= =========== ======== ======= ==== ==== =========== ========
+
+These runs are on the extracted core, which signoff/norcel.toml now uses, and
+with the [spice] options of doc/simulation.rst. Every decision is right, and
+the in-phase sums lie within 3 % of 64 Mchip/s on the same core (62.55 mV at
+ss_cold and 59.95 mV at ff_hot from
+``signoff sim signoff/norcel.toml decision --corner CORNER --at stimulus=1 --at mchips=64 --samples 0``). At ss_cold both
+latches came up high with the supply and were cleared by the first compare
+at 4.85 ns, after the held_high check of bench/decision.py had opened at half
+a chip (3.9 ns at 128 Mchip/s), so wrong reads 1. Every compare after that
+one held DA and DB low until the decision.
 
 Open points
 -----------
 
 - At 128 Mchip/s the frame chain does not fit the chip at ss and 1.08 V when
-  hot: with ``--corner ss_cold --at temp=85`` PR lasts 4.8 ns and PI of chip 0
-  would start after the next rising edge, so the bench reports -1. The long
+  hot: ``signoff sim build/cost.toml phases --corner ss_cold --at temp=85 --at mchips=128``,
+  a scratch copy of signoff/norcel.toml at reltol = 1e-4, gives a PR of
+  4.8 ns, and PI of chip 0 would start after the next rising edge, so the
+  bench reports -1. The long
   stages are 1.4 times slower there than at ss_cold, while the window between
   PI of chip 126 and the end of the chip does not grow. 64 Mchip/s passes
   there with 0.77 ns of non-overlap and 124 ps edges. The stretch row runs at
@@ -212,8 +260,11 @@ Open points
 - At ss_cold and 128 Mchip/s PR ends 10 uV above VSS from 120 mV, about 5 uV
   from the 60 mV that the loads reach in the decision bench. A wider reset
   NMOS in the correlator would shorten this.
-- CMP lasts 0.86 ns with the ff models at -40 C. The comparator decides there
-  faster than at ff_hot (0.85 ns), but no run has measured it.
+- CMP lasts 0.86 ns with the ff models at -40 C. The comparator has been
+  measured at ff_hot (0.84 ns) but not there.
+- At 128 Mchip/s the first compare after power-up ends later than half a chip
+  at ss_cold, which the held_high check of bench/decision.py counts as an
+  error (above). The check should open after the first compare.
 
 Failures met and fixes
 ----------------------

@@ -8,7 +8,7 @@ goes into evaluating the PSP devices, once per Newton iteration, so the cost
 of a run is its number of Newton iterations times the number of transistors.
 The iterations come from the timepoints, and those sit almost entirely at the
 phase generator's edges and at the switch transients that follow them. Every
-figure on this page is from the schematic.
+figure on this page is from the schematic unless it names the extracted core.
 
 Cost figures
 ------------
@@ -69,8 +69,8 @@ builds up share by share, and it is fixed when PS opens: the sampled
 difference between the plates differed by up to 0.8 mV out of 100 mV. The
 plates float at about 0.75 V once the sample switches open, so the PMOS
 channel charge moves them by about 200 mV, and the small signal-dependent part
-of that charge sets the gain to within a few per cent. It depends on how
-finely the simulator follows the PSB edge, and at ss_cold also on how well it
+of that charge sets the gain to within a few per cent. That part depends on
+how finely the simulator follows the PSB edge, and at ss_cold also on how well it
 follows the slow settling of the plates through the weak sample switches
 during PS.
 
@@ -82,7 +82,7 @@ Change                                                  Iterations Effect
 ======================================================= ========== ================================
 New frame logic, PS and PSB drivers 1u / 2u (tt)        80,093     -0.55 % against its reference
 Same, PS and PSB drivers 1.5u / 3u (tt)                 81,090     -0.04 %
-PI two gates after PC, two slow and four fast reset     63,304     -0.04 % (tt), 73 s
+PI two gates after PC, five slow and four fast reset    63,304     -0.04 % (tt), 73 s
 chips, maximum step 1 ns in the benches (tt)
 Frame chain of seven stages, 8-transistor latches (tt)  62,206     60.9 s against 67.7 s
 Two slow and two fast reset chips (tt)                  58,156     55 s
@@ -103,7 +103,10 @@ The slow reset chips are the largest single saving. The bias needs about
 330 ns to settle at ss_cold, which took 24 reset chips at the chip rate. The
 benches now clock two reset chips of 187.5 ns and then two at the chip rate,
 so every reset chip still compares and resets, and the bias has the same
-time to start. The first period stayed clean (see below).
+time to start. The first period stayed clean:
+``signoff sim signoff/norcel.toml linearity --corner tt --at amplitude_2=0.02``
+read 12.745 and 12.747 mV for the first two periods at 20 mV, on the extracted
+core, 0.02 % apart (the bound of design review finding 4 is 1 %).
 
 On the final design, which is the one of doc/phases.rst, the accuracy at
 reltol = 1e-3 with xtrtol = 7 still depended on the corner:
@@ -111,22 +114,22 @@ reltol = 1e-3 with xtrtol = 7 still depended on the corner:
 =========================================== ========== ======== ======== ========
 Setting (xtrtol in the deck)                Iterations tt       ss_cold  ff_hot
 =========================================== ========== ======== ======== ========
-reltol 1e-4, gear, xtrtol 7 (reference)     137,289    56.587   55.805   55.694
-reltol 1e-3, xtrtol 7                       63,753     -0.02 %  +0.42 %  -0.40 %
-reltol 1e-3, xtrtol 7, asymmetric cells     63,753     .        +0.86 %  .
+reltol 1e-4, gear, xtrtol 7 (reference)     156,045    56.587   55.805   55.694
+reltol 1e-3, xtrtol 7                       65,765     -0.02 %  +0.42 %  -0.40 %
+reltol 1e-3, xtrtol 7, asymmetric cells     63,753     not run  +0.86 %  not run
 reltol 1e-3, chgtol 5e-15, xtrtol 7         77,384     +0.05 %  -0.36 %  +0.11 %
-reltol 1e-4, xtrtol 70                      66,489     .        +0.86 %  .
-reltol 1e-4, xtrtol 35                      81,027     .        -0.37 %  .
-reltol 1e-3, xtrtol 5                       69,764     .        +0.22 %  .
-reltol 1e-3, xtrtol 4                       76,112     .        +0.45 %  -0.16 %
-reltol 1e-3, xtrtol 3                       82,995     .        +0.06 %  +0.06 %
+reltol 1e-4, xtrtol 70                      66,489     not run  +0.86 %  not run
+reltol 1e-4, xtrtol 35                      81,027     not run  -0.37 %  not run
+reltol 1e-3, xtrtol 5                       69,764     not run  +0.22 %  not run
+reltol 1e-3, xtrtol 4                       76,112     not run  +0.45 %  -0.16 %
+reltol 1e-3, xtrtol 3                       82,995     not run  +0.06 %  +0.06 %
 reltol 1e-3, xtrtol 2                       92,249     -0.10 %  -0.06 %  +0.07 %
 =========================================== ========== ======== ======== ========
 
-The iterations are those of ss_cold, and the reference's those of ff_hot.
-The asymmetric cells were a trial of dead-time cells that are slow in one
-direction only, and the errors of the rows below it are against that design's
-own reference (56.611, 55.861 and 55.703 mV). reltol = 1e-4 with xtrtol = 70
+The iterations are those of ss_cold. The asymmetric cells were a trial of
+dead-time cells that are slow in one direction only, and the errors of that
+row and the rows below it are against that design's own reference (56.611,
+55.861 and 55.703 mV). reltol = 1e-4 with xtrtol = 70
 gave the same answer as reltol = 1e-3 with xtrtol = 7, so the error comes from
 the time steps, not from the Newton tolerance. From xtrtol = 3 down the error
 stayed within 0.1 % at every corner, and above it it jumped between -0.4 and
@@ -139,16 +142,97 @@ signoff/norcel.toml sets ``reltol=1e-3 method=gear trtol=3`` in [spice], and
 the whole-circuit decks ``set xtrtol=3`` because XSPICE otherwise drops trtol
 to 1. The decks print every 0.2 ns with a maximum step of 1 ns.
 
-COMPARISON
+The comparison ran every decision case of the corner_decision row, one
+linearity run and every block bench, once with the chosen settings and once
+with reltol = 1e-4, gear and xtrtol = 7 in the whole-circuit decks, all on the
+schematic. The commands were
+``signoff sim build/chosen.toml decision --corner CORNER --at stimulus=S --at mchips=64 --samples 2``
+and the same with build/ref.toml, where build/chosen.toml is a copy of
+signoff/norcel.toml and build/ref.toml differs in its [spice] options and in
+decks that set xtrtol = 7. ``--samples 2`` also runs the nominal case, and
+signoff accepts no single sample, so each case has three runs. Sample 1:
 
-COST
+======= ======== ============ ============ =========== ========
+Corner  Stimulus Reference    Chosen       Change      Decision
+======= ======== ============ ============ =========== ========
+tt      1        56.606 mV    56.603 mV    -0.01 %     DA, both
+tt      2        -55.963 mV   -55.964 mV   0.00 %      DB, both
+tt      3        -1.606 mV    -1.609 mV    -0.004 mV   neither, both
+ss_cold 1        55.824 mV    55.905 mV    +0.15 %     DA, both
+ss_cold 2        -55.228 mV   -55.272 mV   +0.08 %     DB, both
+ss_cold 3        -1.594 mV    -1.583 mV    +0.012 mV   neither, both
+ff_hot  1        55.981 mV    55.899 mV    -0.15 %     DA, both
+ff_hot  2        -55.178 mV   -55.095 mV   -0.15 %     DB, both
+ff_hot  3        -1.752 mV    -1.748 mV    +0.004 mV   neither, both
+======= ======== ============ ============ =========== ========
+
+Over all 27 pairs (nominal, sample 1 and sample 2) the in-phase and
+anti-phase outputs moved by at most 0.18 % and the offset-1 outputs by at
+most 0.023 mV, every decision was right with both settings, and no run voided.
+
+Linearity at ss_cold (``signoff sim build/chosen.toml linearity --corner ss_cold``
+and build/ref.toml):
+
+========== ========= ========= ========= ========= ===========
+Setting    20 mV     60 mV     100 mV    150 mV    Deviation
+========== ========= ========= ========= ========= ===========
+Reference  11.380    33.590    55.805    83.564    0.0055 %
+Chosen     11.387    33.623    55.856    83.631    0.039 %
+========== ========= ========= ========= ========= ===========
+
+The outputs moved by 0.06 to 0.10 %.
+
+Block benches, ``signoff sim build/chosen.toml BENCH --corner CORNER`` and
+build/ref.toml at tt, ss_cold and ff_hot (startup at -40 and 85 C):
+
+=========== ===================================================================
+Bench       Largest change of any printed figure
+=========== ===================================================================
+bias        none (all 10 figures equal to five digits)
+followers   none
+comparator  offset -2.6 % of 0.12 mV (3 uV), delay -1.2 to -1.9 %, supply and
+            kickback within 0.3 %
+threshold   0.53 % (reference kickback), trip points within 0.26 %
+phases      edge +1.3 to +5.0 %, residual +2.3 to +4.7 %, times within 0.9 %
+startup     settle_error_pct stays below 1e-6 % (limit 10 %), IB unchanged
+=========== ===================================================================
+
+The first phases run with the chosen settings voided at tt: a 0.5u steering
+gate's 40 ps edge passed from below 50 % to above 90 % of VDD within one time
+step, so the search for its 90 % point, which started at the 50 % point,
+found nothing. The bench now searches both ends of an edge from before the
+edge, and both settings were rerun with it.
+
+Cost of one decision run, stimulus 1, each call's CPU time divided by its
+three runs, from the comparison above, which ran on a heavily loaded machine:
+
+======= =============== ============ =====
+Corner  Reference CPU s Chosen CPU s Ratio
+======= =============== ============ =====
+tt      162             106          0.65
+ss_cold 177             104          0.59
+ff_hot  165             108          0.65
+======= =============== ============ =====
+
+One nominal run at ss_cold with ``rusage all`` took 84,755 iterations and
+97 CPU seconds with the chosen settings, against 156,045 iterations and
+172 CPU seconds at reltol = 1e-4. The first cut took 231 CPU seconds at
+ss_cold on a lighter load.
+
+Since this work began the core has been drawn, and signoff/norcel.toml now
+runs it extracted. ``signoff sim signoff/norcel.toml decision --corner ss_cold --at stimulus=1 --at mchips=64 --samples 0``
+took 128 CPU seconds with 15,649 accepted timepoints (16,041 on the
+schematic), and tt and ff_hot took 160 and 147 CPU seconds with 16,480 and
+16,326, in one batch on a heavily loaded machine. The extracted core costs
+more per iteration than the schematic.
 
 The goal of 1.2 CPU minutes a decision run is not met. The design changes and
-the slower reset clock took the reference setting from about 230 to about 140
-CPU seconds, and reltol = 1e-3 with xtrtol = 3 takes about 60 % of that. The
+the slower reset clock took the reference setting from about 230 to about 170
+CPU seconds on a heavier load, and reltol = 1e-3 with xtrtol = 3 takes about
+60 % of that. The
 remaining gap is the sampling described above: at xtrtol = 7 a run needs about
 64,000 iterations, or 55 to 80 CPU seconds, but moves the output by up to
 0.9 %. Sampling the bottom plate first, with its own earlier PSB line to the
 plate B switches, would make the sampled charge independent of the plate
-levels and should let the looser setting keep the answer. That switch belongs
-to the correlator.
+levels, and we expect the looser setting to keep the answer then, but no run
+has tried it. That switch belongs to the correlator.

@@ -10,9 +10,9 @@ def write_log(top, config, bench, run, text):
 
 
 def test_sums_each_bench(tmp_path):
-    write_log(tmp_path, "norcel", "decision", "tt_1", "x\nTotal analysis time (seconds) = 60\n")
-    write_log(tmp_path, "norcel", "decision", "tt_2", "Total analysis time (seconds) = 30.5\n")
-    write_log(tmp_path, "norcel", "startup", "tt", "Total analysis time (seconds) = 2\n")
+    write_log(tmp_path, "norcel", "decision", "tt_1", "x\nngspice CPU seconds: 60\n")
+    write_log(tmp_path, "norcel", "decision", "tt_2", "ngspice CPU seconds: 30.5\n")
+    write_log(tmp_path, "norcel", "startup", "tt", "ngspice CPU seconds: 2\n")
     seconds, runs, missing = cpu.collect(tmp_path)
     assert seconds[("norcel", "decision")] == pytest.approx(90.5)
     assert seconds[("norcel", "startup")] == pytest.approx(2)

@@ -76,6 +76,18 @@ def test_latch_high_before_the_decision_is_wrong(tmp_path):
     assert result["wrong"] == 1
 
 
+def test_power_up_state_before_chip_0_is_not_judged(tmp_path):
+    write_case(tmp_path, stimulus=1, da=(0.0, 1.2))
+    traces = np.loadtxt(tmp_path / "decision.dat")
+    before = traces[:, 0] < CHIP0 - PERIOD
+    traces[before, 5] = 1.2
+    traces[before, 7] = 1.2
+    np.savetxt(tmp_path / "decision.dat", traces)
+    result = run(tmp_path)
+    assert result["held_high"] == 0
+    assert result["wrong"] == 0
+
+
 def test_power(tmp_path):
     # 0.5 mA from 1.2 V is 0.6 mW; a factor of two or a lost sign shows
     write_case(tmp_path, current=-0.5e-3, supply=1.2)

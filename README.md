@@ -65,18 +65,25 @@ which is not built yet.
 
 ```
 make sim     # decision bench at typical: in-phase, anti-phase and the three worst offsets
-make test    # pytest, then signoff run on signoff/norcel.toml, then the open items
+make layout  # the core's GDS, build/layout/core.gds
+make test    # pytest, then signoff run on signoff/core.toml and signoff/norcel.toml, then the open items
 ```
 
 `make test` is the test command, and `.ci/run` installs what it needs and
-calls it. `make records` reruns the block benches and the review runs that
-doc/ quotes.
+calls it. It ends by printing the CPU minutes of each bench and of the whole
+run. `make records` reruns the block benches and the review runs that
+doc/ quotes, `make records-128` the whole circuit at 128 Mchip/s at ss_cold
+and ff_hot, `make crossings` the block benches at the process, supply and
+temperature crossings (doc/crossings.rst), and `make margins` the mismatch
+runs behind doc/margins.rst.
 
 The project needs these tools, all on the machine image: ngspice 45 with
-d_cosim for Icarus, Icarus Verilog, the IHP SG13G2 kit under `$PDK_ROOT`, and
+d_cosim for Icarus, Icarus Verilog, the IHP SG13G2 kit under `$PDK_ROOT`,
+KLayout's Python (`$PYTHON_EXE`) for the layout script, Magic and netgen, and
 `signoff`, the sign-off command. `signoff run` judges every row of
-signoff/norcel.limits.toml, the locked copy of the specification's limits, and
-its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN
+signoff/norcel.limits.toml and signoff/core.limits.toml, the locked copies of
+the specification's limits, together with the drawn core's DRC, LVS and
+extraction, and its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that every failure stands in signoff/pending, which CI prints. Python
 packages (numpy, scipy, pytest, matplotlib) come from PyPI.
 
@@ -85,9 +92,10 @@ packages (numpy, scipy, pytest, matplotlib) come from PyPI.
 | Folder | Contents |
 |---|---|
 | circuit/ | One block a file: bias, phases, correlator, comparator, core, norcel |
+| layout/ | The core's layout script, its plot and extraction readers |
 | rtl/ | The sequencer |
 | bench/ | ngspice testbenches, each with its measurement script, the pattern source and its offset table |
 | model/ | The window model |
-| signoff/ | norcel.toml, the locked limits and the open items |
+| signoff/ | norcel.toml, core.toml, the locked limits and the open items |
 | tests/ | pytest, with cases/, fixtures/ and faults/ |
 | doc/ | Design review, block notes, design notes and records |
