@@ -5,7 +5,11 @@ The bias is a K = 4 beta multiplier in weak inversion with an rsil loop
 resistor. Its output is an NMOS drain that sinks IB = 10 uA from the
 correlator's PMOS diode, which mirrors it five times into each source
 follower. Every figure below comes from the schematic (circuit/bias.sp) with
-the real correlator as its load.
+the real correlator as its load. bench/bias.sp and bench/startup.sp now load
+the bias with the whole core (extracted in the startup row), every control
+line idle. The load is the same diode, so IB does not depend on it, but the
+tables below predate that change and were not rerun. The startup row of the
+CI run gives IB on the new load (doc/verification.rst).
 
 .. list-table::
    :header-rows: 1

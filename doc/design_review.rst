@@ -111,12 +111,14 @@ simulated. The review of the first cut's runs added the first four rows.
        in 120 minutes, and the extracted core, its configuration, the model,
        the flow and their faults are still to come.
      - serious
-     - Solver options reltol = 1e-3, gear and trtol (and xtrtol) 3, a 1 ns
+     - Solver options reltol = 1e-3, gear and trtol (and xtrtol) 2, a 1 ns
        maximum step, two slow reset chips of 187.5 ns and two at the chip
        rate in place of 24, and a phase generator with fewer edges a chip.
-       A decision run fell from about 3.8 to about 2.4 CPU minutes on the
-       extracted core, so the 1.2-minute budget is still missed and stands
-       in signoff/pending with its attempts in doc/simulation.rst.
+       A decision run fell from about 3.8 to about 2.5 CPU minutes on the
+       extracted core and a CI run takes 136 CPU minutes, so the whole run
+       fits its 150, but the 1.2-minute budget of a decision run is still
+       missed and stands in signoff/pending with its attempts in
+       doc/simulation.rst.
      - the comparison runs in doc/simulation.rst, the CPU figures that
        .ci/run prints
    * - At ss_cold and 128 Mchip/s PR ends with PS and lasts 0.45 ns, so the

@@ -6,7 +6,8 @@ DB the anti-phase output below -V_th, and neither may fire at an off-peak
 offset, whose output lies close to zero. Mismatch moves the comparator's trip
 point and the follower pair's offset, and it moves IB. We measured all three
 with block benches over 30 fixed-seed samples at each corner on the
-schematic. The model takes the means and sigmas below.
+schematic, at reltol = 1e-4 with gear (the project's solver options before
+they changed to reltol = 1e-3 and trtol = 2). The model takes the means and sigmas below.
 
 Benches
 -------

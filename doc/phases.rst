@@ -243,7 +243,10 @@ ss_cold and 59.95 mV at ff_hot from
 latches came up high with the supply and were cleared by the first compare
 at 4.85 ns, after the held_high check of bench/decision.py had opened at half
 a chip (3.9 ns at 128 Mchip/s), so wrong reads 1. Every compare after that
-one held DA and DB low until the decision.
+one held DA and DB low until the decision. bench/decision.py has since opened
+the check at chip 0 of the judged period, since the latches may hold their
+power-up state until the reset chips compare. These six runs were made at
+trtol = 3 and were not rerun with that change or at trtol = 2.
 
 Open points
 -----------

@@ -138,9 +138,19 @@ stayed within 0.1 % at every corner, and above it it jumped between -0.4 and
 Chosen settings
 ---------------
 
-signoff/norcel.toml sets ``reltol=1e-3 method=gear trtol=3`` in [spice], and
-the whole-circuit decks ``set xtrtol=3`` because XSPICE otherwise drops trtol
-to 1. The decks print every 0.2 ns with a maximum step of 1 ns.
+signoff/norcel.toml and signoff/core.toml set ``reltol=1e-3 method=gear
+trtol=2`` in [spice], and the whole-circuit decks ``set xtrtol=2`` because
+XSPICE otherwise drops trtol to 1. The decks print every 0.2 ns with a maximum
+step of 1 ns. The comparison below was made at trtol = 3. The first CI run on
+the extracted core at trtol = 3 voided one of its 41 decision runs (ff_hot,
+stimulus 3, mismatch sample 1) with a time step too small at the rising clock
+edge of chip 31 after reset. The same run folder rerun by hand voided at the
+same edge with ``minbreak=1e-12``, with ``delmin=1e-15``, with ``maxord=2`` and
+with the clock moved 0.1 ns later, and completed at trtol = 2 with -2.006 mV
+and neither (the same sample's neighbours gave -1.95 and -2.03 mV). We moved
+both configurations to trtol = 2. The trtol = 2 row of the xtrtol table above
+is its only comparison with the reference (within 0.10 % at every corner),
+and the 27-pair comparison was not repeated at 2.
 
 The comparison ran every decision case of the corner_decision row, one
 linearity run and every block bench, once with the chosen settings and once

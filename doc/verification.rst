@@ -1,18 +1,25 @@
 Verification records
 ====================
 
-Every figure here comes from the schematic (no block is drawn yet) and names
-the command that made it. The benches run through ``signoff sim``, which
-supplies the kit's models at the corner, the temperature and the seeds.
+The core (correlator and both comparators) is drawn and extracted, and every
+row runs the extracted core with the bias and phase generator on the
+schematic. The figures below come from one CI run of ``.ci/run`` on a clean
+clone (SIGNOFF PASS for signoff/core.toml, SIGNOFF OPEN for
+signoff/norcel.toml with only the model, logic and flow rows open). The
+benches run through ``signoff``, which supplies the kit's models at the
+corner, the temperature and the seeds, and the solver options
+``reltol=1e-3 method=gear trtol=2`` (doc/simulation.rst).
 
 Whole circuit
 -------------
 
 The decision bench runs the whole IP as transistors, with the sequencer and
-the pattern source in Icarus under d_cosim. The bench holds RST_N low for 24
-chips while the bias starts, then runs one 127-chip period and reads DA and DB
-after the compare in chip 0 of the next period. ``vout_mv`` is the load
-difference just before that compare.
+the pattern source in Icarus under d_cosim. The bench clocks two slow reset
+chips of 187.5 ns while the bias starts and two at the chip rate, releases
+RST_N, runs one 127-chip period and reads DA and DB after the compare in
+chip 0 of the next period. ``vout_mv`` is the load difference just before
+that compare. The reference is VTHP = 43 mV and VTHN = 19 mV, centred on the
+extracted core's typical end-of-period common mode.
 
 .. list-table::
    :header-rows: 1
@@ -20,28 +27,37 @@ difference just before that compare.
    * - Corner
      - In phase (stimulus 1)
      - Anti-phase (stimulus 2)
+     - Offset 1 (stimulus 3)
      - Power
-   * - tt
-     - 57.04 mV, DA
-     - -56.11 mV, DB
-     - 0.162 mW
-   * - ss_cold
-     - 56.80 mV, DA
-     - -55.82 mV, DB
-     - 0.120 mW
-   * - ff_hot
-     - 55.97 mV, DA
-     - -55.01 mV, DB
-     - 0.218 mW
+   * - tt, nominal
+     - 62.23 mV, DA
+     - -61.64 mV, DB
+     - -1.85 mV, neither
+     - 0.163 mW
+   * - tt, samples 1 to 3
+     - 62.24 to 62.70 mV, DA
+     - -61.61 to -62.03 mV, DB
+     - -1.81 to -1.85 mV, neither
+     - 0.160 to 0.165 mW
+   * - ss_cold, samples 1 to 3
+     - 62.43 to 62.88 mV, DA
+     - -61.72 to -62.19 mV, DB
+     - -1.79 to -1.83 mV, neither
+     - 0.117 to 0.122 mW
+   * - ff_hot, samples 1 to 3
+     - 59.85 to 60.48 mV, DA
+     - -59.25 to -59.79 mV, DB
+     - -1.94 to -2.04 mV, neither
+     - 0.216 to 0.220 mW
 
-Command: ``signoff sim signoff/norcel.toml decision --corner tt,ff_hot,ss_cold --at stimulus=1,2 --at mchips=64 --samples 0``.
-The worst offset (stimulus 3, code offset 1) gave -1.57 mV at ss_cold and
--1.80 mV at ff_hot, neither, in runs with an earlier cut of the comparator's
-latch (``--at stimulus=1,2,3``), and at ff_hot also of the bias start-up. The CI run covers all five stimuli at tt and
-three at every corner with mismatch.
+At tt the offsets 56 and 126 (stimulus 4 and 5) gave -1.61 and -1.53 mV,
+neither. At 128 Mchip/s and tt the five stimuli gave 62.04, -61.45, -1.87,
+-1.63 and -1.55 mV, all decided correctly. signoff/core.toml ran the core
+alone at ss_cold and ff_hot: 62.41 and 60.05 mV in phase (DA), -1.83 and
+-2.03 mV at offset 1 (neither).
 
-Linearity, from the CI run of ``signoff run signoff/norcel.toml`` (the same
-deck as ``signoff sim signoff/norcel.toml linearity --corner CORNER``):
+Linearity (``signoff sim signoff/norcel.toml linearity --corner CORNER`` runs
+the same deck):
 
 .. list-table::
    :header-rows: 1
@@ -53,32 +69,39 @@ deck as ``signoff sim signoff/norcel.toml linearity --corner CORNER``):
      - 150 mV
      - Deviation from the fit
    * - tt
-     - 11.78 mV
-     - 34.41 mV
-     - 57.03 mV
-     - 85.30 mV
-     - 0.04 %
+     - 12.72 mV
+     - 37.54 mV
+     - 62.23 mV
+     - 92.80 mV
+     - 0.80 %
    * - ss_cold
-     - 11.76 mV
-     - 34.29 mV
-     - 56.80 mV
-     - 84.91 mV
-     - 0.09 %
+     - 12.79 mV
+     - 37.68 mV
+     - 62.41 mV
+     - 92.91 mV
+     - 1.08 %
    * - ff_hot
-     - 11.61 mV
-     - 33.82 mV
-     - 55.97 mV
-     - 83.55 mV
-     - 0.37 %
+     - 12.31 mV
+     - 36.24 mV
+     - 60.05 mV
+     - 89.50 mV
+     - 0.82 %
 
-The same CI run made 37 decision runs, all decided correctly: the five
-stimuli at tt, three stimuli at every corner with three mismatch samples each,
-and the five stimuli at 128 Mchip/s and tt. In phase the output lies between
-55.8 and 57.1 mV, in anti-phase between -54.8 and -56.2 mV, and at code
-offset 1 between -1.55 and -1.78 mV. Power at tt is 0.158 to 0.162 mW.
+The deviation grew from 0.04 to 0.37 % on the schematic with its wire-load
+estimates to 0.8 to 1.1 % on the extracted core, still well inside 5 %. No
+run has yet separated the share of the layout from that of the new phase
+generator.
+
+Start-up, with the bias loaded by the extracted core: IB settles to within
+7e-8 % at every corner at -40 and 85 C, with final values of 8.22 to
+11.75 uA and the start-up branch below 1e-5 % of IB.
 
 Review runs
 -----------
+
+The runs for findings 3 and 4 were made on the first cut (schematic core with
+wire-load estimates, 24 reset chips at the chip rate, reltol = 1e-4) and have
+not been repeated on the extracted core.
 
 CODE race (finding 3)
   ``signoff sim signoff/norcel.toml decision --corner tt --at stimulus=1 --at bridge_delay=0.3n,50p --at mchips=64 --samples 0``
@@ -91,8 +114,9 @@ First period after reset (finding 4)
   of the review. They read 11.824 and 11.823 mV, 0.01 % apart (the bound is
   1 %). An earlier run, with 12 reset chips and the slower start-up pull-up,
   read 11.743 and 11.822 mV (0.67 %), because the bias was still settling
-  during the first period. Every decision run also checks that DA and DB stay low from the first
-  compare in reset until the decision (``held_high`` = 0).
+  during the first period. Every decision run also checks that DA and DB
+  stay low from chip 0 of the judged period until the decision
+  (``held_high`` = 0).
 
 Start-up (finding 5)
   The planted fault tests/faults/startup_disconnected.patch cuts the start-up
@@ -105,13 +129,21 @@ Start-up (finding 5)
 Bias and comparator (findings 1 and 2)
   doc/bias.rst and doc/comparator.rst.
 
-Run time (finding 6)
-  One decision run (24 reset chips and one 127-chip period) took 331 to 337 s
-  of wall time at tt, with four to six other single-threaded ngspice runs on
-  the 8-core machine. That is about 4.6 minutes a period, above the 3-minute
-  target. A run with reltol at 1e-3 stopped with a time step too small at the
-  reference node, so reltol stays at 1e-4. The whole CI run (.ci/run in a
-  fresh clone, 8 cores) took 46 minutes, of which the specification rows took
-  45 (2,718 s), above the 30-minute aim. With eight runs sharing the machine a
-  decision run took 7 to 8 minutes of wall time, and each four-period
-  linearity run about 30.
+Drawn core (findings 11 to 17)
+  doc/layout.rst has the floorplan, the extracted capacitances and plate A's
+  coupling to the steering lines. In the CI run the layout fault
+  tests/faults/load_column_on_outn.patch, which straps one column of four
+  load units to OUTN, was caught by LVS, and the startup fault was caught by
+  the startup row. doc/comparator.rst has the threshold at the core with both
+  comparators on the references, doc/crossings.rst the crossings and
+  doc/margins.rst the mismatch margins.
+
+Run time (findings 6 and 10)
+  The CI run above took 136 CPU minutes (user and system time of every
+  process, printed by .ci/run) and 26 minutes of wall time on 8 cores. Its
+  37 decision runs of norcel.toml took 94 CPU minutes, the three linearity
+  runs 28, the four decision runs of core.toml 12 and the twelve start-up
+  runs under 1. One decision run thus takes about 2.5 CPU minutes against a
+  budget of 1.2, which stands in signoff/pending. doc/simulation.rst has the
+  attempts. The first cut took about 3.8 CPU minutes a run and 146 CPU
+  minutes for a CI run with fewer checks.

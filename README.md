@@ -38,25 +38,33 @@ are cleared.
 
 ## Results
 
-Every figure comes from the schematic: no block is drawn yet, so no row has
-been judged on an extracted layout. The figures are those of the CI run of
-`signoff run signoff/norcel.toml` (fixed seeds, three mismatch samples a
-corner), and doc/verification.rst has the block and review runs.
+The core (correlator and both comparators) is drawn by layout/core.py and
+extracted. Every row runs the extracted core, with the bias and the phase
+generator on the schematic (signoff's table still names such a mixed run
+"schematic"), and core_decision runs it alone in signoff/core.toml, which also
+holds the core's DRC, LVS and the layout fault. The figures are those of the
+CI run of `.ci/run` on a clean clone (fixed seeds, three mismatch samples a
+corner): SIGNOFF PASS for core.toml and SIGNOFF OPEN for norcel.toml, whose
+open items are the model, logic and flow rows. doc/verification.rst has the
+whole table, and doc/ the block and review runs.
 
-| Row | Limit | Figure | Runs |
+| Row | Limit | Figure (extracted core) | Runs |
 |---|---|---|---|
-| tt_decision | no wrong decision at typical | DA at +57.0 mV in phase, DB at -56.1 mV in anti-phase, neither at -1.61, -1.36 and -1.29 mV for code offsets 1, 56 and 126 | decision bench, tt, stimulus 1 to 5 |
-| corner_decision | no wrong decision at any corner, with mismatch | none wrong in 27 runs; in phase 55.8 to 57.1 mV, anti-phase -54.8 to -56.2 mV, offset 1 at -1.55 to -1.78 mV | decision bench, tt, ss_cold and ff_hot, stimulus 1 to 3, 3 samples each |
-| linearity | at most 5 % | 0.04 % at tt, 0.09 % at ss_cold, 0.37 % at ff_hot | linearity bench, each corner |
-| power | at most 0.8 mW | 0.162 mW | decision bench, tt, stimulus 1 |
-| startup | at most 10 % | 3e-7 % or less at every corner, -40 and 85 C | startup bench |
-| decision_128 (stretch) | no wrong decision | none wrong at tt, in phase +56.7 mV | decision bench, 128 Mchip/s, tt, stimulus 1 to 5 |
+| tt_decision | no wrong decision at typical | DA at +62.2 mV in phase, DB at -61.6 mV in anti-phase, neither at -1.85, -1.61 and -1.53 mV for code offsets 1, 56 and 126 | decision bench, tt, stimulus 1 to 5 |
+| corner_decision | no wrong decision at any corner, with mismatch | none wrong in 27 runs; in phase 59.9 to 62.9 mV, anti-phase -59.3 to -62.2 mV, offset 1 at -1.79 to -2.04 mV | decision bench, tt, ss_cold and ff_hot, stimulus 1 to 3, 3 samples each |
+| core_decision | no wrong decision, core alone | none wrong; in phase 62.4 mV (ss_cold) and 60.0 mV (ff_hot), offset 1 at -1.83 and -2.03 mV | signoff/core.toml, ss_cold and ff_hot, stimulus 1 and 3 |
+| linearity | at most 5 % | 0.80 % at tt, 1.08 % at ss_cold, 0.82 % at ff_hot | linearity bench, each corner |
+| power | at most 0.8 mW | 0.163 mW | decision bench, tt, stimulus 1 |
+| startup | at most 10 % | 7e-8 % or less at every corner, -40 and 85 C | startup bench, bias loaded by the extracted core |
+| decision_128 (stretch) | no wrong decision | none wrong at tt, in phase +62.0 mV | decision bench, 128 Mchip/s, tt, stimulus 1 to 5 |
 | model and agreement rows | | not built (signoff/pending) | |
 | logic and flow rows | | not built (signoff/pending) | |
 
-At 128 Mchip/s and ss_cold, outside the stretch row's corner, an earlier run
-let DA and DB rise before the decision, because PR, which ends with PS, lasts
-under 1 ns there and does not clear the loads in reset.
+The drawn core passes DRC with no error and matches in LVS, and covers
+56,986 um2 (doc/layout.rst). That CI run took 136 CPU minutes in all (26
+minutes of wall time on 8 cores), 94 of them for the 37 decision runs of
+norcel.toml. One decision run therefore takes about 2.5 CPU minutes, above its
+1.2-minute budget, which stands in signoff/pending (doc/simulation.rst).
 
 The sequencer's power is not in the power figure. It comes from the flow,
 which is not built yet.
