@@ -228,6 +228,15 @@ time), about 2.1 CPU minutes a decision run. The two schematic runs above
 took 3.3 CPU minutes, 1.7 a run. Both are over the 1.2 CPU minutes that the
 budget allows a decision run.
 
+Comparator A was also cut from the extracted netlist, with its capacitance
+to nets outside it lumped to VSS, and run in a scratch copy of
+bench/comparator.sp at ss_cold (reltol = 1e-4, gear). It decided in 1.64 ns
+at 5 mV overdrive against 1.36 ns on the schematic, while CMP lasts 1.49 ns
+at ss_cold, so a decision that close to the threshold may not latch there.
+Its offset read -0.09 mV against 0.13 mV on the schematic, and its threshold
+agreed within 0.05 mV. This scratch run is not a project command, and the
+budget miss stands in signoff/pending.
+
 Design failures
 ---------------
 
