@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/norcel.toml
 SIM := signoff sim $(CONFIG)
 
-.PHONY: all rtl offsets sim test pytest signoff pending records clean layout layout-plot
+.PHONY: all rtl offsets sequence model-records plots logic flow sim test pytest signoff pending records clean layout layout-plot
 
 all: rtl
 
@@ -14,8 +14,33 @@ build/stimulus.vvp: rtl/sequencer.sv bench/pattern.sv bench/stimulus.sv
 	iverilog -g2012 -Wall -o $@ $^
 
 # MODEL
+# The decision bench's offsets come from the model at tt, whose parameters
+# model-records stores in model/tt_parameters.json.
 offsets:
-	$(PYTHON) model/window.py --write bench/offsets.inc
+	$(PYTHON) model/offsets.py --write bench/offsets.inc
+
+sequence:
+	$(PYTHON) model/sequence.py --write tests/cases/sequence.txt
+
+# Every code offset, every Gold code and linearity to 150 mV from the model
+# at each corner, kept in doc/records/, and the parameters at tt.
+model-records: rtl layout
+	$(SIM) model --corner tt,ss_cold,ff_hot --samples 0 --out build/signoff/model-records -j 3
+	$(PYTHON) model/records.py build/signoff/model-records/spec/model doc/records
+	$(PYTHON) model/offsets.py --record build/signoff/model-records/spec/model/tt/model/parameters.json
+
+# PLOTS
+# The start-up bench needs build/layout/core.gds, so layout comes first.
+plots: layout
+	$(SIM) startup --corner tt --out build/plots/startup
+	$(PYTHON) doc/plots.py
+
+# LOGIC AND FLOW
+logic:
+	$(PYTHON) bench/logic.py
+
+flow:
+	$(PYTHON) flow/flow.py
 
 # LAYOUT
 layout:

@@ -1,4 +1,8 @@
-"""CPU time of every ngspice run that signoff left under build/signoff, by bench."""
+"""CPU time of every ngspice run that signoff left under build/signoff, by bench.
+
+Decks print their own ngspice CPU time in run.log, and the model's command
+benches print the total of their ngspice runs in command.log.
+"""
 
 import re
 import sys
@@ -18,7 +22,8 @@ def collect(top):
     seconds = defaultdict(float)
     runs = defaultdict(int)
     missing = defaultdict(int)
-    for log in sorted(top.glob("**/run.log")):
+    logs = sorted(top.glob("**/run.log")) + sorted(top.glob("**/command.log"))
+    for log in logs:
         if len(log.relative_to(top).parts) < 3:
             continue
         key = bench_of(log, top)

@@ -67,14 +67,3 @@ def test_rank_offsets_picks_magnitudes_in_either_order():
 
 def test_rank_offsets_never_picks_the_peak():
     assert 0 not in window.rank_offsets([-20.0, 1.0, 2.0, 3.0], 3)
-
-
-def test_offset_table_is_current():
-    assert window.main(["--check", str(ROOT / "bench" / "offsets.inc")]) == 0
-
-
-def test_stale_offset_table_fails(tmp_path):
-    stale = tmp_path / "offsets.inc"
-    stale.write_text(".param offset_3=2 offset_4=3 offset_5=4\n")
-    assert window.main(["--check", str(stale)]) == 1
-    assert window.main(["--check", str(tmp_path / "missing.inc")]) == 1

@@ -1,0 +1,66 @@
+"""Command bench of the model against one whole-circuit period at 100 mV in phase."""
+
+import re
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
+
+import blocks  # noqa: E402
+import correlator  # noqa: E402
+from bench import AMPLITUDE, environment  # noqa: E402
+from traces import TraceError  # noqa: E402
+import decision  # noqa: E402
+
+ROOT = blocks.ROOT
+
+
+def whole_circuit_deck():
+    """bench/decision.sp at stimulus 1, on the run's netlist in place of the schematic."""
+    text = (ROOT / "bench" / "decision.sp").read_text()
+    wrapper = [line for line in (ROOT / "circuit" / "norcel.sp").read_text().splitlines() if not line.startswith(".include")]
+    lines = []
+    for line in text.splitlines()[1:]:
+        if line.strip() == ".include circuit/norcel.sp":
+            lines += wrapper
+            continue
+        match = re.fullmatch(r"\.include (bench/\S+)", line.strip())
+        if match:
+            # Included inline, since signoff fills in $ROOT in decks only
+            lines += (ROOT / match.group(1)).read_text().replace("$ROOT", str(ROOT)).splitlines()
+            continue
+        lines.append(line.replace("$ROOT", str(ROOT)))
+    body = "\n".join(lines) + "\n"
+    if "XDUT" not in body or "wrdata decision.dat" not in body:
+        raise blocks.BlockError("bench/decision.sp no longer has the lines that the agreement bench reads")
+    return body
+
+
+def main():
+    try:
+        env, _ = environment()
+        folder = Path(env["SIGNOFF_DIR"]) / "agreement"
+        params, details = blocks.measure(folder / "blocks", env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], env["SIGNOFF_VDD"])
+        runner = blocks.Runner(folder / "circuit", env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], env["SIGNOFF_VDD"])
+        runner.run("decision", whole_circuit_deck(), params=f".param amplitude={AMPLITUDE}\n")
+        circuit = decision.measure(runner.folder)
+    except (blocks.BlockError, TraceError, OSError, ValueError) as error:
+        print(f"agreement: {error}", file=sys.stderr)
+        return 1
+    (folder / "parameters.json").write_text(params.to_json() + "\n")
+    outp, outn = correlator.in_phase(params, AMPLITUDE)
+    model_mv = (outp - outn) * 1e3
+    circuit_mv = circuit["vout_mv"]
+    error = 100.0 * (model_mv - circuit_mv) / circuit_mv
+    print(f"ngspice CPU seconds: {details['cpu_seconds'] + runner.cpu:.2f}")
+    print(f"model_mv = {model_mv:.6g}")
+    print(f"circuit_mv = {circuit_mv:.6g}")
+    print(f"signed_error_pct = {error:.6g}")
+    print(f"error_pct = {abs(error):.6g}")
+    print(f"circuit_wrong = {circuit['wrong']}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
