@@ -43,3 +43,37 @@ The first whole-circuit period took about 13 CPU minutes, against a budget of
 - XSPICE lowers trtol from 7 to 1 for the whole circuit as soon as an A device
   (the d_cosim instance and its bridges) is present. The whole-circuit benches
   set xtrtol to 7 before the run, the value that every analog-only bench uses.
+
+Model block runs
+----------------
+
+These failures were met while the model's block simulations were built, on
+the extracted core with the bias and the phase generator on the schematic.
+
+- The shares transient first read the loads at the falling clock edge of
+  each chip, during PS. Plate A then sits at the follower level and couples
+  into both loads through the open steering switches, so the reading follows
+  the input and the transfer read 0.80 through PIN against 1.11 through PIP
+  at tt. The loads are now read where PC rises, after PS has let go of plate
+  A (1.06 and 1.11).
+- C_p was to come from the share's gain against G, as
+  (C_C + C_p / 2) / (C_C + C_p). The share carries 5 to 11 % more than G x,
+  because the PMOS half of each sample switch sets the sampled charge and its
+  channel charge follows the follower level, so the formula gave a negative
+  C_p. The AC probe of both plates now gives C_C and C_p, and the transient
+  gives the transfer.
+- The trip search first strobed every 8 ns. The references do not recover
+  from both comparators' kickback in that time, and the trip points read up
+  to 0.7 mV high at ss_cold against searches at 12, 16 and 32 ns, which agree
+  within 0.12 mV. The search now strobes every 16 ns.
+- The shares transient first found each share from the rising edges of PIP
+  and PIN. Under the planted fault, whose PIN also closes during PS, it found
+  10 edges for 7 shares and stopped, and a stopped bench is no catch. It now
+  reads at the rising edge of PC, which the fault leaves alone.
+- The agreement bench's first whole-circuit period gave 1.8 mV in phase.
+  bench/logic.inc names the sequencer as $ROOT/build/stimulus.vvp, and
+  signoff fills in $ROOT only in its own decks, so d_cosim ran with no
+  sequencer and ngspice gave only a warning. The bench now inlines the
+  included bench files with $ROOT filled in, and every block run fails on
+  ngspice's "Unable to open" and on a co-simulator with the wrong number of
+  ports.

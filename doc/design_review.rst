@@ -33,7 +33,8 @@ the review. The plan was fixed as below before the first circuit was written.
        pairs in strong inversion, threshold measured across the common-mode
        range at every corner and used by the model.
      - comparator bench at tt, ss_cold and ff_hot (doc/comparator.rst),
-       corner_decision, the model rows (pending)
+       corner_decision, the model rows, whose trip search at the core runs at
+       31 and 60 mV of load common mode (doc/model.rst)
    * - CODE changes on the rising CLK edge while PI of the last chip is still
        high, so PIP and PIN race at each of the 63 code changes. The in-phase
        output falls by 15 %, and the bridges' 1 ns default delays hide it.
@@ -42,7 +43,6 @@ the review. The plan was fixed as below before the first circuit was written.
        Bridges and the d_cosim instance get explicit delays of about 0.3 ns.
      - phases bench (steering errors), a decision run with 50 ps bridge delays
        against the normal run (doc/verification.rst), model_agreement
-       (pending)
    * - While RST_N is low nothing resets the loads, so C_L+ collects pedestal
        charge, the first period reads 10 % high at 100 mV and 48 % high at
        20 mV, and the SR latches are undefined until the first compare.
@@ -51,7 +51,8 @@ the review. The plan was fixed as below before the first circuit was written.
        loads and both latches read neither from the first clock.
      - decision bench (DA and DB must stay low from the first reset compare to
        the decision), two consecutive periods against each other
-       (doc/verification.rst), logic bench (pending)
+       (doc/verification.rst), logic bench (FRAME high and CODE 1 through
+       reset, bench/sequencer_tb.sv)
    * - The start-up figure compares IB at 15 us with its own final value, so a
        bias stuck at zero current, or one whose start-up branch never lets go,
        passes with 0 %.
@@ -75,18 +76,22 @@ the review. The plan was fixed as below before the first circuit was written.
      - Every case is also decided with each comparator offset at 3 sigma in
        the adverse direction, sigma from the kit's matching data and the
        comparator's sizes.
-     - model_offsets and model_interferer_decision, a model test with a known
-       offset (pending)
+     - model_offsets and model_interferer_decision, which decide every case
+       also at 3 sigma of 3.25 mV below the trip point without mismatch, and
+       tests/test_model.py (a known offset moves exactly one decision)
    * - Scaling the final difference by the reset residual r (about 1e-3) would
        erase the output.
      - minor
      - Each load starts a period at r times its last value.
-     - a model test in which r = 1 gives the two-period sum (pending)
+     - tests/test_model.py (r = 1 gives the two-period sum, r = 0 one
+       period)
    * - Sampling, sharing and reset noise together give about 30 uV rms at the
        output, not 10 uV.
      - minor
      - Budget corrected. Still far below the 15 mV margin.
-     - the model's noise parameter from .noise (pending)
+     - the model's noise from .noise across C_C while sampling, across the
+       steering switch while sharing and on the load during PR: 30 to 40 uV
+       rms at the output over the corners (doc/model.rst)
 
 Review of the drawn core
 ------------------------
@@ -217,9 +222,9 @@ simulated. The review of the first cut's runs added the first four rows.
        With chip n of the stream carrying code chip n + k, the model ranks
        offset 1 first (1.77 mV), then 56 and 126.
      - minor
-     - The ranking is quoted from model/window.py, which writes
-       bench/offsets.inc.
-     - tests/test_window.py (a stale table fails)
+     - The ranking comes from the model at tt (model/offsets.py, from
+       model/tt_parameters.json), which writes bench/offsets.inc.
+     - tests/test_model.py (a stale table fails)
    * - Different solver options in norcel.toml and core.toml would run
        corner_decision and core_decision on the same core with different
        solvers.

@@ -246,3 +246,36 @@ remaining gap is the sampling described above: at xtrtol = 7 a run needs about
 plate B switches, would make the sampled charge independent of the plate
 levels, and we expect the looser setting to keep the answer then, but no run
 has tried it. That switch belongs to the correlator.
+
+Attempts on the extracted core
+------------------------------
+
+With the model, logic and flow benches added, the CI run needs about 15 more
+CPU minutes, and the decision runs are still the largest share. Three more
+settings were tried on copies of the run folder of
+``signoff sim signoff/norcel.toml decision --corner tt --at stimulus=1 --at mchips=64 --samples 0``,
+each with ``rusage all``, in one batch:
+
+============================================ =========== =========== =================
+Setting                                      Iterations  CPU s       vout_mv
+============================================ =========== =========== =================
+As run by signoff (reference)                97,082      149         62.2336
+``uic``, no operating point                  97,066      148         62.2336
+``bypass=1``                                 97,082      135 (1)     62.2336, the same
+============================================ =========== =========== =================
+
+(1) Run alone. Rerun beside the reference it took the same time, since
+ngspice bypasses by default.
+
+- The operating point at full supply is cheap at tt, so ``uic`` saved
+  nothing there. At ss_cold the operating point fails and falls back to a
+  transient one, which took 3.6 to 5.7 CPU seconds in the model's decks, so
+  those use ``uic`` with the supply ramping from zero.
+- Magic extracts every finger as its own device, so the extracted core holds
+  178 MOS devices against 96 in the schematic. A script that merged the
+  parallel fingers into multi-finger devices (89 in all) ran the model's
+  shares transient 15 % faster, but the loads' kick at the end of PR moved
+  from -1.72 to -1.32 mV and the share from 0.59 to 0.58 mV at ss_cold
+  without mismatch. The kit's models add gate capacitance for each device,
+  so the merged netlist is not the one that signoff simulates, and it was
+  dropped.

@@ -43,8 +43,9 @@ def figures(params, rng, code=None):
 
     thresholds = {name: params.threshold(name, common) for name in ("a", "b")}
     adverse = {name: params.threshold(name, common, adverse=True) for name in ("a", "b")}
-    raised = params.threshold("a", common, raised=True)
+    nominal = {name: adverse[name] + 3 * params.offset_sigma for name in ("a", "b")}
     sigma = params.offset_sigma
+    zero_p, zero_n = correlator.period(params, code, np.zeros((1, len(code))))
     return {
         "offsets_wrong": int(np.count_nonzero(wrong)),
         "interferer_pct": 100.0 * largest / peak,
@@ -63,8 +64,10 @@ def figures(params, rng, code=None):
         "offset_a_mv": (params.trip_a - blocks.VTH) * 1e3,
         "offset_b_mv": (params.trip_b - blocks.VTH) * 1e3,
         "offset_sigma_mv": sigma * 1e3,
-        "inphase_margin_sigma": (peak - raised) / sigma,
-        "interferer_margin_sigma": (min(adverse.values()) + 3 * sigma - largest) / sigma,
+        "zero_input_mv": float(zero_p[0] - zero_n[0]) * 1e3,
+        "inphase_margin_sigma": (peak - nominal["a"]) / sigma,
+        "offset_margin_sigma": (min(nominal.values()) - abs(float(outputs[worst_index]))) / sigma,
+        "interferer_margin_sigma": (min(nominal.values()) - largest) / sigma,
         "follower_gain": params.follower_gain,
         "follower_offset_mv": params.follower_offset * 1e3,
         "transfer_p": params.transfer_p,

@@ -32,7 +32,10 @@ BRIDGE = 0.3e-9
 EDGE = 0.1e-9
 
 # Trip search
-SEARCH_PERIOD = 8e-9
+# One strobe every 16 ns lets the references recover from both comparators'
+# kickback. At 8 ns the trip points read up to 0.7 mV high at ss_cold, and
+# at 12, 16 and 32 ns they agreed within 0.12 mV.
+SEARCH_PERIOD = 16e-9
 SEARCH_FIRST = 20e-9
 SEARCH_CYCLES = 9
 SEARCH_STEP = 8e-3
@@ -196,7 +199,7 @@ def statics(runner):
     names = [f"plate_{pair}_{part}" for pair in ("aa", "ba", "ab", "bb") for part in ("re", "im")]
     values = read_values(
         folder / "statics.values",
-        names + ["load_f", "sample_noise_v", "share_noise_v", "reset_noise_v"],
+        names + ["load_f", "sample_noise_v", "share_noise_v", "reset_noise_v", "reset_ohm"],
     )
     follower = followers(read_table(folder / "statics_followers.dat", ["sfp", "sfn"]))
     plates = plate_capacitances(values)
@@ -212,6 +215,7 @@ def statics(runner):
         "load_f": values["load_f"],
         "share_noise": float(np.hypot(values["sample_noise_v"], values["share_noise_v"])),
         "reset_noise": values["reset_noise_v"],
+        "reset_ohm": values["reset_ohm"],
     }
 
 
@@ -289,11 +293,14 @@ def share_figures(table, vdd, swing, plate_f, load_f):
     coupling_n = (idle(2) + idle(4)) / 2
     coupling_p = (idle(3) + idle(5)) / 2
 
-    # Reset: loads after the first and the last PR, against the levels that
-    # the last PR cleared
+    # Reset: the loads just after the first and the last PR, and the width of
+    # the last PR, which sets r with the switches' resistance
     first_p, last_p = np.interp(edges[[0, last]], time, table["outp"])
     first_n, last_n = np.interp(edges[[0, last]], time, table["outn"])
-    ratio = ((last_p - first_p) / outp[-1] + (last_n - first_n) / outn[-1]) / 2
+    starts = rising(time, table["pr"], vdd / 2, strobes[0])
+    ends = rising(time, -table["pr"], -vdd / 2, strobes[0])
+    if len(starts) != 1 or len(ends) != 1 or ends[0] <= starts[0]:
+        raise BlockError("shares: no whole PR pulse in the frame chip")
     return {
         "transfer_p": transfer_p,
         "transfer_n": transfer_n,
@@ -301,22 +308,22 @@ def share_figures(table, vdd, swing, plate_f, load_f):
         "shared_n": pedestal_n_sf,
         "coupling_p": coupling_p,
         "coupling_n": coupling_n,
-        "reset_ratio": ratio,
-        "reset_p": first_p,
-        "reset_n": first_n,
+        "reset_width": float(ends[0] - starts[0]),
+        "reset_p": (first_p + last_p) / 2,
+        "reset_n": (first_n + last_n) / 2,
     }
 
 
 def shares(runner, swing, plate_f, load_f):
     body = (HERE / "shares.sp").read_text() + shares_stimulus(runner.vdd)
     body += (
-        ".save v(xdut.outp) v(xdut.outn) v(cmp) v(pc)\n"
+        ".save v(xdut.outp) v(xdut.outn) v(cmp) v(pc) v(pr)\n"
         ".control\nset xtrtol=2\nrun\n"
-        "wrdata shares.dat v(xdut.outp) v(xdut.outn) v(cmp) v(pc)\n"
+        "wrdata shares.dat v(xdut.outp) v(xdut.outn) v(cmp) v(pc) v(pr)\n"
         ".endc\n.end\n"
     )
     folder = runner.run("shares", body, params=f".param period={PERIOD} tstart={START}\n")
-    table = read_table(folder / "shares.dat", ["outp", "outn", "cmp", "pc"])
+    table = read_table(folder / "shares.dat", ["outp", "outn", "cmp", "pc", "pr"])
     return share_figures(table, runner.vdd, swing, plate_f, load_f)
 
 
@@ -453,7 +460,7 @@ def measure(folder, header, netlist, vdd):
         pedestal_n=share["shared_n"] - share["transfer_n"] * offset,
         coupling_p=share["coupling_p"],
         coupling_n=share["coupling_n"],
-        reset_ratio=share["reset_ratio"],
+        reset_ratio=float(np.exp(-share["reset_width"] / (fixed["reset_ohm"] * fixed["load_f"]))),
         reset_p=share["reset_p"],
         reset_n=share["reset_n"],
         share_noise=fixed["share_noise"],
@@ -466,5 +473,11 @@ def measure(folder, header, netlist, vdd):
         trip_slope=(nominal[2] - nominal[0]) / (SECOND_COMMON - VTH_COMMON),
         offset_sigma=offset_sigma(),
     )
-    details = {"follower_level": fixed["follower_level"], "sampling_f": fixed["sampling_f"], "cpu_seconds": runner.cpu}
+    details = {
+        "follower_level": fixed["follower_level"],
+        "sampling_f": fixed["sampling_f"],
+        "reset_ohm": fixed["reset_ohm"],
+        "reset_width": share["reset_width"],
+        "cpu_seconds": runner.cpu,
+    }
     return params, details

@@ -45,15 +45,18 @@ class Parameters:
         """a = C_L / (C_L + C_C + C_p)."""
         return self.load_f / (self.load_f + self.plate_f)
 
-    def threshold(self, comparator, common, adverse=False, raised=False):
-        """Trip point at a load common mode, drawn or at 3 sigma."""
+    def threshold(self, comparator, common, adverse=False):
+        """Trip point at a load common mode, drawn, or 3 sigma below the nominal one.
+
+        Every case of the model rows must give neither, so a lower trip point
+        is the adverse one for both comparators.
+        """
         shift = self.trip_slope * (common - self.trip_common)
-        if not (adverse or raised):
+        if not adverse:
             base = self.trip_a if comparator == "a" else self.trip_b
             return base + shift
         base = self.nominal_trip_a if comparator == "a" else self.nominal_trip_b
-        sign = 1.0 if raised else -1.0
-        return base + shift + sign * 3.0 * self.offset_sigma
+        return base + shift - 3.0 * self.offset_sigma
 
     def to_json(self):
         return json.dumps(asdict(self), indent=1, sort_keys=True)

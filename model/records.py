@@ -9,6 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
+import bench  # noqa: E402
 import correlator  # noqa: E402
 from window import m_sequence  # noqa: E402
 
@@ -102,6 +103,10 @@ def main(argv=None):
     write(args.out / "model_offsets.csv", ["corner", "offset", "polarity", "output_mv", "wrong", "wrong_at_3_sigma"], offsets)
     write(args.out / "model_gold.csv", ["corner", "code", "largest_mv", "largest_pct", "wrong", "wrong_at_3_sigma"], gold)
     write(args.out / "model_linearity.csv", ["corner", "input_mv", "output_mv", "deviation_pct"], linearity)
+    summary = {corner: bench.figures(params, np.random.default_rng(1), code) for corner, params in corners.items()}
+    names = list(summary[CORNERS[0]])
+    rows = [[name] + [f"{summary[corner][name]:.6g}" for corner in CORNERS] for name in names]
+    write(args.out / "model_summary.csv", ["figure"] + CORNERS, rows)
     for corner in CORNERS:
         wrong = sum(int(row[4]) + int(row[5]) for row in offsets if row[0] == corner)
         worst = max(float(row[3]) for row in gold if row[0] == corner)

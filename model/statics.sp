@@ -112,5 +112,14 @@ reset
 noise v(xdut.outp) vx dec 10 1e6 1e11
 let reset_noise_v = onoise_total
 echo "reset_noise_v = $&reset_noise_v" >> statics.values
+
+* RESET SWITCH
+* With PR closed, a unit AC current into OUTP reads the switches' resistance,
+* far below the load's reactance at 1 MHz.
+alter iprobel acmag=1
+ac lin 1 1e6 1e6
+let reset_ohm = real(v(xdut.outp))
+echo "reset_ohm = $&reset_ohm" >> statics.values
+alter iprobel acmag=0
 .endc
 .end

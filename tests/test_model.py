@@ -153,7 +153,6 @@ def test_adverse_offset_is_three_sigma_from_the_nominal_trip():
     params = ideal(trip_a=0.030, nominal_trip_a=0.024, offset_sigma=0.002)
     assert params.threshold("a", 0.0) == pytest.approx(0.030)
     assert params.threshold("a", 0.0, adverse=True) == pytest.approx(0.018)
-    assert params.threshold("a", 0.0, raised=True) == pytest.approx(0.030)
 
 
 def test_threshold_follows_the_common_mode_slope():
@@ -330,11 +329,13 @@ def synthetic_shares(vdd=1.2, pedestal_p=0.110, pedestal_n=0.111, transfer=1.08,
     time = np.arange(0.0, chip0 + last * period + 0.7 * period, 0.02e-9)
     cmp = np.zeros_like(time)
     pc = np.zeros_like(time)
+    pr = np.zeros_like(time)
     for chip in range(len(blocks.CODE)):
         rise = chip0 + (chip + 0.55) * period
         pc[(time > rise) & (time < rise + 4e-9)] = vdd
     strobe = chip0 + last * period + 1.2e-9
     cmp[(time > strobe) & (time < strobe + 1.6e-9)] = vdd
+    pr[(time > strobe + 2.2e-9) & (time < strobe + 5.6e-9)] = vdd
     outp = np.full_like(time, -0.0017)
     outn = np.full_like(time, -0.0016)
     level = {"p": -0.0017, "n": -0.0016}
@@ -348,7 +349,7 @@ def synthetic_shares(vdd=1.2, pedestal_p=0.110, pedestal_n=0.111, transfer=1.08,
     after = strobe + 3e-9
     outp[time > after] = -0.0017
     outn[time > after] = -0.0016
-    return {"x": time, "outp": outp, "outn": outn, "cmp": cmp, "pc": pc}
+    return {"x": time, "outp": outp, "outn": outn, "cmp": cmp, "pc": pc, "pr": pr}
 
 
 def test_share_figures_recover_the_pedestals_and_transfer():
@@ -362,7 +363,7 @@ def test_share_figures_recover_the_pedestals_and_transfer():
     assert figures["shared_n"] == pytest.approx(0.111, rel=1e-6)
     assert figures["coupling_p"] == pytest.approx(0.0, abs=1e-12)
     assert figures["reset_p"] == pytest.approx(-0.0017)
-    assert figures["reset_ratio"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["reset_width"] == pytest.approx(3.4e-9, abs=0.05e-9)
 
 
 def test_share_figures_see_loads_exchanged():
@@ -382,6 +383,13 @@ def test_share_figures_need_every_cancel_phase():
     table = synthetic_shares()
     table["pc"][table["x"] > blocks.START + 4 * blocks.PERIOD] = 0.0
     with pytest.raises(blocks.BlockError, match="cancel"):
+        blocks.share_figures(table, 1.2, 0.097, 61e-15, 12e-12)
+
+
+def test_share_figures_need_a_whole_reset_pulse():
+    table = synthetic_shares()
+    table["pr"][:] = 0.0
+    with pytest.raises(blocks.BlockError, match="PR"):
         blocks.share_figures(table, 1.2, 0.097, 61e-15, 12e-12)
 
 

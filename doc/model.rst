@@ -1,0 +1,180 @@
+Model
+=====
+
+The model (model/correlator.py) follows the correlator chip by chip, with
+parameters that its own block simulations measure at the corner and mismatch
+sample of the run (model/blocks.py). It never fits anything to a
+whole-circuit run. One command bench, ``model``, runs the block simulations
+and then every case of the model rows. A second, ``agreement``, compares it
+with one whole-circuit period.
+
+Equations
+---------
+
+For chip k with differential input x_k (INP - INN):
+
+- The follower pair gives f(x) = V_sf + G x + c2 x^2 + c3 x^3 between SFP
+  and SFN.
+- The share through PIP or PIN is v_k = t_s f(x_k) + V_ped,s + n_k, where s
+  is the side that the code bit picks, t_s the share's transfer of the
+  follower swing, V_ped,s its pedestal and n_k a Gaussian sample of the
+  share's noise.
+- The load on side s becomes a V + (1 - a) v_k, with
+  a = C_L / (C_L + C_C + C_p).
+- The other load steps by c_s in that chip. This holds the comparators' gate
+  leakage, about 6 nA a load at ss_cold, and the coupling of the steering
+  lines.
+- Each period starts with each load at r times its last value plus its level
+  just after PR (V_reset,s) and a kT/C sample.
+- After chip 126, V_out = V_P - V_N and V_cm = (V_P + V_N) / 2. DA is high
+  when V_out > V_trip,A + k (V_cm - 31 mV), and DB when -V_out exceeds the
+  same for comparator B.
+- Every case is also decided with each trip point at its value without
+  mismatch less 3 sigma, in the direction that makes a wrong decision more
+  likely (design review finding 7).
+
+The model runs two periods and judges the second, so r acts on the first
+period's end (finding 8).
+
+Parameters
+----------
+
+==================== ==================================================== ==========================
+Parameter            Block simulation (model/blocks.py)                    tt, no mismatch
+==================== ==================================================== ==========================
+G, V_sf, c2, c3      DC sweep of x from -150 to 150 mV, bias and core,     0.977, 0, 0, -4.7e-3 /V^2
+                     every switch open (model/statics.sp)
+C_L                  1 MHz AC current into OUTP, switches open             10.21 pF
+C_C, C_p             1 MHz AC currents into plate A and plate B, both      55.9 fF with C_p 5.8 fF
+                     open, from the plates' impedance matrix
+t_P, t_N             Shares transient: bias, phase generator and core,     1.108, 1.056
+                     one share into each load at 0 and at 100 mV
+                     (model/shares.sp)
+V_ped,P - V_ped,N    The same, at zero input                               -0.82 mV
+c_P, c_N             The same, the idle load in each chip                  -27 and -18 uV
+r                    PR's width in the frame chip of the shares transient, 1.4e-5 (26.8 ohm)
+                     with the switches' resistance from a 1 MHz AC
+                     current into OUTP with PR closed
+V_reset              The shares transient, the loads just after the first  -2.2 and -2.1 mV
+                     and the last PR
+n_k                  .noise across C_C while sampling, and across the      0.62 mV rms a share
+                     steering switch while sharing, 1 MHz to 100 GHz
+reset noise          .noise on OUTP while PR is closed                     20 uV rms
+V_trip,A, V_trip,B   Trip search at the core, loads driven, 31 mV common   22.22 and 22.04 mV
+                     mode (model/trip.sp)
+k                    The same at 60 mV common mode, comparator A           -0.0065
+sigma                Pelgrom from the kit's A_VT and the first stage's     3.25 mV
+                     sizes
+==================== ==================================================== ==========================
+
+The tt column is model/tt_parameters.json, written by ``make model-records``
+from the model bench at tt without mismatch on the extracted core. The bias
+and the phase generator are schematics in every block simulation.
+
+Notes on the measurements:
+
+- The shares transient reads the loads where PC rises in each chip, after PS
+  has let go of plate A and before PI. Read during PS, the loads carry plate
+  A's coupling through the open steering switches, which follows the input
+  (the first cut read them at the falling clock edge and found t_N = 0.80
+  against t_P = 1.11).
+- A share carries 5 to 11 % more than G x. The PMOS half of each sample
+  switch sets the sampled charge, and its channel charge follows the
+  follower level, so the share's gain cannot be read as
+  (C_C + C_p / 2) / (C_C + C_p). C_p therefore comes from the AC probe, and
+  the transient gives the transfer.
+- The trip search drives OUTP and OUTN from the bench and moves their
+  difference by a halving step after every decision of the comparator under
+  search (16 mV reach, 9 decisions, 31 uV resolution, one strobe every
+  16 ns). Both comparators strobe in every cycle, so each kicks the shared
+  references as in the core.
+  The nominal trip points come from the same search with the kit's plain
+  corner models in place of the mismatch ones.
+- Sigma counts the two PMOS input pairs and the cross-coupled NMOS pair of
+  the first stage, the NMOS pair referred to the input at unity gain. With
+  the kit's 2.2 and 3.9 mV um this gives 3.25 mV, above the 1.91 to 3.02 mV
+  measured over 30 samples (doc/margins.rst), so it bounds them.
+- r cannot be read from the loads alone. Before the last PR they hold about
+  0.5 mV in this transient, and the level just after PR moves by up to
+  0.2 mV with the comparators' last decisions, so the ratio of the two read
+  anywhere from -0.7 to 0.45 over five mismatch samples at tt. r is therefore
+  exp(-t_PR / (R_on C_L)).
+- Noise is an estimate from .noise. ngspice has no periodic noise analysis,
+  and its devices are silent in transient. The output noise at tt is 35 uV
+  rms (200 draws).
+
+Figures
+-------
+
+From ``make model-records`` (the model bench at each corner without
+mismatch, extracted core), 100 mV chips:
+
+======================================== ======== ======== ========
+Figure                                   tt       ss_cold  ff_hot
+======================================== ======== ======== ========
+In-phase output (mV)                     61.59    60.60    61.38
+Loads' common mode after chip 126 (mV)   29.6     30.9     28.6
+Output at zero input (mV)                -0.36    -0.53    -0.23
+Worst off-peak output, offset 1 (mV)     -2.49    -2.61    -2.36
+Worst Gold interferer (mV)               -10.36   -10.42   -10.19
+Worst Gold interferer (% of in-phase)    16.82    17.19    16.60
+Trip point A at the common mode (mV)     22.23    22.22    21.68
+Trip point B at the common mode (mV)     22.05    21.97    22.74
+Trip points at 3 sigma adverse (mV)      12.47,   12.47,   11.92,
+                                         12.29    12.22    12.99
+Offsets that fail to give neither        0        0        0
+Interferer cases that fail               0        0        0
+Margin of the in-phase output (sigma)    12.1     11.8     12.2
+Margin of offset 1 (sigma)               6.0      6.0      5.9
+Margin of the worst interferer (sigma)   3.6      3.6      3.5
+======================================== ======== ======== ========
+
+Each margin is the distance from the output to the nearer trip point without
+mismatch, in units of the 3.25 mV sigma. doc/records/model_summary.csv holds
+every figure of the bench at each corner.
+
+The interferer is one equal-amplitude code of the Gold family built from
+the code and its decimation by 5 (128 other codes, cross-correlation -17, -1
+and 15), at every chip offset and both polarities. doc/records/ has every
+offset, every Gold code and the model's linearity from 0 to 150 mV at each
+corner (model/records.py). The model's linearity stays within 0.03 % from 20
+to 150 mV, since only the followers' bend is in it. The transistors' 0.8 to
+1.1 % (doc/verification.rst) comes from the sampling network, whose transfer
+the model takes at one step of 100 mV.
+
+In CI the model rows run at tt, ss_cold and ff_hot with 5 mismatch samples
+each, and the fixed-seed noise of each run uses SIGNOFF_SEED. A scratch run
+of the same 15 (``signoff sim signoff/norcel.toml model --corner tt,ss_cold,ff_hot --samples 5``)
+met all three rows: no wrong offset or interferer case, the interferer at
+16.58 to 17.20 % of in-phase, and the drawn trip point of comparator A from
+15.06 to 23.29 mV.
+
+Agreement
+---------
+
+The agreement bench builds the model at tt from its block runs and runs
+bench/decision.sp at 100 mV in phase on the same netlist. In a scratch run
+(``signoff sim`` of the agreement bench at tt) the model gave 61.605 mV and
+the whole circuit 62.234 mV, -1.01 %, against the 10 % of the specification.
+
+Cost
+----
+
+One model run took 34, 44 and 37 CPU seconds at tt, ss_cold and ff_hot in
+the records run (three at once), and 41 CPU seconds on average in the
+15-run scratch run (eight at once). The shares transient and the two trip
+searches take about 40 % each and the static analyses the rest. Every run is
+within its 1-minute budget. The agreement run adds one whole-circuit period, about
+2.5 CPU minutes, so it exceeds its 2-minute budget (signoff/pending).
+
+Faults
+------
+
+tests/faults/pin_on_sample_strobe.patch feeds the NOR gate of PIN with the
+sample strobe in place of the integrate strobe. PIN then closes during PS in
+every chip whose code bit is 0, and the follower drives OUTN through both
+switches. In scratch runs at tt on a patched copy the model measured
+t_N = -3.4 and a pedestal difference of -522 mV and gave 126 wrong offsets,
+and the agreement bench read -2390 mV from the model against -532 mV from
+the whole circuit (349 %). The fault is aimed at model_agreement, one run
+against the model rows' 15.

@@ -39,42 +39,28 @@ are cleared.
 ## Results
 
 The core (correlator and both comparators) is drawn by layout/core.py and
-extracted. Every row runs the extracted core, with the bias and the phase
-generator on the schematic (signoff's table still names such a mixed run
+extracted. Every transistor row runs the extracted core, with the bias and the
+phase generator on the schematic (signoff's table still names such a mixed run
 "schematic"), and core_decision runs it alone in signoff/core.toml, which also
-holds the core's DRC, LVS and the layout fault. The figures are those of the
-CI run of `.ci/run` on a clean clone (fixed seeds, three mismatch samples a
-corner): SIGNOFF PASS for core.toml and SIGNOFF OPEN for norcel.toml, whose
-open items are the model, logic and flow rows. doc/verification.rst has the
-whole table, and doc/ the block and review runs.
+holds the core's DRC, LVS and the layout fault. The model takes its
+parameters from block simulations of the same netlist at the corner and
+mismatch sample of each run (doc/model.rst). doc/datasheet.rst has every row
+with its source, the offsets, the margins and the tester procedure, and
+doc/verification.rst the CI run that the figures come from.
 
-| Row | Limit | Figure (extracted core) | Runs |
-|---|---|---|---|
-| tt_decision | no wrong decision at typical | DA at +62.2 mV in phase, DB at -61.6 mV in anti-phase, neither at -1.85, -1.61 and -1.53 mV for code offsets 1, 56 and 126 | decision bench, tt, stimulus 1 to 5 |
-| corner_decision | no wrong decision at any corner, with mismatch | none wrong in 27 runs; in phase 59.9 to 62.9 mV, anti-phase -59.3 to -62.2 mV, offset 1 at -1.79 to -2.04 mV | decision bench, tt, ss_cold and ff_hot, stimulus 1 to 3, 3 samples each |
-| core_decision | no wrong decision, core alone | none wrong; in phase 62.4 mV (ss_cold) and 60.0 mV (ff_hot), offset 1 at -1.83 and -2.03 mV | signoff/core.toml, ss_cold and ff_hot, stimulus 1 and 3 |
-| linearity | at most 5 % | 0.80 % at tt, 1.08 % at ss_cold, 0.82 % at ff_hot | linearity bench, each corner |
-| power | at most 0.8 mW | 0.163 mW | decision bench, tt, stimulus 1 |
-| startup | at most 10 % | 7e-8 % or less at every corner, -40 and 85 C | startup bench, bias loaded by the extracted core |
-| decision_128 (stretch) | no wrong decision | none wrong at tt, in phase +62.0 mV | decision bench, 128 Mchip/s, tt, stimulus 1 to 5 |
-| model and agreement rows | | not built (signoff/pending) | |
-| logic and flow rows | | not built (signoff/pending) | |
-
-The drawn core passes DRC with no error and matches in LVS, and covers
-56,986 um2 (doc/layout.rst). That CI run took 136 CPU minutes in all (26
-minutes of wall time on 8 cores), 94 of them for the 37 decision runs of
-norcel.toml. One decision run therefore takes about 2.5 CPU minutes, above its
-1.2-minute budget, which stands in signoff/pending (doc/simulation.rst).
-
-The sequencer's power is not in the power figure. It comes from the flow,
-which is not built yet.
+RESULTS_TABLE
 
 ## Use
 
 ```
-make sim     # decision bench at typical: in-phase, anti-phase and the three worst offsets
-make layout  # the core's GDS, build/layout/core.gds
-make test    # pytest, then signoff run on signoff/core.toml and signoff/norcel.toml, then the open items
+make sim            # decision bench at typical: in-phase, anti-phase and the three worst offsets
+make layout         # the core's GDS, build/layout/core.gds
+make logic          # the sequencer's self-checking bench and reset test in Icarus
+make flow           # the sequencer through OpenROAD-flow-scripts, timed at 128 MHz
+make model-records  # the model at each corner: every offset, every Gold code, linearity (doc/records/)
+make offsets        # the decision bench's three worst offsets from the model at tt
+make plots          # the datasheet's plots
+make test           # pytest, then signoff run on signoff/core.toml and signoff/norcel.toml, then the open items
 ```
 
 `make test` is the test command, and `.ci/run` installs what it needs and
@@ -87,8 +73,9 @@ runs behind doc/margins.rst.
 
 The project needs these tools, all on the machine image: ngspice 45 with
 d_cosim for Icarus, Icarus Verilog, the IHP SG13G2 kit under `$PDK_ROOT`,
-KLayout's Python (`$PYTHON_EXE`) for the layout script, Magic and netgen, and
-`signoff`, the sign-off command. `signoff run` judges every row of
+KLayout and its Python (`$PYTHON_EXE`) for the layout script, Magic and netgen,
+OpenROAD, Yosys and OpenROAD-flow-scripts (`$FLOW_HOME`) for the sequencer's
+flow, and `signoff`, the sign-off command. `signoff run` judges every row of
 signoff/norcel.limits.toml and signoff/core.limits.toml, the locked copies of
 the specification's limits, together with the drawn core's DRC, LVS and
 extraction, and its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN
@@ -103,7 +90,8 @@ packages (numpy, scipy, pytest, matplotlib) come from PyPI.
 | layout/ | The core's layout script, its plot and extraction readers |
 | rtl/ | The sequencer |
 | bench/ | ngspice testbenches, each with its measurement script, the pattern source and its offset table |
-| model/ | The window model |
+| model/ | The model, its block decks and the command benches model and agreement |
+| flow/ | The sequencer's OpenROAD-flow-scripts configuration, constraints and script |
 | signoff/ | norcel.toml, core.toml, the locked limits and the open items |
 | tests/ | pytest, with cases/, fixtures/ and faults/ |
-| doc/ | Design review, block notes, design notes and records |
+| doc/ | Datasheet, design review, block notes, design notes, records and plots |
