@@ -6,8 +6,8 @@ Norcel decision testbench
 
 .param stimulus=1 mchips=64 amplitude=0.1 bridge_delay=0.3n
 .param period={1u/mchips} tstart=2n
-.param nslow=2 tslow=187.5n nreset=1
-.param tfast={tstart+nslow*tslow}
+.param tquiet=392n nreset=0
+.param tfast={tquiet}
 .param offset={stimulus==3 ? offset_3 : stimulus==4 ? offset_4 : stimulus==5 ? offset_5 : 0}
 .param polarity={stimulus==2 ? 0 : 1}
 * The reference common mode sits at the extracted core's typical load level
@@ -24,8 +24,9 @@ Norcel decision testbench
 .param tstop={tfast+(nreset+1+127)*period+0.45*period}
 
 * SUPPLY AND REFERENCES
-* The supply rises from zero because the operating point at full supply does
-* not converge at ss_cold. The reset chips cover the bias start-up.
+* The supply rises from zero and the transient starts from zero everywhere
+* (uic), because the operating point at full supply does not converge at
+* ss_cold and its fallback costs several CPU seconds.
 VDD vdd 0 pwl(0 0 1n {vdd})
 VTHP vthp_s 0 {vthcm+vth/2}
 VTHN vthn_s 0 {vthcm-vth/2}
@@ -33,12 +34,13 @@ RTHP vthp_s vthp 1k
 RTHN vthn_s vthn 1k
 
 * CLOCK AND RESET
-* The bias takes about 330 ns to start at ss_cold. Two slow reset chips of
-* 187.5 ns cover that time and two more at the chip rate follow before
-* release. Every reset chip compares and resets, as at full rate, and the
-* simulator works through 4 reset chips rather than 25.
-VCLK clk_slow 0 pulse(0 {vdd} {tstart} 100p 100p {tslow/2-100p} {tslow} {nslow})
-VCLK_FAST clk_s clk_slow pulse(0 {vdd} {tfast} 100p 100p {period/2-100p} {period})
+* The bias takes about 330 ns to start at ss_cold. One clock pulse sets the
+* sequencer's outputs out of their unknown state, and the clock then rests
+* until the bias has started, since every chip costs the simulator its
+* edges. One reset chip at the chip rate compares and resets before release,
+* and chip 0 compares and resets again.
+VCLK_FIRST clk_first 0 pwl(0 0 {tstart} 0 {tstart+100p} {vdd} {tstart+8n} {vdd} {tstart+8.1n} 0)
+VCLK_FAST clk_s clk_first pulse(0 {vdd} {tfast} 100p 100p {period/2-100p} {period})
 RCLK clk_s clk 50
 VRST rst_n 0 pwl(0 0 {tfast+nreset*period+2n} 0 {tfast+nreset*period+2.1n} {vdd})
 
@@ -51,7 +53,7 @@ XDUT vdd 0 inp inn vthp vthn clk code frame da db norcel
 XLDA da 0 cap_cmim w=3.6u l=3.6u
 XLDB db 0 cap_cmim w=3.6u l=3.6u
 
-.tran 0.2n {tstop} 0 1n
+.tran 0.2n {tstop} 0 1n uic
 .save v(xdut.xcore.outp) v(xdut.xcore.outn) v(da) v(db) i(vdd)
 
 .control

@@ -5,8 +5,8 @@ Norcel linearity testbench
 
 .param mchips=64 bridge_delay=0.3n offset=0 polarity=1
 .param period={1u/mchips} tstart=2n
-.param nslow=2 tslow=187.5n nreset=1
-.param tfast={tstart+nslow*tslow}
+.param tquiet=392n nreset=0
+.param tfast={tquiet}
 .param amplitude_1=0.02 amplitude_2=0.06 amplitude_3=0.1 amplitude_4=0.15
 * The reference common mode sits at the extracted core's typical load level
 * at the end of a period (30.7 mV at tt), V_th unchanged.
@@ -26,8 +26,9 @@ Norcel linearity testbench
 .param tstop={tchip0+4*tcode+0.45*period}
 
 * SUPPLY AND REFERENCES
-* The supply rises from zero because the operating point at full supply does
-* not converge at ss_cold. The reset chips cover the bias start-up.
+* The supply rises from zero and the transient starts from zero everywhere
+* (uic), because the operating point at full supply does not converge at
+* ss_cold and its fallback costs several CPU seconds.
 VDD vdd 0 pwl(0 0 1n {vdd})
 VTHP vthp_s 0 {vthcm+vth/2}
 VTHN vthn_s 0 {vthcm-vth/2}
@@ -35,10 +36,10 @@ RTHP vthp_s vthp 1k
 RTHN vthn_s vthn 1k
 
 * CLOCK AND RESET
-* Two slow reset chips of 187.5 ns cover the bias start-up, then two at the
+* One clock pulse, a rest while the bias starts and one reset chip at the
 * chip rate, as in the decision bench.
-VCLK clk_slow 0 pulse(0 {vdd} {tstart} 100p 100p {tslow/2-100p} {tslow} {nslow})
-VCLK_FAST clk_s clk_slow pulse(0 {vdd} {tfast} 100p 100p {period/2-100p} {period})
+VCLK_FIRST clk_first 0 pwl(0 0 {tstart} 0 {tstart+100p} {vdd} {tstart+8n} {vdd} {tstart+8.1n} 0)
+VCLK_FAST clk_s clk_first pulse(0 {vdd} {tfast} 100p 100p {period/2-100p} {period})
 RCLK clk_s clk 50
 VRST rst_n 0 pwl(0 0 {tfast+nreset*period+2n} 0 {tfast+nreset*period+2.1n} {vdd})
 
@@ -54,7 +55,7 @@ XDUT vdd 0 inp inn vthp vthn clk code frame da db norcel
 XLDA da 0 cap_cmim w=3.6u l=3.6u
 XLDB db 0 cap_cmim w=3.6u l=3.6u
 
-.tran 0.2n {tstop} 0 1n
+.tran 0.2n {tstop} 0 1n uic
 .save v(xdut.xcore.outp) v(xdut.xcore.outn)
 
 .control

@@ -108,6 +108,17 @@ time to start. The first period stayed clean:
 read 12.745 and 12.747 mV for the first two periods at 20 mV, on the extracted
 core, 0.02 % apart (the bound of design review finding 4 is 1 %).
 
+The two slow chips themselves took about 830 of the 18,700 accepted
+timepoints of a run, since the 1 ns maximum step and the bias's own start
+fill them. The benches now give one clock pulse, which takes the sequencer's
+outputs out of their unknown state, rest the clock for 392 ns and clock one
+reset chip at the chip rate before release (chip 0 compares and resets
+again). A tt run then took 18,237 accepted timepoints against 18,682 and read
+62.2366 mV against 62.2336 mV, and a ss_cold run 17,935 against 18,352 with
+the same output to 0.001 mV (bench/decision.sp, stimulus 1). The first period
+stayed clean: the linearity run at tt with amplitude_2 = 0.02 read 12.723 and
+12.723 mV for its first two periods.
+
 On the final design, which is the one of doc/phases.rst, the accuracy at
 reltol = 1e-3 with xtrtol = 7 still depended on the corner:
 

@@ -14,10 +14,10 @@ Whole circuit
 -------------
 
 The decision bench runs the whole IP as transistors, with the sequencer and
-the pattern source in Icarus under d_cosim. The bench clocks two slow reset
-chips of 187.5 ns while the bias starts and two at the chip rate, releases
-RST_N, runs one 127-chip period and reads DA and DB after the compare in
-chip 0 of the next period. ``vout_mv`` is the load difference just before
+the pattern source in Icarus under d_cosim. The bench gives one clock pulse,
+rests the clock for 392 ns while the bias starts, clocks one reset chip at
+the chip rate, releases RST_N, runs one 127-chip period and reads DA and DB
+after the compare in chip 0 of the next period. ``vout_mv`` is the load difference just before
 that compare. The reference is VTHP = 43 mV and VTHN = 19 mV, centred on the
 extracted core's typical end-of-period common mode.
 

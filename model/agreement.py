@@ -41,14 +41,16 @@ def main():
     try:
         env, _ = environment()
         folder = Path(env["SIGNOFF_DIR"]) / "agreement"
-        params, details = blocks.measure(folder / "blocks", env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], env["SIGNOFF_VDD"])
+        # The output needs no comparator, so the trip searches are left out
+        params, details = blocks.measure(
+            folder / "blocks", env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], env["SIGNOFF_VDD"], comparators=False
+        )
         runner = blocks.Runner(folder / "circuit", env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], env["SIGNOFF_VDD"])
         runner.run("decision", whole_circuit_deck(), params=f".param amplitude={AMPLITUDE}\n")
         circuit = decision.measure(runner.folder)
     except (blocks.BlockError, TraceError, OSError, ValueError) as error:
         print(f"agreement: {error}", file=sys.stderr)
         return 1
-    (folder / "parameters.json").write_text(params.to_json() + "\n")
     outp, outn = correlator.in_phase(params, AMPLITUDE)
     model_mv = (outp - outn) * 1e3
     circuit_mv = circuit["vout_mv"]

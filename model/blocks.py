@@ -34,10 +34,11 @@ EDGE = 0.1e-9
 # Trip search
 # One strobe every 16 ns lets the references recover from both comparators'
 # kickback. At 8 ns the trip points read up to 0.7 mV high at ss_cold, and
-# at 12, 16 and 32 ns they agreed within 0.12 mV.
+# at 12, 16 and 32 ns they agreed within 0.12 mV. Eight halving steps from
+# 8 mV reach 16 mV either side of V_th to 62.5 uV.
 SEARCH_PERIOD = 16e-9
 SEARCH_FIRST = 20e-9
-SEARCH_CYCLES = 9
+SEARCH_CYCLES = 8
 SEARCH_STEP = 8e-3
 SECOND_COMMON = 0.060
 
@@ -429,8 +430,12 @@ def offset_sigma(schematic=ROOT / "circuit" / "comparator.sp"):
 
 # ALL BLOCKS
 
-def measure(folder, header, netlist, vdd):
-    """Parameters of one corner and sample, with the intermediate figures."""
+def measure(folder, header, netlist, vdd, comparators=True):
+    """Parameters of one corner and sample, with the intermediate figures.
+
+    Without the comparators the trip searches are left out and every trip
+    point is V_th, which serves figures of the loads alone.
+    """
     runner = Runner(folder, header, netlist, vdd)
     fixed = statics(runner)
     # Follower swing from zero to STEP, which the shares' step is taken against
@@ -439,11 +444,15 @@ def measure(folder, header, netlist, vdd):
 
     header_text = Path(header).read_text()
     plain = nominal_header(header_text)
-    nominal = trips(runner, [("a", VTH_COMMON), ("b", VTH_COMMON), ("a", SECOND_COMMON)], header=plain, name="trip_nominal")
-    if plain.strip() == header_text.strip():
+    if not comparators:
+        nominal = [VTH, VTH, VTH]
         drawn = nominal[:2]
     else:
-        drawn = trips(runner, [("a", VTH_COMMON), ("b", VTH_COMMON)], name="trip_sample")
+        nominal = trips(runner, [("a", VTH_COMMON), ("b", VTH_COMMON), ("a", SECOND_COMMON)], header=plain, name="trip_nominal")
+        if plain.strip() == header_text.strip():
+            drawn = nominal[:2]
+        else:
+            drawn = trips(runner, [("a", VTH_COMMON), ("b", VTH_COMMON)], name="trip_sample")
 
     offset = fixed["follower_offset"]
     params = Parameters(

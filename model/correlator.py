@@ -178,17 +178,12 @@ def interferer_case(params, amplitude, rng=None, code=None):
     """Largest output and failures over every Gold code, offset and polarity."""
     code = m_sequence() if code is None else code
     family = gold_family(code)
-    largest = 0.0
-    wrong = 0
-    worst = None
-    for index, other in enumerate(family):
-        for polarity in (1, -1):
-            inputs = amplitude * streams(other, np.arange(len(code)), polarity)
-            outp, outn = period(params, code, inputs, rng=rng)
-            output = outp - outn
-            top = int(np.argmax(np.abs(output)))
-            if abs(output[top]) > largest:
-                largest = abs(float(output[top]))
-                worst = (index, top, polarity, float(output[top]))
-            wrong += int(np.count_nonzero(neither_failures(params, outp, outn)))
-    return largest, wrong, worst
+    chips = np.arange(len(code))
+    inputs = np.concatenate([polarity * amplitude * streams(other, chips) for other in family for polarity in (1, -1)])
+    outp, outn = period(params, code, inputs, rng=rng)
+    output = outp - outn
+    top = int(np.argmax(np.abs(output)))
+    case, offset = divmod(top, len(code))
+    worst = (case // 2, offset, 1 if case % 2 == 0 else -1, float(output[top]))
+    wrong = int(np.count_nonzero(neither_failures(params, outp, outn)))
+    return abs(float(output[top])), wrong, worst
