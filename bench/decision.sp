@@ -53,7 +53,7 @@ XDUT vdd 0 inp inn vthp vthn clk code frame da db norcel
 XLDA da 0 cap_cmim w=3.6u l=3.6u
 XLDB db 0 cap_cmim w=3.6u l=3.6u
 
-.tran 0.2n {tstop} 0 1n uic
+.tran 0.2n {tstop} 0 2n uic
 .save v(xdut.xcore.outp) v(xdut.xcore.outn) v(da) v(db) i(vdd)
 
 .control

@@ -117,7 +117,7 @@ simulated. The review of the first cut's runs added the first four rows.
        the flow and their faults are still to come.
      - serious
      - Solver options reltol = 1e-3, gear and trtol (and xtrtol) 2, a 1 ns
-       maximum step, two slow reset chips of 187.5 ns and two at the chip
+       maximum step (now 2 ns), two slow reset chips of 187.5 ns and two at the chip
        rate in place of 24 (now one clock pulse, a 392 ns rest and one reset
        chip), and a phase generator with fewer edges a chip.
        A decision run fell from about 3.8 to about 2.5 CPU minutes on the

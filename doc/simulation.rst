@@ -119,6 +119,11 @@ the same output to 0.001 mV (bench/decision.sp, stimulus 1). The first period
 stayed clean: the linearity run at tt with amplitude_2 = 0.02 read 12.723 and
 12.723 mV for its first two periods.
 
+The rest is then the only stretch that the 1 ns maximum step fills, so the
+maximum step went to 2 ns, which the ff_hot comparison above had shown to
+leave the iterations alone. The tt run took 17,669 accepted timepoints
+against 18,237 and read 62.2561 mV against 62.2366 mV (+0.03 %).
+
 On the final design, which is the one of doc/phases.rst, the accuracy at
 reltol = 1e-3 with xtrtol = 7 still depended on the corner:
 
