@@ -97,13 +97,13 @@ corner_decision             no wrong decision        none wrong in 27 runs      
                                                                                               stimulus 1 to 3, 3 samples
 core_decision (core.toml)   no wrong decision        none wrong                     extracted core.toml decision bench, ss_cold
                                                                                               and ff_hot, stimulus 1 and 3
-linearity                   at most 5 %              1.08 % (ss_cold)               extracted linearity bench, each corner
+linearity                   at most 5 %              1.14 % (ss_cold)               extracted linearity bench, each corner
 power                       at most 0.8 mW           0.163 mW                       extracted decision bench, tt, in phase
 startup                     at most 10 %             7e-8 %                         extracted startup bench, -40 and 85 C
 model_offsets               0 wrong offsets          0                              model     model bench, 3 corners, 5 samples
 model_interferer            at most 35 %             17.2 %                         model     model bench, 3 corners, 5 samples
 model_interferer_decision   0 wrong cases            0                              model     model bench, 3 corners, 5 samples
-model_agreement             at most 10 %             1.0 %                          model and agreement bench, tt
+model_agreement             at most 10 %             1.07 %                         model and agreement bench, tt
                                                                                     extracted
 logic_bench                 0 failures               0                              RTL       logic bench (Icarus)
 logic_reset                 0 unknown outputs        0                              RTL       logic bench (Icarus)

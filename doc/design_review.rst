@@ -121,8 +121,8 @@ simulated. The review of the first cut's runs added the first four rows.
        rate in place of 24 (now one clock pulse, a 392 ns rest and one reset
        chip), and a phase generator with fewer edges a chip.
        A decision run fell from about 3.8 to about 2.5 CPU minutes on the
-       extracted core and a CI run takes 136 CPU minutes, so the whole run
-       fits its 150, but the 1.2-minute budget of a decision run is still
+       extracted core (about 2.1 with the later start and step) and a CI run
+       takes 127.7 CPU minutes, so the whole run fits its 150, but the 1.2-minute budget of a decision run is still
        missed and stands in signoff/pending with its attempts in
        doc/simulation.rst.
      - the comparison runs in doc/simulation.rst, the CPU figures that

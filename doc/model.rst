@@ -68,7 +68,9 @@ sigma                Pelgrom from the kit's A_VT and the first stage's     3.25 
 ==================== ==================================================== ==========================
 
 The tt column is model/tt_parameters.json, written by ``make model-records``
-from the model bench at tt without mismatch on the extracted core. The bias
+from the model bench at tt without mismatch on the extracted core. The
+records were made with 9 decisions a trip search (31 uV resolution) before
+the bench went to 8. The bias
 and the phase generator are schematics in every block simulation.
 
 Notes on the measurements:
@@ -85,7 +87,7 @@ Notes on the measurements:
   the transient gives the transfer.
 - The trip search drives OUTP and OUTN from the bench and moves their
   difference by a halving step after every decision of the comparator under
-  search (16 mV reach, 9 decisions, 31 uV resolution, one strobe every
+  search (16 mV reach, 8 decisions, 62.5 uV resolution, one strobe every
   16 ns). Both comparators strobe in every cycle, so each kicks the shared
   references as in the core.
   The nominal trip points come from the same search with the kit's plain
@@ -152,20 +154,22 @@ met all three rows: no wrong offset or interferer case, the interferer at
 Agreement
 ---------
 
-The agreement bench builds the model at tt from its block runs and runs
-bench/decision.sp at 100 mV in phase on the same netlist. In a scratch run
-(``signoff sim`` of the agreement bench at tt) the model gave 61.605 mV and
-the whole circuit 62.234 mV, -1.01 %, against the 10 % of the specification.
+The agreement bench builds the model at tt from its block runs, without the
+trip searches, which the output does not need, and runs bench/decision.sp at
+100 mV in phase on the same netlist. In the CI run of doc/verification.rst
+the model gave 61.591 mV and the whole circuit 62.256 mV, -1.07 % against the
+10 % of the specification. At 20 mV the transistors give 12.72 mV, 0.636 of
+the input against 0.622 at 100 mV, which the model, with one transfer taken
+at 100 mV, does not follow.
 
 Cost
 ----
 
-One model run took 34, 44 and 37 CPU seconds at tt, ss_cold and ff_hot in
-the records run (three at once), and 41 CPU seconds on average in the
-15-run scratch run (eight at once). The shares transient and the two trip
+One model run took 43 CPU seconds on average over the 15 runs of a CI run
+(eight at once). The shares transient and the two trip
 searches take about 40 % each and the static analyses the rest. Every run is
-within its 1-minute budget. The agreement run adds one whole-circuit period, about
-2.5 CPU minutes, so it exceeds its 2-minute budget (signoff/pending).
+within its 1-minute budget. The agreement run adds one whole-circuit period and took about
+2.3 CPU minutes in CI, above its 2-minute budget (signoff/pending).
 
 Faults
 ------

@@ -4,8 +4,8 @@ Verification records
 The core (correlator and both comparators) is drawn and extracted, and every
 row runs the extracted core with the bias and phase generator on the
 schematic. The figures below come from one CI run of ``.ci/run`` on a clean
-clone (SIGNOFF PASS for signoff/core.toml, SIGNOFF OPEN for
-signoff/norcel.toml with only the model, logic and flow rows open). The
+clone of commit 7a043ad, which ended SIGNOFF PASS for signoff/core.toml and
+for signoff/norcel.toml. The
 benches run through ``signoff``, which supplies the kit's models at the
 corner, the temperature and the seeds, and the solver options
 ``reltol=1e-3 method=gear trtol=2`` (doc/simulation.rst).
@@ -93,8 +93,74 @@ run has yet separated the share of the layout from that of the new phase
 generator.
 
 Start-up, with the bias loaded by the extracted core: IB settles to within
-7e-8 % at every corner at -40 and 85 C, with final values of 8.22 to
-11.75 uA and the start-up branch below 1e-5 % of IB.
+7e-8 % at every corner at -40 and 85 C.
+
+Model
+-----
+
+The model bench (doc/model.rst) ran at tt, ss_cold and ff_hot with 5
+mismatch samples each on the extracted core, and every case gave neither:
+
+======== ================== ================ ============== ================ =================
+Corner   In phase (model)   Offset 1         Worst Gold     Interferer share Drawn trip points
+======== ================== ================ ============== ================ =================
+tt       61.55 to 61.90 mV  -2.36 to -2.49   -10.25 to      16.64 to 16.84 % 16.70 to 23.20 mV
+                            mV               -10.42 mV
+ss_cold  60.44 to 61.04 mV  -2.53 to -2.61   -10.31 to      17.02 to 17.21 % 17.82 to 23.32 mV
+                            mV               -10.50 mV
+ff_hot   61.33 to 61.74 mV  -2.33 to -2.45   -10.14 to      16.44 to 16.84 % 15.10 to 23.22 mV
+                            mV               -10.40 mV
+======== ================== ================ ============== ================ =================
+
+model_offsets and model_interferer_decision read 0 in all 15 runs, and
+model_interferer 17.21 % at most. The drawn trip points span both
+comparators. The largest drawn offset was -8.93 mV (comparator A, ff_hot,
+sample 3), near the largest of the 30 samples of doc/margins.rst.
+
+The agreement bench read 61.591 mV from the model and 62.256 mV from the
+whole circuit at tt, -1.07 % against 10 %. The model places offset 1 at
+-2.49 mV at tt where the decision bench reads -1.85 mV, 0.64 mV further
+from zero, so its off-peak cases err to the side of a wrong decision.
+
+Logic and flow
+--------------
+
+The logic bench (bench/logic.py) compiled both testbenches from source in
+Icarus. bench/sequencer_tb.sv compared CODE and FRAME with
+tests/cases/sequence.txt (written by model/sequence.py) 0.1 ns before every
+clock edge at 128 MHz, through reset and 16 releases at different points of
+the clock, each followed by two whole periods: 0 failures in 16,564 checks.
+bench/sequencer_reset_tb.sv found 0 unknown outputs after reset, with the
+clock stopped low, stopped high and running.
+
+The flow (doc/flow.rst) routed the sequencer with 0 routing DRC and antenna
+violations, with 0.931 ns of setup slack at the slow corner and 0.151 ns of
+hold slack at the fast corner, at 128 MHz with the 5 % derate. It reports
+0.073 mW at 64 MHz (0.140 mW at 128 MHz) at the typical corner, so the IP
+takes 0.163 + 0.073 = 0.236 mW.
+
+Faults
+------
+
+Every planted fault was caught in the CI run:
+
+================================ ================================= ===========================
+Fault (tests/faults/)            Slip                              Caught by
+================================ ================================= ===========================
+startup_disconnected.patch       start-up injector's drain on a    startup row (100 % at
+                                 net of its own                    ss_cold, -40 C)
+load_column_on_outn.patch        one column of C_L+ strapped to    LVS of core.toml
+                                 OUTN in the layout script
+pin_on_sample_strobe.patch       PIN's NOR gate fed by the sample  model_agreement
+                                 strobe in place of the integrate
+                                 strobe
+lfsr_tap.patch                   LFSR feedback from state[4] in    logic_bench
+                                 place of state[5]
+================================ ================================= ===========================
+
+In scratch runs on patched copies pin_on_sample_strobe also gave 126 wrong
+offsets in the model bench at tt and lfsr_tap 4,336 failures in the logic
+bench.
 
 Review runs
 -----------
@@ -139,11 +205,10 @@ Drawn core (findings 11 to 17)
   doc/margins.rst the mismatch margins.
 
 Run time (findings 6 and 10)
-  The CI run above took 136 CPU minutes (user and system time of every
-  process, printed by .ci/run) and 26 minutes of wall time on 8 cores. Its
-  37 decision runs of norcel.toml took 94 CPU minutes, the three linearity
-  runs 28, the four decision runs of core.toml 12 and the twelve start-up
-  runs under 1. One decision run thus takes about 2.5 CPU minutes against a
-  budget of 1.2, which stands in signoff/pending. doc/simulation.rst has the
-  attempts. The first cut took about 3.8 CPU minutes a run and 146 CPU
-  minutes for a CI run with fewer checks.
+  The CI run above took 127.7 CPU minutes (user and system time of every
+  process, printed by .ci/run) and about 22 minutes of wall time on 8 cores.
+  Its 37 decision runs of norcel.toml took 78.8 CPU minutes, the three linearity runs 24.0, the four decision runs of core.toml 8.6, the 15 model runs 8.6, the two agreement runs (row and fault) 4.7 and the start-up runs 0.6.One decision run thus takes about
+  2.1 CPU minutes against a budget of 1.2, which stands in
+  signoff/pending. doc/simulation.rst has the attempts. The first cut took
+  about 3.8 CPU minutes a run and 146 CPU minutes for a CI run with fewer
+  checks.

@@ -48,7 +48,29 @@ mismatch sample of each run (doc/model.rst). doc/datasheet.rst has every row
 with its source, the offsets, the margins and the tester procedure, and
 doc/verification.rst the CI run that the figures come from.
 
-RESULTS_TABLE
+| Row | Limit | Figure | Source | Run |
+|---|---|---|---|---|
+| tt_decision | no wrong decision at typical | DA at +62.2 mV in phase, DB at -61.6 mV in anti-phase, neither at -1.85, -1.61 and -1.53 mV for code offsets 1, 56 and 126 | extracted | decision bench, tt, stimulus 1 to 5 |
+| corner_decision | no wrong decision at any corner, with mismatch | none wrong in 27 runs; in phase 59.9 to 62.9 mV, anti-phase -59.3 to -62.2 mV, offset 1 at -1.79 to -2.04 mV | extracted | decision bench, 3 corners, stimulus 1 to 3, 3 samples each |
+| core_decision | no wrong decision, core alone | none wrong; in phase 62.4 mV (ss_cold) and 60.0 mV (ff_hot) | extracted | signoff/core.toml, ss_cold and ff_hot, stimulus 1 and 3 |
+| linearity | at most 5 % | 0.83 % tt, 1.14 % ss_cold, 0.80 % ff_hot | extracted | linearity bench, each corner |
+| power | at most 0.8 mW | 0.163 mW, and 0.236 mW with the routed sequencer at 64 MHz | extracted and flow | decision bench, tt, stimulus 1; flow bench |
+| startup | at most 10 % | 7e-8 % or less | extracted | startup bench, 3 corners, -40 and 85 C |
+| model_offsets | no offset fails | 0 in 15 runs | model | model bench, 3 corners, 5 samples each |
+| model_interferer | at most 35 % | 17.2 % | model | model bench |
+| model_interferer_decision | no case fails | 0 in 15 runs | model | model bench |
+| model_agreement | at most 10 % | 1.07 % (61.59 mV model, 62.26 mV transistors) | model and extracted | agreement bench, tt |
+| logic_bench | no failure | 0 in 16,564 checks | RTL | logic bench |
+| logic_reset | no unknown output | 0 | RTL | logic bench |
+| flow_setup_slack | at least 0 ns | 0.931 ns | routed | flow bench, slow and fast, 5 % derate |
+| flow_hold_slack | at least 0 ns | 0.151 ns | routed | flow bench |
+| flow_violations | none | 0 | routed | flow bench |
+| decision_128 (stretch) | no wrong decision | none wrong at tt, in phase +62.0 mV | extracted | decision bench, 128 Mchip/s, tt |
+
+The drawn core passes DRC with no error and matches in LVS, and covers
+56,986 um2 (doc/layout.rst). All four planted faults are caught (the start-up
+injector cut off, a load column on OUTN in the layout, PIN fed by the sample
+strobe, a wrong LFSR tap). The CI run of commit 7a043ad (`.ci/run` on a clean clone) ended SIGNOFF PASS for both configurations and took 127.7 CPU minutes in all, within the 150-minute cap; one decision run takes about 2.1 CPU minutes against its 1.2-minute budget and the agreement run about 2.3 against 2, both open in signoff/pending.
 
 ## Use
 
