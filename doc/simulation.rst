@@ -295,3 +295,48 @@ ngspice bypasses by default.
   without mismatch. The kit's models add gate capacitance for each device,
   so the merged netlist is not the one that signoff simulates, and it was
   dropped.
+
+The agreement period
+--------------------
+
+The agreement bench (doc/model.rst) runs one whole-circuit period of
+bench/decision.sp at 100 mV in phase on the extracted core, beside the model's
+block runs. Its row allows 10 % between the model and the transistors, so it
+needs far less precision from the time steps than a decision near a
+threshold. It took about 2.3 CPU minutes in the CI run of commit 7a043ad,
+above its 2-minute budget, and the whole-circuit period took about 90 % of
+that (154 of 171 CPU seconds in one run alone on this machine).
+
+The attempts were made on copies of the whole-circuit folder of
+``signoff sim signoff/norcel.toml agreement --corner tt``, each with
+``rusage all`` after ``run``, six at once in one batch. The output is
+``vout_mv`` of bench/decision.py on each copy's traces.
+
+============================ ========== ======== ======== ===== =================
+Setting                      Iterations Accepted Rejected CPU s vout_mv (change)
+============================ ========== ======== ======== ===== =================
+xtrtol 2, as run (reference) 94,097     17,670   6,666    129   62.2561
+``.option klu``              94,097     17,670   6,666    126   62.2561 (none)
+xtrtol 3                     86,327     15,493   6,035    116   62.3162 (+0.10 %)
+xtrtol 5                     70,393     12,374   4,121    97    62.1408 (-0.19 %)
+xtrtol 7                     64,715     10,935   3,318    87    61.7162 (-0.87 %)
+trapezoidal, xtrtol 2        70,541     12,525   4,090    98    62.1719 (-0.14 %)
+============================ ========== ======== ======== ===== =================
+
+- KLU solves the same matrix in the same iterations: the time goes into the
+  devices, not the matrix.
+- The trapezoidal rule saved as much as xtrtol = 5, but both configurations
+  set gear for every bench, no other bench has been compared with the
+  trapezoidal rule, and the agreement period should differ from the decision
+  bench's in as little as it can.
+- xtrtol = 5 cut the iterations by 25 % and moved the output by -0.19 %,
+  which the 10 % row can carry; at ss_cold the table above gave +0.22 % for
+  the same setting. xtrtol = 7 saved 8 % more and moved it by -0.87 %.
+
+model/agreement.py now writes ``set xtrtol=5`` into its copy of the deck in
+place of the decision bench's 2, and a test in tests/test_model.py checks the
+copy. The bench itself, rerun alone with
+``signoff sim signoff/norcel.toml agreement --corner tt``, took 127 CPU
+seconds against 171 before (the period 111 against 154) and read 62.141 mV
+from the circuit against 62.256, an error of -0.89 % against -1.07 %. The
+decision bench keeps xtrtol = 2.

@@ -15,6 +15,14 @@ import decision  # noqa: E402
 
 ROOT = blocks.ROOT
 
+# The row allows 10 %, so the period runs with coarser time steps than the
+# decision bench: at tt, xtrtol = 5 moved the output by -0.19 % against
+# xtrtol = 2 and took 25 % fewer Newton iterations (doc/simulation.rst).
+AGREEMENT_STEP = [
+    "* Coarser steps than the decision bench, which the agreement bench sets",
+    "set xtrtol=5",
+]
+
 
 def whole_circuit_deck():
     """bench/decision.sp at stimulus 1, on the run's netlist in place of the schematic."""
@@ -30,9 +38,12 @@ def whole_circuit_deck():
             # Included inline, since signoff fills in $ROOT in decks only
             lines += (ROOT / match.group(1)).read_text().replace("$ROOT", str(ROOT)).splitlines()
             continue
+        if line.strip() == "set xtrtol=2":
+            lines += AGREEMENT_STEP
+            continue
         lines.append(line.replace("$ROOT", str(ROOT)))
     body = "\n".join(lines) + "\n"
-    if "XDUT" not in body or "wrdata decision.dat" not in body:
+    if "XDUT" not in body or "wrdata decision.dat" not in body or AGREEMENT_STEP[-1] not in lines:
         raise blocks.BlockError("bench/decision.sp no longer has the lines that the agreement bench reads")
     return body
 

@@ -450,3 +450,13 @@ def test_offset_table_ranks_by_margin():
     assert [offset for offset, _, _ in worst] == [1, 56, 126]
     shifted = offsets.ranked(ideal(pedestal_p=0.5))
     assert shifted[0][2] <= shifted[1][2] <= shifted[2][2]
+
+
+def test_agreement_period_inlines_the_decision_deck_with_coarser_steps():
+    import agreement
+
+    deck = agreement.whole_circuit_deck()
+    assert "set xtrtol=5" in deck
+    assert "set xtrtol=2" not in deck
+    assert ".include" not in deck.replace(".include circuit/norcel.sp", "")
+    assert "$ROOT" not in deck
