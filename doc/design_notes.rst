@@ -77,3 +77,11 @@ the extracted core with the bias and the phase generator on the schematic.
   included bench files with $ROOT filled in, and every block run fails on
   ngspice's "Unable to open" and on a co-simulator with the wrong number of
   ports.
+- With $ROOT filled in, the agreement bench still failed in a checkout
+  whose path holds capitals: ngspice lowercases the deck, the quoted
+  sim_args of d_cosim too, so Icarus could not open
+  build/stimulus.vvp ("Unable to open input file", caught by the check
+  above, in a CI run from /tmp/ci.8Nnf). Earlier CI runs had lowercase paths.
+  signoff links the file into each run folder under a lowercase name; the
+  agreement bench now does the same and names it by that link, and a test
+  checks that its deck names no path of the checkout.

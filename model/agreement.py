@@ -15,6 +15,9 @@ import decision  # noqa: E402
 
 ROOT = blocks.ROOT
 
+# The sequencer's compiled bench, linked into the run folder
+STIMULUS = "stimulus.vvp"
+
 # The row allows 10 %, so the period runs with coarser time steps than the
 # decision bench: at tt, xtrtol = 5 moved the output by -0.19 % against
 # xtrtol = 2 and took 25 % fewer Newton iterations (doc/simulation.rst).
@@ -22,6 +25,29 @@ AGREEMENT_STEP = [
     "* Coarser steps than the decision bench, which the agreement bench sets",
     "set xtrtol=5",
 ]
+
+
+def local_paths(text):
+    """Deck text with the sequencer's compiled bench in the run folder.
+
+    ngspice lowercases the deck, quoted strings too, so an absolute path with
+    capitals would not open; the run folder holds a link named in lowercase.
+    """
+    text = text.replace("$ROOT/build/stimulus.vvp", STIMULUS)
+    if "$ROOT" in text:
+        raise blocks.BlockError("bench/decision.sp names a file under $ROOT that the agreement bench does not link")
+    return text
+
+
+def link_stimulus(folder):
+    """Links build/stimulus.vvp into the run folder under its lowercase name."""
+    source = ROOT / "build" / "stimulus.vvp"
+    if not source.exists():
+        raise blocks.BlockError(f"missing {source} (make rtl)")
+    link = Path(folder) / STIMULUS
+    if link.is_symlink() or link.exists():
+        link.unlink()
+    link.symlink_to(source)
 
 
 def whole_circuit_deck():
@@ -36,12 +62,12 @@ def whole_circuit_deck():
         match = re.fullmatch(r"\.include (bench/\S+)", line.strip())
         if match:
             # Included inline, since signoff fills in $ROOT in decks only
-            lines += (ROOT / match.group(1)).read_text().replace("$ROOT", str(ROOT)).splitlines()
+            lines += local_paths((ROOT / match.group(1)).read_text()).splitlines()
             continue
         if line.strip() == "set xtrtol=2":
             lines += AGREEMENT_STEP
             continue
-        lines.append(line.replace("$ROOT", str(ROOT)))
+        lines.append(local_paths(line))
     body = "\n".join(lines) + "\n"
     if "XDUT" not in body or "wrdata decision.dat" not in body or AGREEMENT_STEP[-1] not in lines:
         raise blocks.BlockError("bench/decision.sp no longer has the lines that the agreement bench reads")
@@ -57,6 +83,7 @@ def main():
             folder / "blocks", env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], env["SIGNOFF_VDD"], comparators=False
         )
         runner = blocks.Runner(folder / "circuit", env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], env["SIGNOFF_VDD"])
+        link_stimulus(runner.folder)
         runner.run("decision", whole_circuit_deck(), params=f".param amplitude={AMPLITUDE}\n")
         circuit = decision.measure(runner.folder)
     except (blocks.BlockError, TraceError, OSError, ValueError) as error:

@@ -460,3 +460,22 @@ def test_agreement_period_inlines_the_decision_deck_with_coarser_steps():
     assert "set xtrtol=2" not in deck
     assert ".include" not in deck.replace(".include circuit/norcel.sp", "")
     assert "$ROOT" not in deck
+    # ngspice lowercases the deck, so it names no path of the checkout
+    assert str(ROOT) not in deck
+    assert 'sim_args=["stimulus.vvp"]' in deck
+
+
+def test_agreement_links_the_sequencer_bench_in_lowercase(tmp_path):
+    import agreement
+
+    agreement.link_stimulus(tmp_path)
+    link = tmp_path / "stimulus.vvp"
+    assert link.is_symlink() and link.resolve() == (ROOT / "build" / "stimulus.vvp").resolve()
+    agreement.link_stimulus(tmp_path)
+
+
+def test_agreement_refuses_an_unlinked_root_path():
+    import agreement
+
+    with pytest.raises(blocks.BlockError):
+        agreement.local_paths('.include "$ROOT/bench/other.inc"')
