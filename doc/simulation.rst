@@ -302,15 +302,22 @@ The agreement period
 The agreement bench (doc/model.rst) runs one whole-circuit period of
 bench/decision.sp at 100 mV in phase on the extracted core, beside the model's
 block runs. Its row allows 10 % between the model and the transistors, so it
-needs far less precision from the time steps than a decision near a
-threshold. It took about 2.3 CPU minutes in the CI run of commit 7a043ad,
-above its 2-minute budget, and the whole-circuit period took about 90 % of
-that (154 of 171 CPU seconds in one run alone on this machine).
+needs far less precision from the time steps than the decision and linearity
+rows. It took about 2.3 CPU minutes in the CI run of commit 7a043ad, above its
+2-minute budget, and the whole-circuit period took about 90 % of that (154 of
+171 CPU seconds in one run alone on this machine). Of the 12,373 accepted
+timepoints of one such period, 11,658 fall in the 127 chips (86 to 166 a
+chip, 90 in most), 591 before chip 0 and 124 after the last chip, so only the
+steps inside the chips can save time.
 
 The attempts were made on copies of the whole-circuit folder of
 ``signoff sim signoff/norcel.toml agreement --corner tt``, each with
-``rusage all`` after ``run``, six at once in one batch. The output is
-``vout_mv`` of bench/decision.py on each copy's traces.
+``rusage all`` after ``run``, five or six at once in a batch. The output is
+``vout_mv`` of bench/decision.py on each copy's traces, and the change is
+against gear with xtrtol = 2, the decision bench's setting, 62.2561 mV.
+CPU seconds compare only within a batch.
+
+First batch:
 
 ============================ ========== ======== ======== ===== =================
 Setting                      Iterations Accepted Rejected CPU s vout_mv (change)
@@ -323,20 +330,55 @@ xtrtol 7                     64,715     10,935   3,318    87    61.7162 (-0.87 %
 trapezoidal, xtrtol 2        70,541     12,525   4,090    98    62.1719 (-0.14 %)
 ============================ ========== ======== ======== ===== =================
 
-- KLU solves the same matrix in the same iterations: the time goes into the
-  devices, not the matrix.
-- The trapezoidal rule saved as much as xtrtol = 5, but both configurations
-  set gear for every bench, no other bench has been compared with the
-  trapezoidal rule, and the agreement period should differ from the decision
-  bench's in as little as it can.
-- xtrtol = 5 cut the iterations by 25 % and moved the output by -0.19 %,
-  which the 10 % row can carry; at ss_cold the table above gave +0.22 % for
-  the same setting. xtrtol = 7 saved 8 % more and moved it by -0.87 %.
+KLU solves the same matrix in the same iterations: the time goes into the
+devices, not the matrix. The bench was first changed to gear with
+xtrtol = 5. The CI run of that change (commit 627f644) took 126.9 CPU seconds
+for the agreement run of the row, 2.11 CPU minutes, still above the budget
+(110.9 for the patched copy of the fault check).
 
-model/agreement.py now writes ``set xtrtol=5`` into its copy of the deck in
-place of the decision bench's 2, and a test in tests/test_model.py checks the
-copy. The bench itself, rerun alone with
-``signoff sim signoff/norcel.toml agreement --corner tt``, took 127 CPU
-seconds against 171 before (the period 111 against 154) and read 62.141 mV
-from the circuit against 62.256, an error of -0.89 % against -1.07 %. The
-decision bench keeps xtrtol = 2.
+Three more batches (2 and 3 of six runs at once, 4 of five), all at
+xtrtol 5 unless named:
+
+============================ ===== ========== ======== ======== ===== =================
+Setting                      Batch Iterations Accepted Rejected CPU s vout_mv (change)
+============================ ===== ========== ======== ======== ===== =================
+gear, xtrtol 2 (reference)   2     94,097     17,670   6,666    138   62.2561
+gear                         2     70,393     12,374   4,121    101   62.1408 (-0.19 %)
+gear, xtrtol 7               2     64,715     10,935   3,318    95    61.7162 (-0.87 %)
+gear, xtrtol 10              2     54,873     9,410    2,124    79    62.5148 (+0.42 %)
+gear, chgtol 3e-14           3     46,623     8,068    947      80    62.8153 (+0.90 %)
+gear, chgtol 5e-14           3     44,157     7,182    878      73    62.6465 (+0.63 %)
+gear, chgtol 1e-13           2     35,821     5,837    387      52    61.8489 (-0.65 %)
+gear, chgtol 1e-13, xtrtol 2 3     44,572     7,608    1,086    83    61.4264 (-1.33 %)
+gear, chgtol 1e-13, xtrtol 3 3     42,230     6,805    676      70    61.7387 (-0.83 %)
+gear, chgtol 2e-13           3     32,105     5,073    151      56    56.5572 (-9.2 %)
+trapezoidal, chgtol 1e-13    3     34,646     5,275    163      56    62.4033 (+0.24 %)
+trapezoidal                  2     50,454     9,044    1,506    73    62.1416 (-0.18 %)
+trapezoidal                  4     50,454     9,044    1,506    76    62.1416 (-0.18 %)
+trapezoidal, xtrtol 3        4     61,671     10,798   2,940    91    62.1222 (-0.22 %)
+trapezoidal, xtrtol 4        4     56,505     9,764    2,373    83    62.5077 (+0.40 %)
+trapezoidal, xtrtol 7        4     46,789     8,226    899      71    61.9971 (-0.42 %)
+trapezoidal, xtrtol 10       4     46,038     7,353    782      69    63.5771 (+2.1 %)
+============================ ===== ========== ======== ======== ===== =================
+
+- The charge tolerance chgtol (1e-14 by default) saves the most, but the
+  output moves by up to 1.3 % and falls off a cliff at 2e-13 (-9.2 %), so it
+  was not used.
+- Above xtrtol = 3 the output scatters by a few tenths of a per cent with
+  either rule and does not settle as the steps shrink, as in the corner table
+  above: the sampled charge depends on how finely the simulator follows the
+  PSB edge.
+- The trapezoidal rule at xtrtol 5 took 28 % fewer iterations than gear at
+  xtrtol 5 and moved the output by -0.18 %.
+
+model/agreement.py now writes ``.option method=trap`` before the ``.tran``
+line and ``set xtrtol=5`` in place of the decision bench's 2 into its copy of
+the deck, and a test in tests/test_model.py checks the copy. Rerun alone,
+``signoff sim signoff/norcel.toml agreement --corner tt`` took 99.7 CPU
+seconds in all (the period 80.6) and read 62.142 mV from the circuit against
+the model's 61.591, an error of -0.89 %. The decision and linearity benches
+keep gear with xtrtol = 2: above xtrtol 3 their outputs scatter by
+several tenths of a per cent at tt alone, no corner or mismatch sample has
+been compared with the trapezoidal rule, and the trapezoidal rule at xtrtol 5,
+the fastest setting that kept within 0.2 % here, would take about 1.2 CPU
+minutes a decision run, at its budget rather than under it.

@@ -19,12 +19,21 @@ ROOT = blocks.ROOT
 STIMULUS = "stimulus.vvp"
 
 # The row allows 10 %, so the period runs with coarser time steps than the
-# decision bench: at tt, xtrtol = 5 moved the output by -0.19 % against
-# xtrtol = 2 and took 25 % fewer Newton iterations (doc/simulation.rst).
-AGREEMENT_STEP = [
-    "* Coarser steps than the decision bench, which the agreement bench sets",
-    "set xtrtol=5",
-]
+# decision bench: at tt the trapezoidal rule with xtrtol = 5 moved the output
+# by -0.18 % against gear with xtrtol = 2 and took 46 % fewer Newton
+# iterations (doc/simulation.rst). Each decision.sp line on the left is
+# replaced by the lines on the right.
+AGREEMENT_STEPS = {
+    ".tran 0.2n {tstop} 0 2n uic": [
+        "* Coarser steps than the decision bench, which the agreement bench sets",
+        ".option method=trap",
+        ".tran 0.2n {tstop} 0 2n uic",
+    ],
+    "set xtrtol=2": [
+        "* Coarser steps than the decision bench, which the agreement bench sets",
+        "set xtrtol=5",
+    ],
+}
 
 
 def local_paths(text):
@@ -54,7 +63,7 @@ def whole_circuit_deck():
     """bench/decision.sp at stimulus 1, on the run's netlist in place of the schematic."""
     text = (ROOT / "bench" / "decision.sp").read_text()
     wrapper = [line for line in (ROOT / "circuit" / "norcel.sp").read_text().splitlines() if not line.startswith(".include")]
-    lines = []
+    lines, replaced = [], set()
     for line in text.splitlines()[1:]:
         if line.strip() == ".include circuit/norcel.sp":
             lines += wrapper
@@ -64,12 +73,13 @@ def whole_circuit_deck():
             # Included inline, since signoff fills in $ROOT in decks only
             lines += local_paths((ROOT / match.group(1)).read_text()).splitlines()
             continue
-        if line.strip() == "set xtrtol=2":
-            lines += AGREEMENT_STEP
+        if line.strip() in AGREEMENT_STEPS:
+            lines += AGREEMENT_STEPS[line.strip()]
+            replaced.add(line.strip())
             continue
         lines.append(local_paths(line))
     body = "\n".join(lines) + "\n"
-    if "XDUT" not in body or "wrdata decision.dat" not in body or AGREEMENT_STEP[-1] not in lines:
+    if "XDUT" not in body or "wrdata decision.dat" not in body or replaced != set(AGREEMENT_STEPS):
         raise blocks.BlockError("bench/decision.sp no longer has the lines that the agreement bench reads")
     return body
 
