@@ -127,24 +127,24 @@ REFP = REFN = 36 mV and the signal at 36 mV. The delay runs from CMP at half
 supply to Q at half supply with 5 mV of overdrive, taken as the worse of the
 rising and falling decisions.
 
-=======================  =======  =======  =======
-Figure                   tt       ss_cold  ff_hot
-=======================  =======  =======  =======
-Threshold at 0 mV (mV)   23.41    23.15    23.39
-Threshold at 36 mV (mV)  22.65    22.65    22.64
-Threshold at 60 mV (mV)  22.40    22.65    22.40
-Threshold at 90 mV (mV)  22.41    22.91    22.15
-Threshold at 120 mV (mV) 22.66    23.42    22.16
-Worst error (%)          6.7      5.6      7.7
-Offset (mV)              -0.13    0.13     -0.12
-Delay, rise (ns)         0.93     1.18     0.76
-Delay, fall (ns)         1.05     1.36     0.84
-Supply, average (uA)     52.7     39.3     69.3
-Idle current (nA)        2.8      1.8      38.8
-REFP kickback, pp (mV)   42       29       59
-INP kickback, pp (mV)    7.3      5.2      10.0
-CPU time (s)             109      102      107
-=======================  =======  =======  =======
+========================  =======  =======  =======
+Figure                    tt       ss_cold  ff_hot
+========================  =======  =======  =======
+Threshold at 0 mV (mV)    23.41    23.15    23.39
+Threshold at 36 mV (mV)   22.65    22.65    22.64
+Threshold at 60 mV (mV)   22.40    22.65    22.40
+Threshold at 90 mV (mV)   22.41    22.91    22.15
+Threshold at 120 mV (mV)  22.66    23.42    22.16
+Worst error (%)           6.7      5.6      7.7
+Offset (mV)               -0.13    0.13     -0.12
+Delay, rise (ns)          0.93     1.18     0.76
+Delay, fall (ns)          1.05     1.36     0.84
+Supply, average (uA)      52.7     39.3     69.3
+Idle current (nA)         2.8      1.8      38.8
+REFP kickback, pp (mV)    42       29       59
+INP kickback, pp (mV)     7.3      5.2      10.0
+CPU time (s)              109      102      107
+========================  =======  =======  =======
 
 The threshold stays within 7.7 % of V_th from 0 to 120 mV at every corner,
 inside the 10 % budget. It falls by about 0.75 mV from 0 to 36 mV at every

@@ -45,20 +45,20 @@ first eight corners and then ff_cold_high and ss_hot_low.
 IB and the bias supply current are means over 35 to 40 us after a 10 us
 supply ramp, and the pull-up current is that of XMS1A at 40 us.
 
-============  =================  ===================  =============
-Corner        IB                 Bias supply current  Pull-up
-============  =================  ===================  =============
-ss_cold_high  8.35 uA (-16.5 %)  8.40 uA              0.048 uA
-ff_hot_low    11.62 uA (+16.2 %) 11.85 uA             0.23 uA
-ss_cold_bcs   11.02 uA (+10.2 %) 10.95 uA             0.0001 uA
-ff_hot_wcs    8.80 uA (-12.0 %)  9.32 uA              0.50 uA
-ff_cold_high  11.71 uA (+17.1 %) 12.09 uA             0.36 uA
-ss_hot_low    8.35 uA (-16.5 %)  8.37 uA              0.040 uA
-sf_cold       9.61 uA (-3.9 %)   9.59 uA              0.015 uA
-sf_hot        9.70 uA (-3.0 %)   9.80 uA              0.11 uA
-fs_cold       9.79 uA (-2.1 %)   9.78 uA              0.021 uA
-fs_hot        9.84 uA (-1.6 %)   9.95 uA              0.12 uA
-============  =================  ===================  =============
+============  ==================  ===================  =============
+Corner        IB                  Bias supply current  Pull-up
+============  ==================  ===================  =============
+ss_cold_high  8.35 uA (-16.5 %)   8.40 uA              0.048 uA
+ff_hot_low    11.62 uA (+16.2 %)  11.85 uA             0.23 uA
+ss_cold_bcs   11.02 uA (+10.2 %)  10.95 uA             0.0001 uA
+ff_hot_wcs    8.80 uA (-12.0 %)   9.32 uA              0.50 uA
+ff_cold_high  11.71 uA (+17.1 %)  12.09 uA             0.36 uA
+ss_hot_low    8.35 uA (-16.5 %)   8.37 uA              0.040 uA
+sf_cold       9.61 uA (-3.9 %)    9.59 uA              0.015 uA
+sf_hot        9.70 uA (-3.0 %)    9.80 uA              0.11 uA
+fs_cold       9.79 uA (-2.1 %)    9.78 uA              0.021 uA
+fs_hot        9.84 uA (-1.6 %)    9.95 uA              0.12 uA
+============  ==================  ===================  =============
 
 Every crossing lies inside the 20 % budget, between 8.35 and 11.71 uA, so
 the extremes stay those of the locked corners (8.22 and 11.75 uA in

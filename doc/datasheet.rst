@@ -103,7 +103,7 @@ startup                     at most 10 %             7e-8 %                     
 model_offsets               0 wrong offsets          0                              model     model bench, 3 corners, 5 samples
 model_interferer            at most 35 %             17.2 %                         model     model bench, 3 corners, 5 samples
 model_interferer_decision   0 wrong cases            0                              model     model bench, 3 corners, 5 samples
-model_agreement             at most 10 %             1.07 %                         model and agreement bench, tt
+model_agreement             at most 10 %             0.89 %                         model and agreement bench, tt
                                                                                     extracted
 logic_bench                 0 failures               0                              RTL       logic bench (Icarus)
 logic_reset                 0 unknown outputs        0                              RTL       logic bench (Icarus)

@@ -39,33 +39,33 @@ period's end (finding 8).
 Parameters
 ----------
 
-==================== ==================================================== ==========================
-Parameter            Block simulation (model/blocks.py)                    tt, no mismatch
-==================== ==================================================== ==========================
-G, V_sf, c2, c3      DC sweep of x from -150 to 150 mV, bias and core,     0.977, 0, 0, -4.7e-3 /V^2
+==================== ===================================================== ==========================
+Parameter            Block simulation (model/blocks.py)                     tt, no mismatch
+==================== ===================================================== ==========================
+G, V_sf, c2, c3      DC sweep of x from -150 to 150 mV, bias and core,      0.977, 0, 0, -4.7e-3 /V^2
                      every switch open (model/statics.sp)
-C_L                  1 MHz AC current into OUTP, switches open             10.21 pF
-C_C, C_p             1 MHz AC currents into plate A and plate B, both      55.9 fF with C_p 5.8 fF
+C_L                  1 MHz AC current into OUTP, switches open              10.21 pF
+C_C, C_p             1 MHz AC currents into plate A and plate B, both       55.9 fF with C_p 5.8 fF
                      open, from the plates' impedance matrix
-t_P, t_N             Shares transient: bias, phase generator and core,     1.108, 1.056
+t_P, t_N             Shares transient: bias, phase generator and core,      1.108, 1.056
                      one share into each load at 0 and at 100 mV
                      (model/shares.sp)
-V_ped,P - V_ped,N    The same, at zero input                               -0.82 mV
-c_P, c_N             The same, the idle load in each chip                  -27 and -18 uV
-r                    PR's width in the frame chip of the shares transient, 1.4e-5 (26.8 ohm)
+V_ped,P - V_ped,N    The same, at zero input                                -0.82 mV
+c_P, c_N             The same, the idle load in each chip                   -27 and -18 uV
+r                    PR's width in the frame chip of the shares transient,  1.4e-5 (26.8 ohm)
                      with the switches' resistance from a 1 MHz AC
                      current into OUTP with PR closed
-V_reset              The shares transient, the loads just after the first  -2.2 and -2.1 mV
+V_reset              The shares transient, the loads just after the first   -2.2 and -2.1 mV
                      and the last PR
-n_k                  .noise across C_C while sampling, and across the      0.62 mV rms a share
+n_k                  .noise across C_C while sampling, and across the       0.62 mV rms a share
                      steering switch while sharing, 1 MHz to 100 GHz
-reset noise          .noise on OUTP while PR is closed                     20 uV rms
-V_trip,A, V_trip,B   Trip search at the core, loads driven, 31 mV common   22.22 and 22.04 mV
+reset noise          .noise on OUTP while PR is closed                      20 uV rms
+V_trip,A, V_trip,B   Trip search at the core, loads driven, 31 mV common    22.22 and 22.04 mV
                      mode (model/trip.sp)
-k                    The same at 60 mV common mode, comparator A           -0.0065
-sigma                Pelgrom from the kit's A_VT and the first stage's     3.25 mV
+k                    The same at 60 mV common mode, comparator A            -0.0065
+sigma                Pelgrom from the kit's A_VT and the first stage's      3.25 mV
                      sizes
-==================== ==================================================== ==========================
+==================== ===================================================== ==========================
 
 The tt column is model/tt_parameters.json, written by ``make model-records``
 from the model bench at tt without mismatch on the extracted core. The
@@ -158,7 +158,10 @@ The agreement bench builds the model at tt from its block runs, without the
 trip searches, which the output does not need, and runs bench/decision.sp at
 100 mV in phase on the same netlist. In the CI run of doc/verification.rst
 the model gave 61.591 mV and the whole circuit 62.256 mV, -1.07 % against the
-10 % of the specification. At 20 mV the transistors give 12.72 mV, 0.636 of
+10 % of the specification. The bench now runs its whole-circuit period with
+the trapezoidal rule at xtrtol 5, which the row's 10 % can carry
+(doc/simulation.rst), and the CI run of commit a91b306 read 62.142 mV from
+the circuit, -0.89 %. At 20 mV the transistors give 12.72 mV, 0.636 of
 the input against 0.622 at 100 mV, which the model, with one transfer taken
 at 100 mV, does not follow.
 
@@ -168,8 +171,10 @@ Cost
 One model run took 43 CPU seconds on average over the 15 runs of a CI run
 (eight at once). The shares transient and the two trip
 searches take about 40 % each and the static analyses the rest. Every run is
-within its 1-minute budget. The agreement run adds one whole-circuit period and took about
-2.3 CPU minutes in CI, above its 2-minute budget (signoff/pending).
+within its 1-minute budget. The agreement run adds one whole-circuit period.
+With the decision bench's steps it took about 2.3 CPU minutes in CI, above
+its 2-minute budget; with the coarser steps it took 1.43 CPU minutes in the
+CI run of commit a91b306 (1.48 for the fault's patched copy).
 
 Faults
 ------

@@ -382,3 +382,7 @@ several tenths of a per cent at tt alone, no corner or mismatch sample has
 been compared with the trapezoidal rule, and the trapezoidal rule at xtrtol 5,
 the fastest setting that kept within 0.2 % here, would take about 1.2 CPU
 minutes a decision run, at its budget rather than under it.
+
+The CI run of commit a91b306 then took 1.43 CPU minutes for the agreement
+run of the row (85.9 CPU seconds, the period and the block runs) and 1.48
+for the fault's patched copy, and read 62.142 mV from the circuit.

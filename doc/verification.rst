@@ -5,7 +5,10 @@ The core (correlator and both comparators) is drawn and extracted, and every
 row runs the extracted core with the bias and phase generator on the
 schematic. The figures below come from one CI run of ``.ci/run`` on a clean
 clone of commit 7a043ad, which ended SIGNOFF PASS for signoff/core.toml and
-for signoff/norcel.toml. The
+for signoff/norcel.toml. The CI run of commit a91b306, which changed only
+the agreement bench, also ended SIGNOFF PASS for both; its row figures, and
+the decision outputs at tt read again from its traces, are the same, and
+its agreement and run time figures are given below. The
 benches run through ``signoff``, which supplies the kit's models at the
 corner, the temperature and the seeds, and the solver options
 ``reltol=1e-3 method=gear trtol=2`` (doc/simulation.rst).
@@ -118,7 +121,9 @@ comparators. The largest drawn offset was -8.93 mV (comparator A, ff_hot,
 sample 3), near the largest of the 30 samples of doc/margins.rst.
 
 The agreement bench read 61.591 mV from the model and 62.256 mV from the
-whole circuit at tt, -1.07 % against 10 %. The model places offset 1 at
+whole circuit at tt, -1.07 % against 10 %. With its whole-circuit period on
+the trapezoidal rule at xtrtol 5 (doc/simulation.rst), the CI run of commit
+a91b306 read 62.142 mV from the circuit, -0.89 %. The model places offset 1 at
 -2.49 mV at tt where the decision bench reads -1.85 mV, 0.64 mV further
 from zero, so its off-peak cases err to the side of a wrong decision.
 
@@ -205,10 +210,20 @@ Drawn core (findings 11 to 17)
   doc/margins.rst the mismatch margins.
 
 Run time (findings 6 and 10)
-  The CI run above took 127.7 CPU minutes (user and system time of every
-  process, printed by .ci/run) and about 22 minutes of wall time on 8 cores.
-  Its 37 decision runs of norcel.toml took 78.8 CPU minutes, the three linearity runs 24.0, the four decision runs of core.toml 8.6, the 15 model runs 8.6, the two agreement runs (row and fault) 4.7 and the start-up runs 0.6.One decision run thus takes about
-  2.1 CPU minutes against a budget of 1.2, which stands in
-  signoff/pending. doc/simulation.rst has the attempts. The first cut took
+  The CI run of commit 7a043ad took 127.7 CPU minutes (user and system time
+  of every process, printed by .ci/run) and about 22 minutes of wall time on
+  8 cores. Its 37 decision runs of norcel.toml took 78.8 CPU minutes, the
+  three linearity runs 24.0, the four decision runs of core.toml 8.6, the 15
+  model runs 8.6, the two agreement runs (row and fault) 4.7 and the start-up
+  runs 0.6.
+
+  The CI run of commit a91b306 took 135.0 CPU minutes and about 25 minutes of
+  wall time. Its 37 decision runs took 84.5 CPU minutes with the same decks,
+  so the CPU time of one run moves by several per cent with the machine's
+  load; the three linearity runs 25.5, the four decision runs of core.toml
+  9.4, the 15 model runs 9.3, the two agreement runs 2.9 (1.43 for the row,
+  1.48 for the fault's patched copy, within the 2-minute budget) and the
+  start-up runs 0.9. One decision run takes about 2.1 to 2.3 CPU minutes
+  against a budget of 1.2, which stands in signoff/pending. doc/simulation.rst has the attempts. The first cut took
   about 3.8 CPU minutes a run and 146 CPU minutes for a CI run with fewer
   checks.

@@ -59,7 +59,7 @@ doc/verification.rst the CI run that the figures come from.
 | model_offsets | no offset fails | 0 in 15 runs | model | model bench, 3 corners, 5 samples each |
 | model_interferer | at most 35 % | 17.2 % | model | model bench |
 | model_interferer_decision | no case fails | 0 in 15 runs | model | model bench |
-| model_agreement | at most 10 % | 1.07 % (61.59 mV model, 62.26 mV transistors) | model and extracted | agreement bench, tt |
+| model_agreement | at most 10 % | 0.89 % (61.59 mV model, 62.14 mV transistors) | model and extracted | agreement bench, tt |
 | logic_bench | no failure | 0 in 16,564 checks | RTL | logic bench |
 | logic_reset | no unknown output | 0 | RTL | logic bench |
 | flow_setup_slack | at least 0 ns | 0.931 ns | routed | flow bench, slow and fast, 5 % derate |
@@ -70,7 +70,7 @@ doc/verification.rst the CI run that the figures come from.
 The drawn core passes DRC with no error and matches in LVS, and covers
 56,986 um2 (doc/layout.rst). All four planted faults are caught (the start-up
 injector cut off, a load column on OUTN in the layout, PIN fed by the sample
-strobe, a wrong LFSR tap). The CI run of commit 7a043ad (`.ci/run` on a clean clone) ended SIGNOFF PASS for both configurations and took 127.7 CPU minutes in all, within the 150-minute cap; one decision run takes about 2.1 CPU minutes against its 1.2-minute budget and the agreement run about 2.3 against 2, both open in signoff/pending.
+strobe, a wrong LFSR tap). The CI run of commit a91b306 (`.ci/run` on a clean clone) ended SIGNOFF PASS for both configurations and took 135.0 CPU minutes in all, within the 150-minute cap; the agreement run took 1.43 CPU minutes against its 2, and one decision run takes about 2.3 CPU minutes against its 1.2-minute budget, which stays open in signoff/pending.
 
 ## Use
 
