@@ -122,8 +122,8 @@ simulated. The review of the first cut's runs added the first four rows.
        chip), and a phase generator with fewer edges a chip.
        A decision run fell from about 3.8 to about 2.5 CPU minutes on the
        extracted core (about 2.1 with the later start and step) and a CI run
-       takes 127.7 to 135.0 CPU minutes, so the whole run fits its 150, but the 1.2-minute budget of a decision run is still
-       missed and stands in signoff/pending with its attempts in
+       takes 127.7 to 152.5 CPU minutes, so the whole run does not always fit its 150, and the 1.2-minute budget of a decision run is still
+       missed; both stand in signoff/pending with its attempts in
        doc/simulation.rst.
      - the comparison runs in doc/simulation.rst, the CPU figures that
        .ci/run prints

@@ -386,3 +386,49 @@ minutes a decision run, at its budget rather than under it.
 The CI run of commit a91b306 then took 1.43 CPU minutes for the agreement
 run of the row (85.9 CPU seconds, the period and the block runs) and 1.48
 for the fault's patched copy, and read 62.142 mV from the circuit.
+
+The trapezoidal rule in the decision and linearity benches
+-----------------------------------------------------------
+
+The CI run of commit 5d058ce, with the same decks as that of commit a91b306,
+printed 152.5 CPU minutes for the whole run against 135.0, above the
+150-minute cap: its 37 decision runs took 97.2 CPU minutes against 84.5.
+Since the trapezoidal rule had saved 25 % of the iterations at xtrtol 2 and
+46 % at xtrtol 5 in the agreement period, both settings were run on every
+decision and linearity case of signoff/norcel.toml, in scratch clones whose
+bench/decision.sp and bench/linearity.sp set ``.option method=trap`` and
+the xtrtol, with ``signoff sim signoff/norcel.toml decision linearity -j 4``
+in each (both at once, eight runs on eight cores). Each case was compared
+with the same case of the CI run of commit 5d058ce (gear, xtrtol 2), read
+from its traces with bench/decision.py and bench/linearity.py. The bar, set
+before any result was read: the same decisions and no void run, in-phase and
+anti-phase outputs within 0.3 %, offset outputs within 0.05 mV and the
+linearity deviation within 0.1 points.
+
+================================ =============== ===============
+Largest change against gear, 2   Trapezoidal, 2  Trapezoidal, 5
+================================ =============== ===============
+In and anti-phase, tt            0.24 %          0.33 %
+In and anti-phase, ss_cold       0.19 %          0.28 %
+In and anti-phase, ff_hot        0.28 %          1.04 %
+In and anti-phase, 128 Mchip/s   0.56 %          0.72 %
+Offsets, tt                      0.027 mV        0.063 mV
+Offsets, ss_cold                 0.021 mV        0.017 mV
+Offsets, ff_hot                  0.145 mV        0.038 mV
+Offsets, 128 Mchip/s             0.026 mV        0.110 mV
+Linearity, tt                    0.834 to 0.802  0.834 to 0.682
+Linearity, ss_cold               1.138 to 1.326  1.138 to 0.970
+Linearity, ff_hot                0.796 to 0.886  0.796 to 0.911
+Void runs                        none            1 of 37
+CPU s a decision run (batch)     94 to 133       66 to 97
+================================ =============== ===============
+
+The linearity rows give the deviation in % before and after. Every decision
+was right with both settings. The void run (tt, stimulus 3, mismatch
+sample 3, at xtrtol 5) stopped at 798 ns with a time step too small.
+Neither setting met the bar: at xtrtol 2 the offsets at ff_hot moved by up
+to 0.145 mV and the linearity at ss_cold by 0.19 points, and at xtrtol 5 the
+outputs at ff_hot moved by 1 % and one run voided. The decision and
+linearity benches keep gear with xtrtol 2. The agreement period keeps the
+trapezoidal rule at xtrtol 5, since its row reads one output at tt against
+10 %.

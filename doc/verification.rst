@@ -223,7 +223,16 @@ Run time (findings 6 and 10)
   load; the three linearity runs 25.5, the four decision runs of core.toml
   9.4, the 15 model runs 9.3, the two agreement runs 2.9 (1.43 for the row,
   1.48 for the fault's patched copy, within the 2-minute budget) and the
-  start-up runs 0.9. One decision run takes about 2.1 to 2.3 CPU minutes
-  against a budget of 1.2, which stands in signoff/pending. doc/simulation.rst has the attempts. The first cut took
+  start-up runs 0.9.
+
+  The CI run of commit 5d058ce, which changed only README.md, doc/ and
+  signoff/pending, ended SIGNOFF PASS for both configurations with the same
+  row figures and printed 152.5 CPU minutes, above the 150-minute cap: its
+  37 decision runs took 97.2 CPU minutes, the linearity runs 28.0, the model
+  runs 10.4, the core's decision runs 9.5, the agreement runs 3.7 (1.82 for
+  the row) and the start-up runs 0.7. The same work thus printed 135.0 and
+  152.5 CPU minutes. One decision run takes about 2.1 to 2.6 CPU minutes
+  against a budget of 1.2. Both misses stand in signoff/pending, with the
+  attempts in doc/simulation.rst. doc/simulation.rst has the attempts. The first cut took
   about 3.8 CPU minutes a run and 146 CPU minutes for a CI run with fewer
   checks.
