@@ -231,7 +231,11 @@ Run time (findings 6 and 10)
   37 decision runs took 97.2 CPU minutes, the linearity runs 28.0, the model
   runs 10.4, the core's decision runs 9.5, the agreement runs 3.7 (1.82 for
   the row) and the start-up runs 0.7. The same work thus printed 135.0 and
-  152.5 CPU minutes. One decision run takes about 2.1 to 2.6 CPU minutes
+  152.5 CPU minutes. The CI run of commit 16ab5fe (doc/ and signoff/pending
+  only) ended SIGNOFF PASS for both with the same row figures and printed
+  140.3 CPU minutes: decision runs 88.4, linearity 26.1, model 9.9, the
+  core's decision runs 9.6, agreement 3.0 (1.57 for the row) and start-up
+  0.8. One decision run takes about 2.1 to 2.6 CPU minutes
   against a budget of 1.2. Both misses stand in signoff/pending, with the
   attempts in doc/simulation.rst. doc/simulation.rst has the attempts. The first cut took
   about 3.8 CPU minutes a run and 146 CPU minutes for a CI run with fewer

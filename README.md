@@ -70,7 +70,7 @@ doc/verification.rst the CI run that the figures come from.
 The drawn core passes DRC with no error and matches in LVS, and covers
 56,986 um2 (doc/layout.rst). All four planted faults are caught (the start-up
 injector cut off, a load column on OUTN in the layout, PIN fed by the sample
-strobe, a wrong LFSR tap). The CI runs of commits a91b306 and 5d058ce (`.ci/run` on a clean clone) ended SIGNOFF PASS for both configurations. For the same decks they printed 135.0 and 152.5 CPU minutes in all, so the whole run does not always fit its 150-minute cap; the agreement run took 1.43 and 1.82 CPU minutes against its 2, and one decision run takes about 2.1 to 2.6 CPU minutes against its 1.2-minute budget. The decision budget and the cap stay open in signoff/pending.
+strobe, a wrong LFSR tap). The CI runs of commits a91b306, 5d058ce and 16ab5fe (`.ci/run` on a clean clone) ended SIGNOFF PASS for both configurations. For the same decks they printed 135.0, 152.5 and 140.3 CPU minutes in all, so the whole run does not always fit its 150-minute cap; the agreement run took 1.43, 1.82 and 1.57 CPU minutes against its 2, and one decision run takes about 2.1 to 2.6 CPU minutes against its 1.2-minute budget. The decision budget and the cap stay open in signoff/pending.
 
 ## Use
 
