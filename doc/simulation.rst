@@ -376,12 +376,8 @@ line and ``set xtrtol=5`` in place of the decision bench's 2 into its copy of
 the deck, and a test in tests/test_model.py checks the copy. Rerun alone,
 ``signoff sim signoff/norcel.toml agreement --corner tt`` took 99.7 CPU
 seconds in all (the period 80.6) and read 62.142 mV from the circuit against
-the model's 61.591, an error of -0.89 %. The decision and linearity benches
-keep gear with xtrtol = 2: above xtrtol 3 their outputs scatter by
-several tenths of a per cent at tt alone, no corner or mismatch sample has
-been compared with the trapezoidal rule, and the trapezoidal rule at xtrtol 5,
-the fastest setting that kept within 0.2 % here, would take about 1.2 CPU
-minutes a decision run, at its budget rather than under it.
+the model's 61.591, an error of -0.89 %. The next section tries the
+trapezoidal rule on the decision and linearity benches.
 
 The CI run of commit a91b306 then took 1.43 CPU minutes for the agreement
 run of the row (85.9 CPU seconds, the period and the block runs) and 1.48

@@ -21,18 +21,12 @@ STIMULUS = "stimulus.vvp"
 # The row allows 10 %, so the period runs with coarser time steps than the
 # decision bench: at tt the trapezoidal rule with xtrtol = 5 moved the output
 # by -0.18 % against gear with xtrtol = 2 and took 46 % fewer Newton
-# iterations (doc/simulation.rst). Each decision.sp line on the left is
-# replaced by the lines on the right.
+# iterations (doc/simulation.rst). Each key, a line of decision.sp, is
+# replaced by its lines.
+COARSER = "* Coarser steps than the decision bench, which the agreement bench sets"
 AGREEMENT_STEPS = {
-    ".tran 0.2n {tstop} 0 2n uic": [
-        "* Coarser steps than the decision bench, which the agreement bench sets",
-        ".option method=trap",
-        ".tran 0.2n {tstop} 0 2n uic",
-    ],
-    "set xtrtol=2": [
-        "* Coarser steps than the decision bench, which the agreement bench sets",
-        "set xtrtol=5",
-    ],
+    ".tran 0.2n {tstop} 0 2n uic": [COARSER, ".option method=trap", ".tran 0.2n {tstop} 0 2n uic"],
+    "set xtrtol=2": [COARSER, "set xtrtol=5"],
 }
 
 
@@ -54,8 +48,7 @@ def link_stimulus(folder):
     if not source.exists():
         raise blocks.BlockError(f"missing {source} (make rtl)")
     link = Path(folder) / STIMULUS
-    if link.is_symlink() or link.exists():
-        link.unlink()
+    link.unlink(missing_ok=True)
     link.symlink_to(source)
 
 

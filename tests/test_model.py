@@ -459,7 +459,7 @@ def test_agreement_period_inlines_the_decision_deck_with_coarser_steps():
     assert "set xtrtol=5" in deck
     assert "set xtrtol=2" not in deck
     assert deck.index(".option method=trap") < deck.index(".tran 0.2n {tstop}") < deck.index(".control")
-    assert ".include" not in deck.replace(".include circuit/norcel.sp", "")
+    assert ".include" not in deck
     assert "$ROOT" not in deck
     # ngspice lowercases the deck, so it names no path of the checkout
     assert str(ROOT) not in deck
