@@ -102,8 +102,13 @@ margins:
 	$(PYTHON) bench/margins.py build/signoff
 
 # 128 MCHIP/S RECORDS
-# Hand runs outside CI, recorded in doc/phases.rst.
+# The whole circuit on the extracted core at 128 Mchip/s, by hand outside
+# CI, recorded in doc/phases.rst. bench/hot_low.toml holds the slow and hot
+# corners at low supply, which the locked file does not.
 .PHONY: records-128
 
-records-128: rtl
-	signoff sim $(CONFIG) decision --corner ss_cold,ff_hot --at stimulus=1,2,3 --at mchips=128 --samples 0 -j 3 --out build/signoff/records-128
+records-128: rtl layout
+	mkdir -p build/records-128
+	signoff sim $(CONFIG) decision --corner ss_cold,ff_hot --at stimulus=1,2,3,4,5 --at mchips=128 --samples 0 -j 3 --out build/records-128/corners > build/records-128/corners.txt
+	signoff sim bench/hot_low.toml decision --corner ss_hot_low,sf_hot,fs_hot --at stimulus=1,2,3,4,5 --at mchips=128 --samples 0 -j 3 --out build/records-128/hot_low > build/records-128/hot_low.txt
+	cat build/records-128/corners.txt build/records-128/hot_low.txt

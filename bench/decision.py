@@ -3,12 +3,28 @@
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from traces import TraceError, mean, read_values, read_wrdata, report, value_at, window  # noqa: E402
 
-SIGNALS = ["outp", "outn", "da", "db", "supply_current"]
+SIGNALS = ["outp", "outn", "da", "db", "supply_current", "cmp"]
+
+# DA and DB are read this long after CMP has fallen
+SETTLE = 1e-9
 EXPECTED = {1: (1, 0), 2: (0, 1), 3: (0, 0), 4: (0, 0), 5: (0, 0)}
+
+
+def falling_edge(trace, start, level):
+    """Time of the first fall through level after start."""
+    time, value = window(trace, start, trace[0][-1])
+    above = value > level
+    falls = np.flatnonzero(above[:-1] & ~above[1:])
+    if falls.size == 0:
+        raise TraceError(f"CMP does not fall after {start:.4g} s")
+    i = falls[0]
+    return float(time[i] + (level - value[i]) * (time[i + 1] - time[i]) / (value[i + 1] - value[i]))
 
 
 def figures(traces, times):
@@ -24,18 +40,20 @@ def figures(traces, times):
     # Output just before PI of chip 126 opens, so the comparators' kickback is not in it
     output = value_at(traces["outp"], decide - 0.1e-9) - value_at(traces["outn"], decide - 0.1e-9)
 
-    sample = decide + 0.4 * period
+    compare_end = falling_edge(traces["cmp"], decide, threshold)
+    sample = compare_end + SETTLE
     da = int(value_at(traces["da"], sample) > threshold)
     db = int(value_at(traces["db"], sample) > threshold)
 
-    # Both latches must read neither through the judged period. Before chip 0
-    # they may still hold their power-up state until the reset chips compare.
+    # Both latches must read neither through the judged period, and never
+    # both high from the supply ramp on, power-up included.
     held_high = 0
     for name in ("da", "db"):
         _, level = window(traces[name], chip0, decide)
         held_high += int(level.max() > threshold)
+    both_high = int(np.any((traces["da"][1] > threshold) & (traces["db"][1] > threshold)))
 
-    wrong = int((da, db) != EXPECTED[stimulus] or held_high > 0)
+    wrong = int((da, db) != EXPECTED[stimulus] or held_high > 0 or both_high > 0)
     power = -mean(traces["supply_current"], chip0, decide) * supply
     return {
         "wrong": wrong,
@@ -43,6 +61,8 @@ def figures(traces, times):
         "da": da,
         "db": db,
         "held_high": held_high,
+        "both_high": both_high,
+        "compare_end_ns": (compare_end - decide) * 1e9,
         "power_mw": power * 1e3,
     }
 

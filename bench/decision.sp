@@ -21,7 +21,9 @@ Norcel decision testbench
 .csparam stimulus_number={stimulus}
 .csparam tchip0={tfast+(nreset+1)*period}
 .csparam tdecide={tfast+(nreset+1+127)*period}
-.param tstop={tfast+(nreset+1+127)*period+0.45*period}
+* DA and DB are read 1 ns after CMP of the next chip 0 has fallen, near the
+* falling clock edge, so the run ends 2.5 ns past that edge.
+.param tstop={tfast+(nreset+1+127)*period+0.5*period+2.5n}
 
 * SUPPLY AND REFERENCES
 * The supply rises from zero and the transient starts from zero everywhere
@@ -54,7 +56,7 @@ XLDA da 0 cap_cmim w=3.6u l=3.6u
 XLDB db 0 cap_cmim w=3.6u l=3.6u
 
 .tran 0.2n {tstop} 0 2n uic
-.save v(xdut.xcore.outp) v(xdut.xcore.outn) v(da) v(db) i(vdd)
+.save v(xdut.xcore.outp) v(xdut.xcore.outn) v(da) v(db) i(vdd) v(xdut.cmp)
 
 .control
 * XSPICE drops trtol to 1 whenever an A device is present, which triples the
@@ -67,7 +69,7 @@ run
 * ngspice reports only wall time, so its own CPU time is read from /proc
 * for the CPU table that CI prints.
 shell python3 -c "import os; p = os.getppid(); s = open('/proc/%d/stat' % p).read(); s = s if 'ngspice' in s.split(')')[0] else open('/proc/%s/stat' % s.rsplit(')', 1)[1].split()[1]).read(); f = s.rsplit(')', 1)[1].split(); print('ngspice CPU seconds:', (int(f[11]) + int(f[12])) / os.sysconf('SC_CLK_TCK'))"
-wrdata decision.dat v(xdut.xcore.outp) v(xdut.xcore.outn) v(da) v(db) i(vdd)
+wrdata decision.dat v(xdut.xcore.outp) v(xdut.xcore.outn) v(da) v(db) i(vdd) v(xdut.cmp)
 echo "period = $&period" > decision.times
 echo "tchip0 = $&tchip0" >> decision.times
 echo "tdecide = $&tdecide" >> decision.times

@@ -43,19 +43,20 @@ Block diagram
 Ports
 -----
 
-=========== ========= ================================== ==========================================
-Port        Direction Level                              Function
-=========== ========= ================================== ==========================================
-VDD, VSS    supply    1.08 to 1.32 V                     One rail
-INP, INN    input     0.2 V common mode, each ±A/2,      Chip stream, each through 1 kOhm
+=========== ========= =================================== ==========================================
+Port        Direction Level                               Function
+=========== ========= =================================== ==========================================
+VDD, VSS    supply    1.08 to 1.32 V                      One rail
+INP, INN    input     0.2 V common mode, each ±A/2,       Chip stream, each through 1 kOhm
                       A up to 150 mV
-VTHP, VTHN  input     43 and 19 mV                       Threshold reference, each through 1 kOhm,
-                                                         2 pF on chip
-CLK         input     CMOS, 64 MHz                       Chip clock, one chip a period
-RST_N       input     CMOS                               Asynchronous reset of the sequencer
-DA, DB      output    CMOS, 20 fF                        In-phase and anti-phase decisions, held
-                                                         from chip 0 to chip 0 of the next period
-=========== ========= ================================== ==========================================
+VTHP, VTHN  input     43 and 19 mV                        Threshold reference, each through 1 kOhm,
+                                                          2 pF on chip
+CLK         input     CMOS, 64 MHz, duty cycle 45 to 55 % Chip clock, one chip a period
+RST_N       input     CMOS                                Asynchronous reset of the sequencer
+DA, DB      output    CMOS, 20 fF                         In-phase and anti-phase decisions, held
+                                                          from chip 0 to chip 0 of the next period,
+                                                          low from power-up until the first compare
+=========== ========= =================================== ==========================================
 
 CODE and FRAME run from the sequencer to the phase generator inside the IP.
 The code is the 7-bit Fibonacci LFSR for x^7 + x^6 + 1, seeded with 7'h7F
@@ -211,7 +212,8 @@ Set-up:
   decimation by 5). Its output drives INP and INN as 0.2 V ± A/2 through
   1 kOhm each, with A set by a DAC to 1 mV or better, and its chip edges at
   the rising CLK edges.
-- CLK at 64 MHz, CMOS levels, edges of 200 ps or less. RST_N low for at
+- CLK at 64 MHz, CMOS levels, edges of 200 ps or less, duty cycle 45 to
+  55 % (steps 2 and 3 are run at both ends of that range). RST_N low for at
   least four CLK periods after the supply is up, then high. The first rising
   edge after release starts chip 0 of both the IP and the pattern source.
 - VTHP and VTHN from low-impedance references through 1 kOhm each, 43 and
@@ -237,8 +239,9 @@ Measurements, at 1.2 V and 27 C first and then at each corner of 1.08 and
    comparator offset shifts every point alike, so it does not enter the fit.
 6. Start-up: ramp the supply from 0 to 1.2 V in 10 us at -40 and 85 C,
    release RST_N 5 us after the ramp, and run step 2 for one period. Pass:
-   correct decisions in the first period, and a supply current within 10 %
-   of its settled value at that time.
+   DA and DB low from the ramp until the first period is judged, correct
+   decisions in the first period, and a supply current within 10 % of its
+   settled value at that time.
 
 The model rows, the agreement, the logic and flow rows and the layout checks
 are design checks with no tester step beyond those above.

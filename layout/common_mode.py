@@ -3,9 +3,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
 
+from decision import SIGNALS  # noqa: E402
 from traces import read_values, read_wrdata, value_at  # noqa: E402
-
-SIGNALS = ["outp", "outn", "da", "db", "supply_current"]
 
 
 def measure(folder):
