@@ -55,27 +55,27 @@ XMN out in VSS VSS sg13_lv_nmos w=0.3u l={l} ng=1
 XMP out in VDD VDD sg13_lv_pmos w=0.6u l={l} ng=1
 .ends phases_slow
 
-* Long-channel stage that a short-channel input b returns high at once
-.subckt phases_slow_nand a b out VDD VSS l=0.7u
-XMNA out a mid VSS sg13_lv_nmos w=0.3u l={l} ng=1
-XMNB mid b VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XMPA out a VDD VDD sg13_lv_pmos w=0.6u l={l} ng=1
-XMPB out b VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1        ; fast return
-.ends phases_slow_nand
-
 * Two long-channel inverters. One cell sets each dead time, which is
 * shortest with the ff models at -40 C rather than at ff_hot.
-.subckt phases_delay in out VDD VSS l=0.7u
-Xstage1 in mid VDD VSS phases_slow l={l}
-Xstage2 mid out VDD VSS phases_slow l={l}
+.subckt phases_delay in out VDD VSS
+Xstage1 in mid VDD VSS phases_slow
+Xstage2 mid out VDD VSS phases_slow
 .ends phases_delay
+
+* Inverter whose falling output is slowed by a kit capacitor. The NMOS sets
+* the delay, so a chain of these tracks the reset NMOS over the corners.
+.subckt phases_fall in out VDD VSS side=6u
+XMN out in VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMP out in VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1        ; quick return
+XC out VSS cap_cmim w={side} l={side}
+.ends phases_fall
 
 
 .subckt phases VDD VSS CLK CODE FRAME PS PSB PC PCB PIP PIPB PIN PINB PR PRB CMP CMPB
-+ l_cmp_delay=0.15u l_cmp_width=3.2u l_pr_delay=0.2u l_pr_width=5.85u l_pi_delay=0.6u
++ reset_side=6.6u
 
 * CLOCK BUFFER
-Xclock1 CLK clock_n VDD VSS phases_inv wn=0.8u wp=1.6u             ; fans out to three gates
+Xclock1 CLK clock_n VDD VSS phases_inv wn=0.8u wp=1.6u             ; fans out to four gates
 Xclock2 clock_n clock_p VDD VSS phases_inv
 
 * SAMPLE
@@ -115,37 +115,38 @@ Xsteer_plus_b PIP PIPB VDD VSS phases_inv                           ; one 0.5u g
 Xsteer_minus integrate_n code_q PIN VDD VSS phases_nor2             ; one 0.5u gate and PINB
 Xsteer_minus_b PIN PINB VDD VSS phases_inv                          ; one 0.5u gate
 
-* FRAME WINDOW
-* FRAME is latched while PI is high, since it moves right after the falling
-* clock edge and must hold still from the end of PI in chip 126 to the start
-* of PI in chip 0. The window is open between those two edges.
-Xframe_latch FRAME integrate integrate_n frame_q frame_qb VDD VSS phases_latch
-Xwindow_gate integrate frame_qb window VDD VSS phases_nor2 wn=1u wp=4u ; six gates
+* FRAME FLIP-FLOP
+* FRAME moves right after the falling clock edge, so it is taken on the
+* rising edge, half a chip from either move. The frame then lasts exactly
+* one chip and ends at the next rising edge whatever its pulses did.
+Xframe_master FRAME clock_n clock_p frame_m frame_mb VDD VSS phases_latch
+Xframe_slave frame_m clock_p clock_n frame_q frame_qb VDD VSS phases_latch
 
-* FRAME PULSES
-* A chain of long-channel stages times every edge from the opening of the
-* window. Even taps follow the window and odd taps are its complement. The
-* two width stages return high as soon as the window closes, because at
-* 128 Mchip/s in reset the window stays closed for only about 1 ns.
-Xtap1 window tap1 VDD VSS phases_slow l={l_cmp_delay}                ; CMP after PI
-Xtap2 tap1 tap2 VDD VSS phases_slow l={l_cmp_delay}
-Xtap3 tap2 window tap3 VDD VSS phases_slow_nand l={l_cmp_width}      ; CMP width
-Xtap4 tap3 tap4 VDD VSS phases_slow l={l_pr_delay}                   ; PR after CMP
-Xtap5 tap4 window tap5 VDD VSS phases_slow_nand l={l_pr_width}       ; PR width
-Xtap6 tap5 tap6 VDD VSS phases_slow l={l_pi_delay}                   ; PI after PR
-Xtap7 tap6 tap7 VDD VSS phases_slow l={l_pi_delay}
+* COMPARE
+* CMP runs with PS of chip 0, from a dead time after PI of chip 126 to the
+* falling clock edge.
+Xcompare_gate sample_n frame_qb compare VDD VSS phases_nor2
+Xcompare1 compare compare_b VDD VSS phases_inv wn=1.5u wp=3u
+Xcompare2 compare_b CMP VDD VSS phases_inv wn=3u wp=6u               ; two comparator clocks
+Xcompare3 CMP CMPB VDD VSS phases_inv wn=3u wp=6u                    ; two comparator clocks
 
-* Each pulse also needs the window, so none can glitch while the chain returns.
-Xcompare_gate tap2 tap3 window compare_n VDD VSS phases_nand3
-Xcompare1 compare_n compare VDD VSS phases_inv
-Xcompare2 compare compare_b VDD VSS phases_inv wn=1.5u wp=3u
-Xcompare3 compare_b CMP VDD VSS phases_inv wn=3u wp=6u               ; two comparator clocks
-Xcompare4 CMP CMPB VDD VSS phases_inv wn=3u wp=6u                    ; two comparator clocks
-
-Xreset_gate tap4 tap5 window reset_n VDD VSS phases_nand3
-Xreset1 reset_n reset VDD VSS phases_inv wn=1u wp=2u
-Xreset2 reset PRB VDD VSS phases_inv wn=3u wp=6u                     ; two 4u PMOS gates and PR
-Xreset3 PRB PR VDD VSS phases_inv wn=5u wp=10u                       ; two 24u NMOS gates
-Xreset_done_gate tap4 tap7 window reset_done VDD VSS phases_nand3
+* RESET
+* PR starts with PC of chip 0, a dead time after CMP has fallen, and ends
+* when the start has run through two NMOS-limited falls. PI of chip 0 then
+* waits one more fall. The start drops at the rising clock edge, which ends
+* a PR that has overrun the chip.
+Xstart_gate clock_n sample_off frame_q start_n VDD VSS phases_nand3
+Xstart start_n start VDD VSS phases_inv
+Xwidth1 start width1 VDD VSS phases_fall side={reset_side}
+Xwidth2 width1 width2 VDD VSS phases_inv wn=0.5u wp=1u
+Xwidth3 width2 width3 VDD VSS phases_fall side={reset_side}
+Xreset_gate start width3 reset_n VDD VSS phases_nand2
+Xreset1 reset_n reset VDD VSS phases_inv wn=3u wp=6u
+Xreset2 reset PRB VDD VSS phases_inv wn=12u wp=24u                   ; two 4u PMOS gates and PR
+Xreset3 PRB PR VDD VSS phases_inv wn=24u wp=48u                      ; two 72u NMOS gates, about 180 fF
+Xafter1 width3 PR after1 VDD VSS phases_nor2
+Xafter2 after1 after2 VDD VSS phases_delay
+Xafter3 after2 after3 VDD VSS phases_inv
+Xreset_done_gate frame_q after3 reset_done VDD VSS phases_nand2
 
 .ends phases
