@@ -428,3 +428,89 @@ outputs at ff_hot moved by 1 % and one run voided. The decision and
 linearity benches keep gear with xtrtol 2. The agreement period keeps the
 trapezoidal rule at xtrtol 5, since its row reads one output at tt against
 10 %.
+
+The frame chip from the clock edges
+-----------------------------------
+
+The cost of a whole-circuit period is set by its ordinary chips. We counted
+them on ten-chip runs: copies of the run folder of
+``signoff sim signoff/norcel.toml decision --corner ss_cold --at stimulus=1 --at mchips=64 --samples 0``
+(extracted core with its 24u reset NMOS), with the corner's model lines and
+supply edited for tt and ff_hot, the phase generator in cells.spice replaced
+by the design under test, ``rusage all`` after ``run`` and the stop moved to
+0.3 ns after the rising edge that starts chip 0, chip 1 and chip 10 of the
+first period. The frame chip is the difference of the first two runs and an
+ordinary chip a ninth of the difference of the last two. The runs were made
+with ``ngspice -b run.sp`` in each folder, two at a time.
+
+============================= ======= ======== ========== ======== ==========
+Design                        Corner  Ordinary chip       Frame chip
+----------------------------- ------- ------------------- -------------------
+\                             \       Accepted Iterations Accepted Iterations
+============================= ======= ======== ========== ======== ==========
+Long-channel frame chain      tt      125.3    691        240      1,364
+Long-channel frame chain      ss_cold 125.3    661        234      1,302
+Long-channel frame chain      ff_hot  122.1    673        236      1,342
+Frame from the clock edges    tt      121.2    636        235      1,309
+Frame from the clock edges    ss_cold 129.2    684        250      1,399
+Frame from the clock edges    ff_hot  121.0    679        227      1,235
+============================= ======= ======== ========== ======== ==========
+
+As expected, timing the frame from the clock edges changed the cost of a
+run by a few per cent at most, in either direction. The new generator holds
+126 transistors against 124 (the frame flip-flop and the PR chain's slow
+inverters replace the window latch and the seven long-channel stages).
+
+Where the timepoints of an ordinary chip sit
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A four-chip copy of the ss_cold run with the phase lines saved showed 128
+accepted timepoints in chip 2. The 50 % crossings after the rising edge came
+at 0.12 ns (clock_n), 0.35 (PIP), 0.5 (PC), 0.94 (cancel_off), 1.22 (PS), 1.47
+(PSB) and 2.05 ns (sample_off falling), and after the falling edge at
+7.84 ns (CLK) they came at 8.21 (PS), 8.41 (PSB), 8.93 (sample_off), 9.22
+(PC), 9.46 (PIP) and 9.76 ns (cancel_off falling). About 60 timepoints fall
+within each of these two stretches of about 2 ns, at one every 30 to 50 ps,
+and fewer than ten in the rest of the chip. The cost therefore follows the
+length of the two sequences, not the number of separate bursts in them: at
+ss_cold every gate takes 60 to 100 ps and every long-channel ramp slows the
+gate it drives.
+
+Attempts
+~~~~~~~~
+
+Ten-chip totals at ss_cold (chips 0 to 9 after release, with the reset chip
+and the bias start), against the non-overlap at ff, 1.32 V, -40 C from
+``signoff sim bench/crossings.toml phases --corner ff_cold_high --at mchips=64``:
+
+============================================== ======== ========== ===========
+Dead-time cells                                Accepted Iterations Non-overlap
+============================================== ======== ========== ===========
+Two long-channel inverters (as built)          2,215    11,427     0.348 ns
+One long-channel NMOS (L = 1.5u) with a        2,163    11,204     0.211 ns
+short-channel PMOS that returns it at once,
+then a short-channel inverter
+The same at L = 2.2u                           2,199    11,456     0.268 ns
+Short-channel NMOS-limited inverters loaded    not run  not run    0.256 ns
+with cap_cmim (4.5u side)
+============================================== ======== ========== ===========
+
+- Dead-time cells that return at once end each sequence with the edge that
+  started their return instead of 0.3 to 0.6 ns later. They saved at most
+  2 % of the timepoints, within the scatter of one run, and could not keep
+  0.3 ns of non-overlap at ff, 1.32 V, -40 C at the lengths tried, so the
+  two-inverter cells stay.
+- Short-channel dead-time cells loaded with cap_cmim spread too much over
+  the corners: the PS to PC dead time was 0.84 ns at ss, 1.08 V, 85 C for
+  0.26 ns at ff, 1.32 V, -40 C, against 0.62 and 0.35 ns for the long-channel
+  cells, and at 128 Mchip/s it left no room for PR and PI of chip 0.
+- No lever inside the phase generator came near the aim of about 55 accepted
+  timepoints an ordinary chip. Halving the chip needs each of the two
+  sequences cut to about 1 ns at ss_cold, which means fewer gates in series
+  between CLK and PS, PSB, PC and PI, shorter dead times, or fewer
+  transistors evaluated at each step. Logic moved into the sequencer would
+  take at most the frame flip-flop and the code latch (24 transistors, under
+  8 % of the run's about 320), and the code latch is what keeps CODE from
+  racing PI (design review finding 3), so no interface was changed.
+
+The budget of 1.2 CPU minutes a decision run stays open.
