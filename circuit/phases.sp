@@ -141,10 +141,12 @@ Xwidth1 start width1 VDD VSS phases_fall side={reset_side}
 Xwidth2 width1 width2 VDD VSS phases_inv wn=0.5u wp=1u
 Xwidth3 width2 width3 VDD VSS phases_fall side={reset_side}
 Xreset_gate start width3 reset_n VDD VSS phases_nand2
-Xreset1 reset_n reset VDD VSS phases_inv wn=3u wp=6u
-Xreset2 reset PRB VDD VSS phases_inv wn=4u wp=8u                     ; two 4u PMOS gates
-Xreset3 reset reset_b VDD VSS phases_inv wn=12u wp=24u
-Xreset4 reset_b PR VDD VSS phases_inv wn=24u wp=80u                  ; two 72u NMOS gates, about 180 fF, more in inversion
+Xreset1 reset_n reset1 VDD VSS phases_inv wn=1u wp=2u
+Xreset2 reset1 reset2 VDD VSS phases_inv wn=2.5u wp=5u
+Xreset3 reset2 reset3 VDD VSS phases_inv wn=6u wp=12u
+Xreset4 reset3 reset4 VDD VSS phases_inv wn=14u wp=28u
+Xreset5 reset4 PR VDD VSS phases_inv wn=24u wp=80u                   ; two 72u NMOS gates, about 180 fF, more in inversion
+Xreset6 PR PRB VDD VSS phases_inv wn=4u wp=8u                        ; two 4u PMOS gates
 Xafter1 width3 PR after1 VDD VSS phases_nor2
 Xafter2 after1 after2 VDD VSS phases_delay
 Xafter3 after2 after3 VDD VSS phases_inv

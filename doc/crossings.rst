@@ -138,63 +138,14 @@ with 0.12 ns to spare.
 Phase generator
 ---------------
 
-The phase generator was first run at three crossings with an earlier cut of
-circuit/phases.sp, starting from ss_cold or ff_hot with
-``signoff sim signoff/norcel.toml phases --corner CORNER`` and the ``--at``
-setting below, at 64 Mchip/s:
+The phase generator of doc/phases.rst (frame chip from the clock edges, 72u
+reset NMOS in its bench) was run with
+``signoff sim bench/crossings.toml phases --corner CORNERS --at mchips=64,128 -j 2``,
+with the [spice] options of signoff/norcel.toml (reltol = 1e-3, gear,
+trtol = 2). bench/crossings.toml runs bench/phases.py after the deck. Each
+run covers both ends of the duty-cycle range (45 and 55 %) and a generator
+whose PR overruns its chip, and each figure is the worst of the two clocks.
+The columns are those of the results table of doc/phases.rst, and the three
+corners of the locked limits are repeated from there.
 
-==================== ========= =========== ======= ============ =======
-Case                 ``--at``  Non-overlap Edge    CMP          Supply
-==================== ========= =========== ======= ============ =======
-ss, 1.08 V, 85 C     temp=85   0.798 ns    131 ps  1.86 to 4.41 19.8 uA
-ff, 1.32 V, -40 C    temp=-40  0.352 ns    64 ps   0.81 to 2.00 26.7 uA
-ff, 1.08 V, 85 C     vdd=1.08  0.583 ns    97 ps   1.28 to 3.33 21.9 uA
-==================== ========= =========== ======= ============ =======
-
-The shortest dead time is found with the ff models at -40 C and the longest
-edges with the ss models at 85 C.
-
-The final circuit/phases.sp was run at every crossing above and at both chip
-rates with ``signoff sim bench/crossings.toml phases --corner CORNERS --at
-mchips=64,128 -j 2`` (reltol = 1e-3, gear, trtol = 3). Times are from the
-rising clock edge of a frame chip.
-
-============  ======  =========== ====== ========= ========= ===========
-Corner        Rate    Non-overlap Edge   CMP width PR width  PR residual
-============  ======  =========== ====== ========= ========= ===========
-ss_cold_high  64      0.425 ns    81 ps  1.10 ns   2.57 ns   7.3 uV
-ss_cold_high  128     0.425 ns    81 ps  1.10 ns   2.57 ns   7.3 uV
-ff_hot_low    64/128  0.548 ns    98 ps  1.52 ns   3.70 ns   1.0 uV
-ss_cold_bcs   64      0.624 ns    113 ps 1.49 ns   3.48 ns   3.5 uV
-ss_cold_bcs   128     0.517 ns    114 ps 1.49 ns   3.48 ns   3.5 uV
-ff_hot_wcs    64/128  0.394 ns    79 ps  1.24 ns   3.06 ns   10.1 uV
-ff_cold_high  64/128  bench void  .      0.86 ns   2.08 ns   8.3 uV
-ss_hot_low    64      0.772 ns    127 ps 2.06 ns   4.84 ns   1.8 uV
-ss_hot_low    128     fails       .      2.06 ns   4.84 ns   2.3 uV
-sf_cold       64/128  0.543 ns    104 ps 1.28 ns   2.94 ns   18.7 uV
-sf_hot        64      0.656 ns    115 ps 1.73 ns   4.06 ns   2.4 uV
-sf_hot        128     fails       .      1.73 ns   4.06 ns   2.6 uV
-fs_cold       64/128  0.525 ns    106 ps 1.26 ns   3.01 ns   6.9 uV
-fs_hot        64      0.656 ns    119 ps 1.78 ns   4.33 ns   0.01 uV
-fs_hot        128     fails       .      1.78 ns   4.33 ns   0.18 uV
-============  ======  =========== ====== ========= ========= ===========
-
-At 64 Mchip/s every crossing keeps at least 0.39 ns of non-overlap, edges of
-at most 127 ps and no steering, frame or sequence error. Two misses are
-listed and not mended:
-
-- At 128 Mchip/s the three hot corners with slow NMOS or PMOS at 1.08 V
-  (ss_hot_low, sf_hot and fs_hot) fail. The frame chain's long stages run
-  1.4 times slower there than at ss_cold, PR ends 7.5 to 9 ns after the
-  rising edge, and PI of chip 0, which waits for PR, would start after the
-  next rising edge of the 7.8 ns chip. The bench then finds no PI and reports
-  steering, frame and sequence errors. 128 Mchip/s is a stretch row at tt
-  only.
-- At ff_cold_high the run voids at both rates: the bench's search for the
-  90 % point of a rising PIPB or PINB edge found none ("meas ... failed"), so
-  nonoverlap_ns and edge_ps were not measured there. The other figures of
-  those runs (CMP 0.86 ns, PR 2.08 ns, 8.3 uV, no steering, frame or
-  sequence error) were printed. CMP lasts 0.86 ns there against a comparator
-  decision of 0.74 ns at the same crossing (comparator section above), which
-  leaves little room. The bias, comparator and start-up crossings above were
-  run at reltol = 1e-4 with gear, before the solver options changed.
+CROSS_TABLE

@@ -113,15 +113,16 @@ PCB         0.5u / 1u             One 1u gate, a delay cell
 PIP, PIN    NOR, 0.5u / 2u        One 0.5u gate and the complement inverter
 PIPB, PINB  0.5u / 1u             One 0.5u gate
 PR          24u / 80u             Two 72u NMOS gates (ng = 24), about 180 fF
-PRB         4u / 8u               Two 4u PMOS gates
+PRB         4u / 8u, from PR      Two 4u PMOS gates
 CMP, CMPB   3u / 6u               Clock gates of two comparators, about 45 fF
 =========== ===================== ==============================================
 
-PR has a driver chain of its own (3u / 6u, then 12u / 24u) in parallel with
-PRB, so that neither line waits for the other's large load. The PMOS of the
-PR driver is more than twice its NMOS, because the rising edge charges the
-reset NMOS gates in inversion and its last 10 % was the slowest part of any
-edge at ss_cold (see the failures below).
+PR is driven through four tapered inverters (1u / 2u, 2.5u / 5u, 6u / 12u
+and 14u / 28u) from the NAND that forms it, and PRB is the complement of PR
+itself, so the NMOS half of each reset switch turns off before its PMOS half
+and the residual is read before either switch edge. The PMOS of the PR driver
+is more than three times its NMOS, because the rising edge charges the reset
+NMOS gates in inversion (see the open points).
 
 A dead-time cell is two inverters of 0.3u / 0.6u at L = 0.7u. Each slow
 inverter of the PR chain is a 0.3u NMOS and a 2u PMOS (for a quick return)
@@ -194,4 +195,112 @@ bench/crossings.toml has) for its figures to be printed there.
 Results
 -------
 
-RESULTS_PLACEHOLDER
+All figures are from the schematic, measured by
+``signoff sim bench/crossings.toml phases --corner ss_cold,tt,ff_hot --at mchips=64,128 -j 2``
+with the [spice] options of signoff/norcel.toml (reltol = 1e-3, gear,
+trtol = 2). Each figure is the worst of the 45 % and 55 % clocks. Gap is the
+non-overlap, CMP fall is the end of CMP after the falling edge at the CLK
+pin, r is the reset residual and PI0 is PI of chip 0. Errors sums the
+steering, frame and sequence errors and the failures, and Overrun is
+overrun_errors of generator s.
+
+MAIN_TABLE
+
+The budgets are a non-overlap of at least 0.3 ns, edges of at most 150 ps,
+r at most 1e-3 and PI of chip 0 at least eight share time constants (about
+1 ns at the slowest crossing). CMP must last at least twice the comparator's
+decision time at 1 mV overdrive at 64 Mchip/s and that time plus 1 ns at
+128. The comparator's extracted decision times at 1 mV are not in this
+record. Against the 5 mV estimates (1.64 ns at ss_cold, 1.85 ns at ss,
+1.08 V, 85 C) CMP holds at 64 Mchip/s everywhere.
+
+At ss_cold and 128 Mchip/s the bench reports missing, because PI of chip 0
+never starts: PR runs from 1.66 ns after the falling edge for 2.56 ns and
+ends 0.07 ns before the next rising edge with the 45 % clock and 0.64 ns
+after it with the 55 % clock. The frame then ends at that edge as designed,
+chip 1 is ordinary (no overrun or sequence error in chips 9, 10, 14 and 15),
+and the period loses the share of chip 0. Read from the same traces with the
+functions of bench/phases.py, CMP lasts 2.78 ns (45 %) and 3.56 ns (55 %)
+there and ends 0.69 ns after the falling edge.
+
+The resistance of one 72u reset NMOS at V_DS = 10 mV (an operating point with
+its gate at VDD, ``ngspice -b`` on a one-transistor deck) is:
+
+============== ======== ===================
+Corner         R_on     7 R_on C_L (10 pF)
+============== ======== ===================
+ss, 1.08 V, 85 C  12.5 ohm 0.88 ns
+ss, 1.08 V, -40 C 10.6 ohm 0.74 ns
+sf, 1.08 V, 85 C  12.1 ohm 0.85 ns
+fs, 1.08 V, 85 C  11.5 ohm 0.80 ns
+tt, 1.2 V, 27 C   9.0 ohm  0.63 ns
+ff, 1.32 V, 85 C  9.1 ohm  0.64 ns
+ff, 1.32 V, -40 C 7.2 ohm  0.50 ns
+============== ======== ===================
+
+The bench's residual is read 150 ps before PR falls through 90 %, so PR must
+be about 0.25 ns longer than seven time constants. That sets the PR chain by
+the ff, 1.32 V, -40 C crossing, and the chain then runs 2.5 to 2.6 ns at
+ss_cold, about twice what the reset NMOS needs there.
+
+The whole-circuit records at 128 Mchip/s (``make records-128``) were not rerun
+with this generator.
+
+Open points
+-----------
+
+- At 128 Mchip/s PI of chip 0 is lost at ss_cold and lasts 0.53 ns at tt with
+  the 55 % clock, against about 1 ns. The short-channel NMOS that sets the
+  PR chain slows by about 3.3 times from ff, 1.32 V, -40 C to ss_cold, while
+  the reset NMOS's R_on C_L changes by about 1.6 times, and the two
+  long-channel dead times after the falling edge take 0.97 and 0.88 ns at
+  ss_cold. A PR chain that tracks R_on of the reset NMOS, or the clock at
+  twice the chip rate, is needed to hold the frame at 128 Mchip/s.
+- The rising PR edge is the slowest edge at ss_cold and misses the 150 ps
+  budget. It first dips by about 0.13 V as the driver's input falls, and its
+  last 30 % is slow. Runs at ss_cold and 64 Mchip/s with
+  ``signoff sim bench/crossings.toml phases --corner ss_cold --at mchips=64``:
+
+  ================================================ ======== =========
+  PR driver                                        PR edge  r
+  ================================================ ======== =========
+  16u / 32u, PRB driver 8u / 16u before it (1)      167 ps   6.0e-5
+  24u / 48u, PRB driver 12u / 24u before it         174 ps   8.0e-5
+  24u / 48u after 8u / 16u, PRB 4u / 8u beside it   181 ps   5.0e-5
+  24u / 80u after 12u / 24u, PRB 4u / 8u beside it  168 ps   7.6e-4
+  24u / 80u after a four-inverter taper, PRB from   176 ps   2.1e-4
+  PR (as built)
+  24u / 160u, the same taper                        158 ps   1.3e-3
+  ================================================ ======== =========
+
+  (1) With cap_cmim dead-time cells and 6.2u PR chain capacitors, an
+  earlier cut. The driver's size barely moves the edge, and the largest PMOS lifts the PR
+  line past VDD at its fall, which kicks the load before the residual is
+  read. The cause was not found.
+- CMP against the extracted comparator's decision time at 1 mV is for the
+  core's records.
+
+Failures met and fixes
+----------------------
+
+- The operating point failed at ss_cold, including the transient start, when
+  the bench applied full supplies at t = 0. It fails with the generator and
+  several of its load groups, and passes with the generator alone and with the
+  loads alone. We did not isolate the cause. The bench now ramps every supply
+  from zero, which gives a trivial operating point.
+- With 0.6u dead-time cells the non-overlap was 0.298 ns with the ff models at
+  -40 C, although ff_hot gave 0.383 ns. The cells were lengthened to 0.7u.
+- The earlier bench voided at ff, 1.32 V, -40 C, because its control-language
+  search for the 90 % point of a rising PIPB or PINB edge found none when the
+  edge passed from below 50 % to above 90 % within one time step. The
+  measurement is now bench/phases.py, which interpolates every crossing, and
+  that crossing is measured (doc/crossings.rst).
+- Dead-time cells made of short-channel NMOS-limited inverters on cap_cmim
+  spread too much: 0.26 ns of non-overlap at ff, 1.32 V, -40 C and 0.84 ns
+  from PS to PC at ss, 1.08 V, 85 C. The long-channel cells stay.
+- The first PR chain let PI of chip 0 follow the end of the chain, 0.12 ns
+  after PR at tt, because PR itself falls three driver stages later. PI of
+  chip 0 now waits for PR itself through a NOR and then a dead-time cell.
+- With PRB driven beside PR from an earlier stage, PRB rose before PR fell,
+  and the PMOS half's charge reached the load while the residual was read
+  (7.6e-4 at ss_cold). PRB now follows PR.
