@@ -204,7 +204,16 @@ pin, r is the reset residual and PI0 is PI of chip 0. Errors sums the
 steering, frame and sequence errors and the failures, and Overrun is
 overrun_errors of generator s.
 
-MAIN_TABLE
+======= ==== ====== ======= ====== ======== ===== ======= ====== ======= ======
+Corner  Rate Gap ns Edge ps CMP ns CMP fall PR ns r       PI0 ns Overrun Errors
+======= ==== ====== ======= ====== ======== ===== ======= ====== ======= ======
+ss_cold 64   0.649  176     6.28   0.70     2.34  2.1e-04 2.39   0       0
+ss_cold 128  void                                                0       14
+tt      64   0.517  101     6.45   0.46     1.23  1.9e-05 4.11   0       0
+tt      128  0.517  103     2.94   0.46     1.23  2.0e-05 0.59   0       0
+ff_hot  64   0.460  91      6.53   0.34     0.81  5.7e-04 4.82   0       0
+ff_hot  128  0.460  78      3.02   0.34     0.81  6.8e-04 1.30   0       0
+======= ==== ====== ======= ====== ======== ===== ======= ====== ======= ======
 
 The budgets are a non-overlap of at least 0.3 ns, edges of at most 150 ps,
 r at most 1e-3 and PI of chip 0 at least eight share time constants (about
@@ -215,20 +224,21 @@ record. Against the 5 mV estimates (1.64 ns at ss_cold, 1.85 ns at ss,
 1.08 V, 85 C) CMP holds at 64 Mchip/s everywhere.
 
 At ss_cold and 128 Mchip/s the bench reports missing, because PI of chip 0
-never starts: PR runs from 1.66 ns after the falling edge for 2.56 ns and
-ends 0.07 ns before the next rising edge with the 45 % clock and 0.64 ns
-after it with the 55 % clock. The frame then ends at that edge as designed,
-chip 1 is ordinary (no overrun or sequence error in chips 9, 10, 14 and 15),
+never starts: PR runs from 1.83 ns after the falling edge for 2.34 ns and
+ends 0.12 ns before the next rising edge with the 45 % clock, and ends
+0.67 ns after that edge with the 55 % clock. The frame then ends at that edge
+as designed, chip 1 is ordinary (no overrun or sequence error in chips 9, 10, 14 and 15),
 and the period loses the share of chip 0. Read from the same traces with the
 functions of bench/phases.py, CMP lasts 2.78 ns (45 %) and 3.56 ns (55 %)
-there and ends 0.69 ns after the falling edge.
+there and ends 0.69 ns after the falling edge. The latest CMP fall of these
+runs is 0.70 ns after the falling clock edge (ss_cold).
 
 The resistance of one 72u reset NMOS at V_DS = 10 mV (an operating point with
 its gate at VDD, ``ngspice -b`` on a one-transistor deck) is:
 
-============== ======== ===================
-Corner         R_on     7 R_on C_L (10 pF)
-============== ======== ===================
+================= ======== ==================
+Corner            R_on     7 R_on C_L (10 pF)
+================= ======== ==================
 ss, 1.08 V, 85 C  12.5 ohm 0.88 ns
 ss, 1.08 V, -40 C 10.6 ohm 0.74 ns
 sf, 1.08 V, 85 C  12.1 ohm 0.85 ns
@@ -236,11 +246,11 @@ fs, 1.08 V, 85 C  11.5 ohm 0.80 ns
 tt, 1.2 V, 27 C   9.0 ohm  0.63 ns
 ff, 1.32 V, 85 C  9.1 ohm  0.64 ns
 ff, 1.32 V, -40 C 7.2 ohm  0.50 ns
-============== ======== ===================
+================= ======== ==================
 
 The bench's residual is read 150 ps before PR falls through 90 %, so PR must
 be about 0.25 ns longer than seven time constants. That sets the PR chain by
-the ff, 1.32 V, -40 C crossing, and the chain then runs 2.5 to 2.6 ns at
+the ff, 1.32 V, -40 C crossing, and the chain then runs 2.34 ns at
 ss_cold, about twice what the reset NMOS needs there.
 
 The whole-circuit records at 128 Mchip/s (``make records-128``) were not rerun
@@ -252,9 +262,9 @@ Open points
 - At 128 Mchip/s PI of chip 0 is lost at ss_cold and lasts 0.53 ns at tt with
   the 55 % clock, against about 1 ns. The short-channel NMOS that sets the
   PR chain slows by about 3.3 times from ff, 1.32 V, -40 C to ss_cold, while
-  the reset NMOS's R_on C_L changes by about 1.6 times, and the two
-  long-channel dead times after the falling edge take 0.97 and 0.88 ns at
-  ss_cold. A PR chain that tracks R_on of the reset NMOS, or the clock at
+  the reset NMOS's R_on changes by 1.5 to 1.7 times (table above), and the two
+  dead times after the falling edge (CMP to PR and PR to PI) take 1.13 and
+  0.84 ns at ss_cold. A PR chain that tracks R_on of the reset NMOS, or the clock at
   twice the chip rate, is needed to hold the frame at 128 Mchip/s.
 - The rising PR edge is the slowest edge at ss_cold and misses the 150 ps
   budget. It first dips by about 0.13 V as the driver's input falls, and its

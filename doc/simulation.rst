@@ -457,9 +457,10 @@ Frame from the clock edges    ff_hot  121.0    679        227      1,235
 ============================= ======= ======== ========== ======== ==========
 
 As expected, timing the frame from the clock edges changed the cost of a
-run by a few per cent at most, in either direction. The new generator holds
-126 transistors against 124 (the frame flip-flop and the PR chain's slow
-inverters replace the window latch and the seven long-channel stages).
+run by a few per cent at most, in either direction. The generator of these
+runs held 128 transistors against 124 (the frame flip-flop, the PR chain and
+a larger PR driver replace the window latch and the seven long-channel
+stages), and the one built holds 132, four more in the PR driver.
 
 Where the timepoints of an ordinary chip sit
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
