@@ -133,15 +133,15 @@ Xcompare3 CMP CMPB VDD VSS phases_inv wn=3u wp=6u                    ; two compa
 * RESET
 * PR starts with PC of chip 0, a dead time after CMP has fallen, and ends
 * when the start has run through two NMOS-limited falls. PI of chip 0 then
-* waits one more fall. The start drops at the rising clock edge, which ends
-* a PR that has overrun the chip.
+* waits for PR itself to fall and for one dead-time cell. The start drops at
+* the rising clock edge, which ends a PR that has overrun the chip.
 Xstart_gate clock_n sample_off frame_q start_n VDD VSS phases_nand3
 Xstart start_n start VDD VSS phases_inv
 Xwidth1 start width1 VDD VSS phases_fall side={reset_side}
 Xwidth2 width1 width2 VDD VSS phases_inv wn=0.5u wp=1u
 Xwidth3 width2 width3 VDD VSS phases_fall side={reset_side}
 Xreset_gate start width3 reset_n VDD VSS phases_nand2
-Xreset1 reset_n reset1 VDD VSS phases_inv wn=1u wp=2u
+Xreset1 reset_n reset1 VDD VSS phases_inv wn=1u wp=2u                ; taper of about 2.5 a stage
 Xreset2 reset1 reset2 VDD VSS phases_inv wn=2.5u wp=5u
 Xreset3 reset2 reset3 VDD VSS phases_inv wn=6u wp=12u
 Xreset4 reset3 reset4 VDD VSS phases_inv wn=14u wp=28u
