@@ -462,6 +462,31 @@ runs held 128 transistors against 124 (the frame flip-flop, the PR chain and
 a larger PR driver replace the window latch and the seven long-channel
 stages), and the one built holds 132, four more in the PR driver.
 
+Whole decision runs of both generators, full length, were made in one batch
+on copies of the same run folders (``rusage all`` added, the corner's lines
+edited as above), two at a time, while the machine was shared with other
+work, so the CPU seconds compare only within the batch. The output is
+``vout_mv`` of bench/decision.py on each copy's traces.
+
+======= ============================ ====== ========== ======== =======
+Corner  Generator                    CPU s  Iterations Accepted vout_mv
+======= ============================ ====== ========== ======== =======
+tt      Long-channel frame chain     322.6  94,217     17,322   61.450
+tt      Frame from the clock edges   320.2  86,007     16,721   61.393
+ss_cold Long-channel frame chain     340.3  90,844     17,290   62.450
+ss_cold Frame from the clock edges   349.3  91,167     17,414   62.393
+ff_hot  Long-channel frame chain     293.3  92,250     16,894   59.806
+ff_hot  Frame from the clock edges   286.6  90,841     16,605   59.707
+======= ============================ ====== ========== ======== =======
+
+Every decision was right (DA alone). The CPU seconds are two to three times
+those of the same runs on a quiet machine (128 to 160 s, above), so only
+their ratios mean anything: -0.7 %, +2.6 % and -2.3 %. The output moved by
+-0.06 to -0.17 %, since PI of the frame chips now starts and ends at other
+times. The tt and ff_hot folders were made from the ss_cold one by editing
+its corner lines, so their outputs differ slightly from the records made
+through signoff.
+
 Where the timepoints of an ordinary chip sit
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
