@@ -479,10 +479,10 @@ ff_hot  Long-channel frame chain     293.3  92,250     16,894   59.806
 ff_hot  Frame from the clock edges   286.6  90,841     16,605   59.707
 ======= ============================ ====== ========== ======== =======
 
-Every decision was right (DA alone). The CPU seconds are two to three times
-those of the same runs on a quiet machine (128 to 160 s, above), so only
+Every decision was right (DA alone). The CPU seconds are about twice those
+recorded above for the same runs through signoff (128 to 160 s), so only
 their ratios mean anything: -0.7 %, +2.6 % and -2.3 %. The output moved by
--0.06 to -0.17 %, since PI of the frame chips now starts and ends at other
+-0.09 to -0.17 %, since PI of the frame chips now starts and ends at other
 times. The tt and ff_hot folders were made from the ss_cold one by editing
 its corner lines, so their outputs differ slightly from the records made
 through signoff.
