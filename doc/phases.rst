@@ -231,7 +231,12 @@ as designed, chip 1 is ordinary (no overrun or sequence error in chips 9, 10, 14
 and the period loses the share of chip 0. Read from the same traces with the
 functions of bench/phases.py, CMP lasts 2.78 ns (45 %) and 3.56 ns (55 %)
 there and ends 0.69 ns after the falling edge. The latest CMP fall of these
-runs is 0.70 ns after the falling clock edge (ss_cold).
+runs is 0.70 ns after the falling clock edge (ss_cold), and over every
+crossing at both rates it is 0.71 ns (ss, 1.08 V, 85 C, doc/crossings.rst),
+so the decision bench must read DA and DB at least 1.71 ns after the falling
+clock edge of chip 0. The shortest CMP of any crossing at 128 Mchip/s is
+2.63 ns (ss, 1.08 V, 85 C, 45 % clock), against the 5 mV estimate plus 1 ns
+there (2.85 ns).
 
 The resistance of one 72u reset NMOS at V_DS = 10 mV (an operating point with
 its gate at VDD, ``ngspice -b`` on a one-transistor deck) is:
@@ -267,7 +272,8 @@ Open points
   0.84 ns at ss_cold. A PR chain that tracks R_on of the reset NMOS, or the clock at
   twice the chip rate, is needed to hold the frame at 128 Mchip/s.
 - The rising PR edge is the slowest edge at ss_cold and misses the 150 ps
-  budget. It first dips by about 0.13 V as the driver's input falls, and its
+  budget there (176 ps), at ss, 1.08 V, 85 C (157 ps) and at fs, 1.08 V,
+  -40 C (150.3 ps). It first dips by about 0.13 V as the driver's input falls, and its
   last 30 % is slow. Runs at ss_cold and 64 Mchip/s with
   ``signoff sim bench/crossings.toml phases --corner ss_cold --at mchips=64``:
 
