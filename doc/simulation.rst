@@ -451,16 +451,19 @@ Design                        Corner  Ordinary chip       Frame chip
 Long-channel frame chain      tt      125.3    691        240      1,364
 Long-channel frame chain      ss_cold 125.3    661        234      1,302
 Long-channel frame chain      ff_hot  122.1    673        236      1,342
-Frame from the clock edges    tt      121.2    636        235      1,309
-Frame from the clock edges    ss_cold 129.2    684        250      1,399
-Frame from the clock edges    ff_hot  121.0    679        227      1,235
+Frame from the clock edges    tt      121.2    636        257      1,433
+Frame from the clock edges    ss_cold 129.2    684        273      1,529
+Frame from the clock edges    ff_hot  121.0    680        247      1,326
 ============================= ======= ======== ========== ======== ==========
 
-As expected, timing the frame from the clock edges changed the cost of a
-run by a few per cent at most, in either direction. The generator of these
-runs held 128 transistors against 124 (the frame flip-flop, the PR chain and
-a larger PR driver replace the window latch and the seven long-channel
-stages), and the one built holds 132, four more in the PR driver.
+As expected, timing the frame from the clock edges changed the cost of an
+ordinary chip by a few per cent at most, in either direction. The frame chip
+costs about 10 % more, since its PR driver is three times larger and
+tapered, but the three or four frame chips of a run carry under 2 % of its
+timepoints. The generator holds 132 transistors against 124 (the frame
+flip-flop, the PR chain and the larger PR driver replace the window latch
+and the seven long-channel stages). An earlier cut with a two-stage PR
+driver (128 transistors) gave the same ordinary chip to 0.1 timepoint.
 
 Whole decision runs of both generators, full length, were made in one batch
 on copies of the same run folders (``rusage all`` added, the corner's lines
