@@ -458,7 +458,7 @@ Frame from the clock edges    ff_hot  121.0    680        247      1,326
 
 As expected, timing the frame from the clock edges changed the cost of an
 ordinary chip by a few per cent at most, in either direction. The frame chip
-costs about 10 % more, since its PR driver is three times larger and
+costs 5 to 17 % more, since its PR driver is three times larger and
 tapered, but the three or four frame chips of a run carry under 2 % of its
 timepoints. The generator holds 132 transistors against 124 (the frame
 flip-flop, the PR chain and the larger PR driver replace the window latch
@@ -493,8 +493,9 @@ through signoff.
 Where the timepoints of an ordinary chip sit
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-A four-chip copy of the ss_cold run with the phase lines saved showed 128
-accepted timepoints in chip 2. The 50 % crossings after the rising edge came
+A four-chip copy of the ss_cold run with the phase lines saved (the earlier
+cut, whose ordinary chip is the same) showed 128 accepted timepoints in
+chip 2. The 50 % crossings after the rising edge came
 at 0.12 ns (clock_n), 0.35 (PIP), 0.5 (PC), 0.94 (cancel_off), 1.22 (PS), 1.47
 (PSB) and 2.05 ns (sample_off falling), and after the falling edge at
 7.84 ns (CLK) they came at 8.21 (PS), 8.41 (PSB), 8.93 (sample_off), 9.22
@@ -509,13 +510,14 @@ Attempts
 ~~~~~~~~
 
 Ten-chip totals at ss_cold (chips 0 to 9 after release, with the reset chip
-and the bias start), against the non-overlap at ff, 1.32 V, -40 C from
+and the bias start) of the earlier cut and of two variants of it, against
+the non-overlap at ff, 1.32 V, -40 C from
 ``signoff sim bench/crossings.toml phases --corner ff_cold_high --at mchips=64``:
 
 ============================================== ======== ========== ===========
 Dead-time cells                                Accepted Iterations Non-overlap
 ============================================== ======== ========== ===========
-Two long-channel inverters (as built)          2,215    11,427     0.348 ns
+Two long-channel inverters (kept)              2,215    11,427     0.348 ns
 One long-channel NMOS (L = 1.5u) with a        2,163    11,204     0.211 ns
 short-channel PMOS that returns it at once,
 then a short-channel inverter
