@@ -523,7 +523,7 @@ short-channel PMOS that returns it at once,
 then a short-channel inverter
 The same at L = 2.2u                           2,199    11,456     0.268 ns
 Short-channel NMOS-limited inverters loaded    not run  not run    0.256 ns
-with cap_cmim (4.5u side)
+with cap_cmim (4.5u side), at 128 Mchip/s
 ============================================== ======== ========== ===========
 
 - Dead-time cells that return at once end each sequence with the edge that
