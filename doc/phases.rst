@@ -3,7 +3,7 @@ Phase generator
 
 The phase generator turns CLK into the switch phases of the correlator and the
 comparator clock. Every output comes with its complement, because every switch
-is a transmission gate. It is built from static gates, two long-channel
+is a transmission gate. It is built from static gates, three long-channel
 dead-time cells and a short chain of short-channel gates loaded by kit
 capacitors, so every time it sets is a gate delay and scales with the corner.
 Every width of the frame chip (CMP, PR and PI of chip 0) starts from a clock
