@@ -29,6 +29,19 @@ model-records: rtl layout
 	$(PYTHON) model/records.py build/signoff/model-records/spec/model doc/records
 	$(PYTHON) model/offsets.py --record build/signoff/model-records/spec/model/tt/model/parameters.json
 
+# The model against the whole circuit at zero input and the three offsets of
+# bench/offsets.inc, at each corner; the table goes into doc/model.rst.
+MODEL_CHECK := build/signoff/model-check
+MODEL_CHECK_CORNERS := tt,ss_cold,ff_hot
+
+.PHONY: model-check
+
+model-check: rtl layout
+	$(SIM) decision --corner $(MODEL_CHECK_CORNERS) --at stimulus=3 --at amplitude=0 --at mchips=64 --samples 0 -j 2 --out $(MODEL_CHECK)/zero
+	$(SIM) decision --corner $(MODEL_CHECK_CORNERS) --at stimulus=3,4,5 --at mchips=64 --samples 0 -j 2 --out $(MODEL_CHECK)/offsets
+	$(SIM) model --corner $(MODEL_CHECK_CORNERS) --samples 0 -j 2 --out $(MODEL_CHECK)/model
+	$(PYTHON) model/check.py --decision $(MODEL_CHECK)/zero/spec/decision $(MODEL_CHECK)/offsets/spec/decision --model $(MODEL_CHECK)/model/spec/model --write doc/model.rst
+
 # PLOTS
 # The start-up bench needs build/layout/core.gds, so layout comes first.
 plots: layout

@@ -21,9 +21,10 @@ For chip k with differential input x_k (INP - INN):
   share's noise.
 - The load on side s becomes a V + (1 - a) v_k, with
   a = C_L / (C_L + C_C + C_p).
-- The other load steps by c_s in that chip. This holds the comparators' gate
-  leakage, about 6 nA a load at ss_cold, and the coupling of the steering
-  lines.
+- In every chip, each load also moves by its settling from PR,
+  s_L q_L^k in chip k of the period, and by its leakage,
+  d - e V_L (the drift d at 0 V and the share e of its level V_L that it
+  loses in one chip).
 - Each period starts with each load at r times its last value plus its level
   just after PR (V_reset,s) and a kT/C sample.
 - After chip 126, V_out = V_P - V_N and V_cm = (V_P + V_N) / 2. DA is high
@@ -47,11 +48,13 @@ G, V_sf, c2, c3      DC sweep of x from -150 to 150 mV, bias and core,      0.97
 C_L                  1 MHz AC current into OUTP, switches open              10.21 pF
 C_C, C_p             1 MHz AC currents into plate A and plate B, both       55.9 fF with C_p 5.8 fF
                      open, from the plates' impedance matrix
-t_P, t_N             Shares transient: bias, phase generator and core,      1.108, 1.056
+t_P, t_N             Shares transient: bias, phase generator and core,      1.082, 1.087
                      one share into each load at 0 and at 100 mV
                      (model/shares.sp)
-V_ped,P - V_ped,N    The same, at zero input                                -0.82 mV
-c_P, c_N             The same, the idle load in each chip                   -27 and -18 uV
+V_ped,P - V_ped,N    The same, at zero input                                -0.07 mV
+s_P, s_N, q_P, q_N   The same, the idle load's steps, fitted                -54 and -48 uV, 0.64
+                                                                            and 0.72
+d, e                 Statics, OUTP held at 0 and 30 mV, switches open       8 nV, 6.7e-6
 r                    PR's width in the frame chip of the shares transient,  1.4e-5 (26.8 ohm)
                      with the switches' resistance from a 1 MHz AC
                      current into OUTP with PR closed
@@ -68,9 +71,7 @@ sigma                Pelgrom from the kit's A_VT and the first stage's      3.25
 ==================== ===================================================== ==========================
 
 The tt column is model/tt_parameters.json, written by ``make model-records``
-from the model bench at tt without mismatch on the extracted core. The
-records were made with 9 decisions a trip search (31 uV resolution) before
-the bench went to 8. The bias
+from the model bench at tt without mismatch on the extracted core. The bias
 and the phase generator are schematics in every block simulation.
 
 Notes on the measurements:
@@ -80,7 +81,19 @@ Notes on the measurements:
   A's coupling through the open steering switches, which follows the input
   (the first cut read them at the falling clock edge and found t_N = 0.80
   against t_P = 1.11).
-- A share carries 5 to 11 % more than G x. The PMOS half of each sample
+- Each load settles from PR for tens of chips: about -45, -26 and -18 uV in
+  chips 1 to 3 at tt, then slowly to zero. Since 1 uV of a load's step is
+  0.18 mV of a share, the share in a chip is read with the load's own
+  settling in that chip taken out, the geometric mean of its idle steps in
+  the chips before and after. The code of the transient alternates, so every
+  share has idle chips of its own load on both sides. A fit of s_L q_L^k
+  to the idle steps (chips 1, 3, 7 and 9 for OUTP, 2, 4, 6 and 8 for OUTN)
+  gives the model its settling.
+- The leakage is read in the statics deck, with every switch open and OUTP
+  held at 0 and at 30 mV. At ff_hot a load loses about 13 uV a chip at
+  30 mV, 0.04 % of its level; at tt and ss_cold the drift is under 0.2 uV a
+  chip.
+- A share carries 6 to 9 % more than G x. The PMOS half of each sample
   switch sets the sampled charge, and its channel charge follows the
   follower level, so the share's gain cannot be read as
   (C_C + C_p / 2) / (C_C + C_p). C_p therefore comes from the AC probe, and
@@ -114,20 +127,20 @@ mismatch, extracted core), 100 mV chips:
 ======================================== ======== ======== ========
 Figure                                   tt       ss_cold  ff_hot
 ======================================== ======== ======== ========
-In-phase output (mV)                     61.59    60.60    61.38
-Loads' common mode after chip 126 (mV)   29.6     30.9     28.6
-Output at zero input (mV)                -0.36    -0.53    -0.23
-Worst off-peak output, offset 1 (mV)     -2.49    -2.61    -2.36
-Worst Gold interferer (mV)               -10.36   -10.42   -10.19
-Worst Gold interferer (% of in-phase)    16.82    17.19    16.60
-Trip point A at the common mode (mV)     22.23    22.22    21.68
-Trip point B at the common mode (mV)     22.05    21.97    22.74
-Trip points at 3 sigma adverse (mV)      12.47,   12.47,   11.92,
-                                         12.29    12.22    12.99
+In-phase output (mV)                     62.36    62.14    60.27
+Loads' common mode after chip 126 (mV)   30.9     31.6     29.5
+Output at zero input (mV)                +0.32    +0.28    +0.38
+Worst off-peak output, offset 1 (mV)     -1.84    -1.86    -1.97
+Worst Gold interferer (mV)               +10.27   +10.19   +10.25
+Worst Gold interferer (% of in-phase)    16.46    16.39    17.01
+Trip point A at the common mode (mV)     22.19    22.19    21.71
+Trip point B at the common mode (mV)     22.07    21.94    22.71
+Trip points at 3 sigma adverse (mV)      12.43,   12.43,   11.95,
+                                         12.31    12.18    12.95
 Offsets that fail to give neither        0        0        0
 Interferer cases that fail               0        0        0
-Margin of the in-phase output (sigma)    12.1     11.8     12.2
-Margin of offset 1 (sigma)               6.0      6.0      5.9
+Margin of the in-phase output (sigma)    12.3     12.3     11.9
+Margin of offset 1 (sigma)               6.2      6.2      6.1
 Margin of the worst interferer (sigma)   3.6      3.6      3.5
 ======================================== ======== ======== ========
 
@@ -150,6 +163,68 @@ of the same 15 (``signoff sim signoff/norcel.toml model --corner tt,ss_cold,ff_h
 met all three rows: no wrong offset or interferer case, the interferer at
 16.58 to 17.20 % of in-phase, and the drawn trip point of comparator A from
 15.06 to 23.29 mV.
+
+Zero input and the off-peak outputs
+-----------------------------------
+
+The first model ended a period at -0.32 to -0.36 mV at zero input, where the
+extracted circuit gives +0.30 mV, so every off-peak output was about 0.65 mV
+low. We separated the terms with the decision bench at zero input
+(``signoff sim signoff/norcel.toml decision --corner tt --at stimulus=3 --at amplitude=0 --samples 0``,
+and the same at ss_cold and ff_hot with ``--at mchips=64``), reading both
+loads once a chip during PS on the extracted core:
+
+- The idle load's step is no constant coupling. It is -45, -26 and -18 uV
+  in chips 1 to 3 at tt, decays below 1 uV by chip 20 and follows the same
+  curve when the other load falls idle. Late in the period it is +0.45 uV a
+  chip at tt, +0.76 uV at ss_cold and -6 to -10 uV at ff_hot, where it grows
+  with the load level.
+- With the idle load's step taken out, the late shares are 110.62 mV through
+  PIP and 110.74 mV through PIN at tt, 0.12 mV apart. The first model read
+  the shares of chips 2 and 3 with the settling in them (-0.82 mV apart) and
+  took the settling of chips 2 to 5 for a coupling of -27 and -18 uV in
+  every chip, -1.7 and -1.1 mV over a period.
+- Reset: the tt parameters with no coupling and the circuit's late shares
+  gave +0.27 mV at zero input and -1.86, -1.64 and -1.53 mV at offsets 1, 56
+  and 126, against +0.30, -1.85, -1.61 and -1.53 mV from the circuit, with
+  the reset levels and r unchanged. The reset level is therefore not the
+  term.
+- The same settling made the transfers 1.108 and 1.056, since the shares at
+  100 mV (chips 4 and 5) carry less of it than those at zero (chips 2 and
+  3). With each load's own settling taken out they read 1.082 and 1.087 at
+  tt. The shares of the offset-1 run at plus and minus 100 mV give 1.081 and
+  1.084, so PIP and PIN carry the same share within 0.3 %.
+
+The model now takes the settling and the leakage as their own terms
+(Equations) and reads every share with its load's settling taken out.
+``make model-check`` runs the decision bench at zero input and at the three
+offsets of bench/offsets.inc at tt, ss_cold and ff_hot, the model bench at the
+same corners, and then model/check.py, which writes the table below
+(outputs in mV, extracted core, model from block runs of the same netlist).
+Every difference must stay within 0.1 mV. The table below comes from the
+same commands run one by one, with the model's parameters from
+``make model-records``; the zero-input runs are those named above.
+
+.. model-check table start
+
+========= ============ ============ ========== ============
+Corner    Case         Circuit      Model      Difference
+========= ============ ============ ========== ============
+tt        zero input   +0.299       +0.321     +0.021
+tt        offset 1     -1.852       -1.849     +0.003
+tt        offset 56    -1.611       -1.597     +0.014
+tt        offset 126   -1.536       -1.521     +0.015
+ss_cold   zero input   +0.312       +0.285     -0.027
+ss_cold   offset 1     -1.831       -1.861     -0.030
+ss_cold   offset 56    -1.591       -1.613     -0.022
+ss_cold   offset 126   -1.522       -1.536     -0.014
+ff_hot    zero input   +0.326       +0.379     +0.053
+ff_hot    offset 1     -2.031       -1.980     +0.051
+ff_hot    offset 56    -1.756       -1.704     +0.052
+ff_hot    offset 126   -1.690       -1.636     +0.054
+========= ============ ============ ========== ============
+
+.. model-check table end
 
 Agreement
 ---------
@@ -182,7 +257,8 @@ Faults
 tests/faults/pin_on_sample_strobe.patch feeds the NOR gate of PIN with the
 sample strobe in place of the integrate strobe. PIN then closes during PS in
 every chip whose code bit is 0, and the follower drives OUTN through both
-switches. In scratch runs at tt on a patched copy the model measured
+switches. In scratch runs at tt on a patched copy, before the shares were
+read with the loads' settling taken out, the model measured
 t_N = -3.4 and a pedestal difference of -522 mV and gave 126 wrong offsets,
 and the agreement bench read -2390 mV from the model against -532 mV from
 the whole circuit (349 %). The fault is aimed at model_agreement, one run

@@ -20,16 +20,25 @@ VTH = 0.024
 VTH_COMMON = 0.031
 INPUT_COMMON = 0.2
 
-# Shares transient: a reset chip, then chips 0 and 1, in which the loads
-# still settle from PR, one share into each load at zero input and at STEP,
-# and a frame chip.
+# Shares transient: a reset chip, then chips 0 to 10 and a frame chip. The
+# code alternates, so each load is idle in every other chip and its settling
+# from PR can be read on either side of each share that is used: chips 2 and
+# 3 at zero input, chips 7 and 8 at STEP. The input steps in chip 6, and chip
+# 5, which carries the step's coupling, is left out.
 STEP = 0.1
-CODE = [1, 0, 1, 0, 1, 0, 1]
-INPUT = [0.0, 0.0, 0.0, 0.0, STEP, STEP, STEP]
+CODE = [1, 0, 1, 0, 1, 0, 1, 0, 1, 0, 1, 1]
+INPUT = [0.0] * 6 + [STEP] * 6
+ZERO_SHARES = {"p": 2, "n": 3}
+STEP_SHARES = {"p": 8, "n": 7}
+SETTLING_CHIPS = {"p": [1, 3, 7, 9], "n": [2, 4, 6, 8]}
 PERIOD = 15.625e-9
 START = 300e-9
 BRIDGE = 0.3e-9
 EDGE = 0.1e-9
+
+# Load leakage, from the statics deck
+LEAK_LEVEL = 0.03
+HOLD_OHM = 1e9
 
 # Trip search
 # One strobe every 16 ns lets the references recover from both comparators'
@@ -200,7 +209,7 @@ def statics(runner):
     names = [f"plate_{pair}_{part}" for pair in ("aa", "ba", "ab", "bb") for part in ("re", "im")]
     values = read_values(
         folder / "statics.values",
-        names + ["load_f", "sample_noise_v", "share_noise_v", "reset_noise_v", "reset_ohm"],
+        names + ["load_f", "sample_noise_v", "share_noise_v", "reset_noise_v", "reset_ohm", "leak_zero_a", "leak_level_a"],
     )
     follower = followers(read_table(folder / "statics_followers.dat", ["sfp", "sfn"]))
     plates = plate_capacitances(values)
@@ -217,7 +226,21 @@ def statics(runner):
         "share_noise": float(np.hypot(values["sample_noise_v"], values["share_noise_v"])),
         "reset_noise": values["reset_noise_v"],
         "reset_ohm": values["reset_ohm"],
+        **leakage(values, values["load_f"]),
     }
+
+
+def leakage(values, load_f, level=LEAK_LEVEL, hold_ohm=HOLD_OHM):
+    """Drift of a load in one chip at 0 V, and the share of its level that it loses.
+
+    The statics deck reads the current that holds OUTP at each level, which
+    is the current that the load would otherwise lose. Its 1 GOhm hold is
+    taken out.
+    """
+    lost_zero = values["leak_zero_a"]
+    lost_level = values["leak_level_a"] - level / hold_ohm
+    conductance = (lost_level - lost_zero) / level
+    return {"drift": -lost_zero * PERIOD / load_f, "drift_ratio": conductance * PERIOD / load_f}
 
 
 # SHARES
@@ -256,13 +279,31 @@ def rising(time, signal, level, after=0.0):
     return np.array(times)
 
 
-def share_figures(table, vdd, swing, plate_f, load_f):
-    """Pedestals, couplings, share transfer and reset from the shares transient.
+def geometric_fit(chips, steps):
+    """A and q of steps = A q^chip, least squares over q from 0.01 to 0.98."""
+    chips = np.asarray(chips, dtype=float)
+    steps = np.asarray(steps, dtype=float)
+    best = None
+    for ratio in np.linspace(0.01, 0.98, 98):
+        basis = ratio**chips
+        first = float(np.dot(basis, steps) / np.dot(basis, basis))
+        error = float(np.sum((steps - first * basis) ** 2))
+        if best is None or error < best[0]:
+            best = (error, first, float(ratio))
+    return best[1], best[2]
+
+
+def share_figures(table, vdd, swing, plate_f, load_f, drift=0.0, drift_ratio=0.0):
+    """Pedestals, settling, share transfer and reset from the shares transient.
 
     The loads are read where PC rises in every chip, after PS has let go of
-    plate A and before PI, and ahead of CMP in the frame chip. Read during PS
-    they would carry plate A's coupling through the open steering switches,
-    which follows the input.
+    plate A and before PI. Read during PS they would carry plate A's coupling
+    through the open steering switches, which follows the input.
+
+    Each load keeps settling from PR for tens of chips, by about 25 uV in
+    chip 2 at tt, which is 5 mV of a share. A load's settling in the chip of
+    its share is therefore taken from its own idle steps in the chips on
+    either side, after its leakage drift is taken out.
     """
     time = table["x"]
     chip0 = START + PERIOD
@@ -273,26 +314,29 @@ def share_figures(table, vdd, swing, plate_f, load_f):
     edges = rising(time, table["pc"], vdd / 2, chip0)[: len(CODE)] - 0.05e-9
     if len(edges) != len(CODE):
         raise BlockError(f"shares: found {len(edges)} cancel phases, expected {len(CODE)}")
-    ahead = np.append(edges[:-1], strobes[0] - 0.05e-9)
-    outp = np.interp(ahead, time, table["outp"])
-    outn = np.interp(ahead, time, table["outn"])
+    loads = {"p": np.interp(edges[:last], time, table["outp"]), "n": np.interp(edges[:last], time, table["outn"])}
     a = load_f / (load_f + plate_f)
 
-    def share(chip):
-        """v of the share in chip, from the step of its load."""
-        load = outp if CODE[chip] else outn
-        return (load[chip + 1] - a * load[chip]) / (1.0 - a)
+    def leak(side, chip):
+        return drift - drift_ratio * loads[side][chip]
 
-    def idle(chip):
-        """Step of the load that the share in chip leaves alone."""
-        load = outn if CODE[chip] else outp
-        return load[chip + 1] - load[chip]
+    def settling(side, chip):
+        """The idle load's step in chip, less its drift."""
+        if CODE[chip] == (side == "p"):
+            raise BlockError(f"shares: load {side.upper()} is not idle in chip {chip}")
+        return loads[side][chip + 1] - loads[side][chip] - leak(side, chip)
 
-    pedestal_p_sf, pedestal_n_sf = share(2), share(3)
-    transfer_p = (share(4) - share(2)) / swing
-    transfer_n = (share(5) - share(3)) / swing
-    coupling_n = (idle(2) + idle(4)) / 2
-    coupling_p = (idle(3) + idle(5)) / 2
+    def share(side, chip):
+        """v of the share in chip, with the load's settling from its neighbours."""
+        before, after = settling(side, chip - 1), settling(side, chip + 1)
+        local = np.sign(before) * np.sqrt(before * after) if before * after > 0 else (before + after) / 2
+        load = loads[side]
+        mixed = (load[chip + 1] - local - drift) / (1.0 - drift_ratio)
+        return (mixed - a * load[chip]) / (1.0 - a)
+
+    zero = {side: share(side, chip) for side, chip in ZERO_SHARES.items()}
+    stepped = {side: share(side, chip) for side, chip in STEP_SHARES.items()}
+    fits = {side: geometric_fit(chips, [settling(side, chip) for chip in chips]) for side, chips in SETTLING_CHIPS.items()}
 
     # Reset: the loads just after the first and the last PR, and the width of
     # the last PR, which sets r with the switches' resistance
@@ -303,19 +347,21 @@ def share_figures(table, vdd, swing, plate_f, load_f):
     if len(starts) != 1 or len(ends) != 1 or ends[0] <= starts[0]:
         raise BlockError("shares: no whole PR pulse in the frame chip")
     return {
-        "transfer_p": transfer_p,
-        "transfer_n": transfer_n,
-        "shared_p": pedestal_p_sf,
-        "shared_n": pedestal_n_sf,
-        "coupling_p": coupling_p,
-        "coupling_n": coupling_n,
+        "transfer_p": (stepped["p"] - zero["p"]) / swing,
+        "transfer_n": (stepped["n"] - zero["n"]) / swing,
+        "shared_p": zero["p"],
+        "shared_n": zero["n"],
+        "settle_p": fits["p"][0],
+        "settle_n": fits["n"][0],
+        "settle_ratio_p": fits["p"][1],
+        "settle_ratio_n": fits["n"][1],
         "reset_width": float(ends[0] - starts[0]),
         "reset_p": (first_p + last_p) / 2,
         "reset_n": (first_n + last_n) / 2,
     }
 
 
-def shares(runner, swing, plate_f, load_f):
+def shares(runner, swing, plate_f, load_f, drift, drift_ratio):
     body = (HERE / "shares.sp").read_text() + shares_stimulus(runner.vdd)
     body += (
         ".save v(xdut.outp) v(xdut.outn) v(cmp) v(pc) v(pr)\n"
@@ -325,7 +371,7 @@ def shares(runner, swing, plate_f, load_f):
     )
     folder = runner.run("shares", body, params=f".param period={PERIOD} tstart={START}\n")
     table = read_table(folder / "shares.dat", ["outp", "outn", "cmp", "pc", "pr"])
-    return share_figures(table, runner.vdd, swing, plate_f, load_f)
+    return share_figures(table, runner.vdd, swing, plate_f, load_f, drift, drift_ratio)
 
 
 # TRIP SEARCH
@@ -440,7 +486,7 @@ def measure(folder, header, netlist, vdd, comparators=True):
     fixed = statics(runner)
     # Follower swing from zero to STEP, which the shares' step is taken against
     swing = fixed["follower_gain"] * STEP + fixed["follower_square"] * STEP**2 + fixed["follower_cube"] * STEP**3
-    share = shares(runner, swing, fixed["plate_f"], fixed["load_f"])
+    share = shares(runner, swing, fixed["plate_f"], fixed["load_f"], fixed["drift"], fixed["drift_ratio"])
 
     header_text = Path(header).read_text()
     plain = nominal_header(header_text)
@@ -467,8 +513,12 @@ def measure(folder, header, netlist, vdd, comparators=True):
         transfer_n=share["transfer_n"],
         pedestal_p=share["shared_p"] - share["transfer_p"] * offset,
         pedestal_n=share["shared_n"] - share["transfer_n"] * offset,
-        coupling_p=share["coupling_p"],
-        coupling_n=share["coupling_n"],
+        settle_p=share["settle_p"],
+        settle_n=share["settle_n"],
+        settle_ratio_p=share["settle_ratio_p"],
+        settle_ratio_n=share["settle_ratio_n"],
+        drift=fixed["drift"],
+        drift_ratio=fixed["drift_ratio"],
         reset_ratio=float(np.exp(-share["reset_width"] / (fixed["reset_ohm"] * fixed["load_f"]))),
         reset_p=share["reset_p"],
         reset_n=share["reset_n"],

@@ -25,8 +25,12 @@ class Parameters:
     transfer_n: float         # the same through PIN
     pedestal_p: float         # V_ped of a share through PIP
     pedestal_n: float         # V_ped of a share through PIN
-    coupling_p: float         # step of OUTP in a chip that shares into OUTN
-    coupling_n: float         # step of OUTN in a chip that shares into OUTP
+    settle_p: float           # step of OUTP in chip 0 as it settles from PR
+    settle_n: float           # the same for OUTN
+    settle_ratio_p: float     # each later chip's settling step over the one before
+    settle_ratio_n: float
+    drift: float              # step of either load in a chip at 0 V, from its leakage
+    drift_ratio: float        # and the share of its level that it loses in a chip
     reset_ratio: float        # r, the share of a load's level that survives PR
     reset_p: float            # OUTP just after PR, with r taken out
     reset_n: float            # OUTN just after PR
@@ -101,6 +105,7 @@ def period(params, code, inputs, periods=2, rng=None):
             outp = outp + rng.normal(0.0, params.reset_noise, cases)
             outn = outn + rng.normal(0.0, params.reset_noise, cases)
 
+        settle_p, settle_n = params.settle_p, params.settle_n
         for chip, bit in enumerate(code):
             x = inputs[:, chip]
             follower = params.follower_offset + x * (params.follower_gain + x * (params.follower_square + x * params.follower_cube))
@@ -108,11 +113,13 @@ def period(params, code, inputs, periods=2, rng=None):
             if bit:
                 share = params.transfer_p * follower + params.pedestal_p + noise
                 outp = a * outp + (1.0 - a) * share
-                outn = outn + params.coupling_n
             else:
                 share = params.transfer_n * follower + params.pedestal_n + noise
                 outn = a * outn + (1.0 - a) * share
-                outp = outp + params.coupling_p
+            outp = outp + settle_p + params.drift - params.drift_ratio * outp
+            outn = outn + settle_n + params.drift - params.drift_ratio * outn
+            settle_p *= params.settle_ratio_p
+            settle_n *= params.settle_ratio_n
     return outp, outn
 
 

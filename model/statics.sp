@@ -43,6 +43,11 @@ RHOLDB xdut.xcorr_pb 0 1g
 RHOLDP xdut.outp 0 1g
 RHOLDN xdut.outn 0 1g
 
+* LEAKAGE PROBE
+* Open until the last analysis, which holds OUTP at two levels through it.
+VFORCE force 0 dc 0
+RFORCE force xdut.outp 1e15
+
 * LATCH STATES
 * Both decision latches hold while CMP is low, so the operating point is
 * given one of their two states.
@@ -121,5 +126,19 @@ ac lin 1 1e6 1e6
 let reset_ohm = real(v(xdut.outp))
 echo "reset_ohm = $&reset_ohm" >> statics.values
 alter iprobel acmag=0
+
+* LOAD LEAKAGE
+* Every switch open, OUTP held at 0 and at 30 mV, about its level late in a
+* period. The current is the one that the source feeds into OUTP.
+alterparam clear=0
+reset
+alter rforce=1
+op
+let leak_zero_a = -i(vforce)
+echo "leak_zero_a = $&leak_zero_a" >> statics.values
+alter vforce dc=0.03
+op
+let leak_level_a = -i(vforce)
+echo "leak_level_a = $&leak_level_a" >> statics.values
 .endc
 .end

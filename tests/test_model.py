@@ -6,6 +6,7 @@ import pytest
 
 from conftest import ROOT
 import blocks
+import check
 import correlator
 import offsets
 import window
@@ -31,8 +32,12 @@ def ideal(**changes):
         transfer_n=1.0,
         pedestal_p=0.0,
         pedestal_n=0.0,
-        coupling_p=0.0,
-        coupling_n=0.0,
+        settle_p=0.0,
+        settle_n=0.0,
+        settle_ratio_p=0.0,
+        settle_ratio_n=0.0,
+        drift=0.0,
+        drift_ratio=0.0,
         reset_ratio=0.0,
         reset_p=0.0,
         reset_n=0.0,
@@ -318,11 +323,12 @@ def test_plate_capacitances_with_the_plates_exchanged_differ():
     assert plates["parasitic_f"] == pytest.approx(17e-15)
 
 
-def synthetic_shares(vdd=1.2, pedestal_p=0.110, pedestal_n=0.111, transfer=1.08, gain=0.97, a=0.995, swap=False):
+def synthetic_shares(vdd=1.2, pedestal_p=0.110, pedestal_n=0.111, transfer=1.08, gain=0.97, a=0.995, swap=False,
+                     settle=(0.0, 0.0), ratio=(0.5, 0.5), drift=0.0, drift_ratio=0.0):
     """Loads and CMP of the shares transient with known figures.
 
-    PC rises at 0.55 of every chip, each share lands 1 ns later, and CMP
-    rises early in the frame chip.
+    PC rises at 0.55 of every chip, each share lands 1 ns later with the
+    load's settling and drift, and CMP rises early in the frame chip.
     """
     period, chip0 = blocks.PERIOD, blocks.START + blocks.PERIOD
     last = len(blocks.CODE) - 1
@@ -339,13 +345,17 @@ def synthetic_shares(vdd=1.2, pedestal_p=0.110, pedestal_n=0.111, transfer=1.08,
     outp = np.full_like(time, -0.0017)
     outn = np.full_like(time, -0.0016)
     level = {"p": -0.0017, "n": -0.0016}
+    steps = {"p": settle[0], "n": settle[1]}
+    ratios = {"p": ratio[0], "n": ratio[1]}
     for chip, (bit, x) in enumerate(zip(blocks.CODE[:-1], blocks.INPUT)):
         share_time = chip0 + (chip + 0.55) * period + 1e-9
         side = ("n" if bit else "p") if swap else ("p" if bit else "n")
         pedestal = pedestal_p if side == "p" else pedestal_n
         level[side] = a * level[side] + (1 - a) * (transfer * gain * x + pedestal)
-        trace = outp if side == "p" else outn
-        trace[time > share_time] = level[side]
+        for load, trace in (("p", outp), ("n", outn)):
+            level[load] += steps[load] + drift - drift_ratio * level[load]
+            steps[load] *= ratios[load]
+            trace[time > share_time] = level[load]
     after = strobe + 3e-9
     outp[time > after] = -0.0017
     outn[time > after] = -0.0016
@@ -361,9 +371,26 @@ def test_share_figures_recover_the_pedestals_and_transfer():
     assert figures["transfer_n"] == pytest.approx(1.08, rel=1e-6)
     assert figures["shared_p"] == pytest.approx(0.110, rel=1e-6)
     assert figures["shared_n"] == pytest.approx(0.111, rel=1e-6)
-    assert figures["coupling_p"] == pytest.approx(0.0, abs=1e-12)
+    assert figures["settle_p"] == pytest.approx(0.0, abs=1e-12)
     assert figures["reset_p"] == pytest.approx(-0.0017)
     assert figures["reset_width"] == pytest.approx(3.4e-9, abs=0.05e-9)
+
+
+def test_share_figures_take_each_loads_settling_out():
+    # 50 uV of settling in chip 2 is 10 mV of a share at a = 0.995
+    a = 0.995
+    plate_f = 61e-15
+    load_f = plate_f * a / (1 - a)
+    table = synthetic_shares(a=a, settle=(-60e-6, -90e-6), ratio=(0.7, 0.8), drift=1e-6, drift_ratio=2e-4)
+    figures = blocks.share_figures(table, 1.2, 0.97 * blocks.STEP, plate_f, load_f, drift=1e-6, drift_ratio=2e-4)
+    assert figures["shared_p"] == pytest.approx(0.110, abs=2e-6)
+    assert figures["shared_n"] == pytest.approx(0.111, abs=2e-6)
+    assert figures["transfer_p"] == pytest.approx(1.08, rel=1e-4)
+    assert figures["transfer_n"] == pytest.approx(1.08, rel=1e-4)
+    assert figures["settle_p"] == pytest.approx(-60e-6, rel=1e-3)
+    assert figures["settle_n"] == pytest.approx(-90e-6, rel=1e-3)
+    assert figures["settle_ratio_p"] == pytest.approx(0.7)
+    assert figures["settle_ratio_n"] == pytest.approx(0.8)
 
 
 def test_share_figures_see_loads_exchanged():
@@ -373,10 +400,25 @@ def test_share_figures_see_loads_exchanged():
     figures = blocks.share_figures(
         synthetic_shares(a=a, transfer=1.0, swap=True, pedestal_p=0.0, pedestal_n=0.0), 1.2, 0.97 * blocks.STEP, plate_f, load_f
     )
-    # The steps land on the idle load, so the share through PIP carries no
-    # signal and the coupling takes it instead
-    assert figures["transfer_p"] == pytest.approx(0.0, abs=0.01)
-    assert figures["coupling_p"] > 1e-4
+    # The shares land on the idle load, which then looks like one that
+    # settles by whole shares
+    assert abs(figures["transfer_p"] - 1.0) > 0.5
+    assert abs(figures["settle_p"]) > 1e-4
+
+
+def test_leakage_from_the_two_held_levels():
+    # The load gains 1 nA at 0 V and loses 2 nA at 30 mV, so 100 nS, and the
+    # source also feeds the 30 pA of the hold
+    values = {"leak_zero_a": -1e-9, "leak_level_a": 2e-9 + 0.03 / 1e9}
+    figures = blocks.leakage(values, 10e-12)
+    assert figures["drift"] == pytest.approx(1e-9 * blocks.PERIOD / 10e-12)
+    assert figures["drift_ratio"] == pytest.approx(1e-7 * blocks.PERIOD / 10e-12)
+
+
+def test_geometric_fit():
+    first, ratio = blocks.geometric_fit([1, 3, 7, 9], [-50e-6 * 0.6**k for k in (1, 3, 7, 9)])
+    assert first == pytest.approx(-50e-6, rel=1e-6)
+    assert ratio == pytest.approx(0.6)
 
 
 def test_share_figures_need_every_cancel_phase():
@@ -480,3 +522,56 @@ def test_agreement_refuses_an_unlinked_root_path():
 
     with pytest.raises(blocks.BlockError):
         agreement.local_paths('.include "$ROOT/bench/other.inc"')
+
+
+# MODEL CHECK
+
+
+def decision_run(folder, name, vout):
+    run = folder / name
+    run.mkdir(parents=True)
+    (run / "post.log").write_text(f"wrong = 0\nvout_mv = {vout}\nda = 0\n")
+
+
+def test_check_reads_the_decision_runs(tmp_path):
+    decision_run(tmp_path, "ss_cold_amplitude_0.0_mchips_64.0_stimulus_3.0", 0.31)
+    decision_run(tmp_path, "ss_cold_mchips_64.0_stimulus_4.0", -1.6)
+    decision_run(tmp_path, "ss_cold_amplitude_0.0_mchips_128_stimulus_3.0", 0.27)
+    outputs = check.circuit_outputs([tmp_path])
+    assert outputs == {("ss_cold", 0): 0.31, ("ss_cold", 4): -1.6}
+
+
+def test_check_fails_on_an_unfinished_run(tmp_path):
+    (tmp_path / "tt_stimulus_3.0").mkdir()
+    with pytest.raises(check.CheckError, match="post.log"):
+        check.circuit_outputs([tmp_path])
+
+
+def test_check_needs_every_case():
+    offsets = {3: 1, 4: 56, 5: 126}
+    circuit = {(corner, case): 0.0 for corner in check.CORNERS for case in (0, 3, 4, 5)}
+    models = {corner: {case: 0.05 for case in (0, 3, 4, 5)} for corner in check.CORNERS}
+    rows = check.compare(circuit, models, offsets)
+    assert len(rows) == 12 and rows[0][4] == pytest.approx(0.05)
+    del circuit[("ff_hot", 5)]
+    with pytest.raises(check.CheckError, match="stimulus 5"):
+        check.compare(circuit, models, offsets)
+
+
+def test_check_model_outputs_follow_the_pedestal_sign():
+    # A higher pedestal through PIP raises every output, by its weight at zero input
+    offsets = {3: 1, 4: 56, 5: 126}
+    base = check.model_outputs(ideal(), offsets)
+    raised = check.model_outputs(ideal(pedestal_p=0.01), offsets)
+    assert base[0] == pytest.approx(0.0, abs=1e-9)
+    assert 0 < raised[0] < 10.0
+    assert all(raised[s] > base[s] for s in offsets)
+
+
+def test_check_offsets_from_the_table(tmp_path):
+    path = tmp_path / "offsets.inc"
+    path.write_text(".param offset_3=1 offset_4=56 offset_5=126\n")
+    assert check.offset_table(path) == {3: 1, 4: 56, 5: 126}
+    path.write_text(".param offset_3=1 offset_4=56\n")
+    with pytest.raises(check.CheckError, match="stimulus 5"):
+        check.offset_table(path)
