@@ -31,8 +31,8 @@ Design
 The loop runs at 5 uA in each branch. XM1 and XM2 (four times wider) share
 the gate VGN, and XM2's source sits on the loop resistor R. With the bulk of
 XM2 at VSS the weak-inversion relation gives a drop of U_T ln 4 across R,
-independent of the slope factor n. The simulated drop is about 15 % above
-that (41.5 mV at tt and 27 C), and R is 8.46 kOhm. The rsil temperature
+independent of the slope factor n. The simulated drop is about 13 % above
+that (40.7 mV at tt and 27 C), and R is 8.42 kOhm. The rsil temperature
 coefficient of +3100 ppm/K nearly cancels the PTAT drop, and IB moves by at
 most 1.6 % from -40 to 85 C at any corner.
 
@@ -53,7 +53,17 @@ We run the loop at half of IB so that the bias draws about 10 uA of its own
 (8.2 to 11.8 uA over the corners), well inside the 20 uA budget. The
 architecture planned 4.7 kOhm for a 10 uA loop with n U_T ln 4 = 47 mV. The
 body effect removes n from the drop, and the loop current is halved, so the
-loop resistor is 8.46 kOhm and the output resistor 4.23 kOhm.
+loop resistor is 8.42 kOhm and the output resistor 4.21 kOhm.
+
+IB must stay within 20 % of 10 uA over the corners, temperature and
+mismatch. The rsil sheet corners alone move it by -14 and +14 %, and the
+transistors add about 4 % at each end (ss_cold and ff_hot lie 43 % apart
+without mismatch), so mismatch may take only about 1.5 % at either end.
+The offset between XM1 and XM2 enters the drop directly, and at -40 C the
+drop is only 31 mV, so XM1, XM2 and XM5 are twice as wide and twice as long
+as in the first cut (80 um2 for XM1). The loop resistor's length then
+centres IB between the lowest ss_cold sample and the highest ff_hot one
+(Matching, below).
 
 Start-up
 --------
@@ -63,8 +73,8 @@ drives SU to VDD and the injector XMS3 draws current from the PMOS diode node
 VGP into the XM1B and XM1 stack. The loop then regenerates. Once VGN rises,
 XMS2 pulls SU below 1.3 mV while VCN sits at least 0.3 V higher, so XMS3 is
 off by far more than a threshold. The pull-up has its gate on VCN and draws
-at most 0.47 uA once the loop runs at the locked corners (ff_hot, 85 C), and
-0.50 uA at the ff_hot_wcs crossing (doc/crossings.rst).
+at most 0.50 uA once the loop runs at the locked corners (ff_hot, 85 C), and
+0.53 uA at the ff_hot_wcs crossing (doc/crossings.rst).
 
 Sizes
 -----
@@ -82,8 +92,8 @@ Sizes
      - 16/0.5 um, 4 fingers
      - Eight times the W/L of the upper device, so it holds the upper drain
    * - XM1
-     - 40/0.5 um, 8 fingers
-     - Weak inversion at 5 uA
+     - 80/1 um, 16 fingers
+     - Weak inversion at 5 uA, and 80 um2 against the offset to XM2
    * - XM1B
      - 10/0.5 um, 2 fingers
      - Sets VCN one Vgs above VGN
@@ -94,8 +104,8 @@ Sizes
      - 2 times XM2 and XM2C
      - IB = 2 times the loop current at equal drain voltages
    * - XR1 to XR4
-     - rsil 1/101.5 um, 2 bends, 2.12 kOhm each
-     - Loop resistor, 8.46 kOhm
+     - rsil 1/100.8 um, 2 bends, 2.10 kOhm each
+     - Loop resistor, 8.42 kOhm, its length set to centre IB
    * - XR5, XR6
      - Same units
      - Half the loop resistor under XM5
@@ -115,9 +125,9 @@ Results
 
 IB and the bias's own supply current were measured by
 ``signoff sim signoff/norcel.toml bias --corner CORNER --at temp=-40,27,85``
-for each corner. Both are means over 35 to 40 us of a transient that ramps
-the supply in 10 us. The same runs give the node voltages and the pull-up
-current quoted above, and the IB port at 0.58 to 0.94 V.
+for each corner, with the bias of circuit/bias.sp as it now stands. Both are
+means over 35 to 40 us of a transient that ramps the supply in 10 us. The
+same runs give the node voltages and the pull-up current quoted above.
 
 .. list-table::
    :header-rows: 1
@@ -128,29 +138,31 @@ current quoted above, and the IB port at 0.58 to 0.94 V.
      - IB at 85 C
      - Bias supply current
    * - tt
-     - 9.81 uA (-1.9 %)
-     - 9.81 uA (-1.9 %)
-     - 9.86 uA (-1.4 %)
-     - 9.81 to 9.88 uA
+     - 9.65 uA (-3.5 %)
+     - 9.70 uA (-3.0 %)
+     - 9.79 uA (-2.1 %)
+     - 9.75 to 10.02 uA
    * - ss_cold
-     - 8.22 uA (-17.8 %)
-     - 8.28 uA (-17.2 %)
-     - 8.35 uA (-16.5 %)
-     - 8.18 to 8.33 uA
+     - 8.21 uA (-17.9 %)
+     - 8.29 uA (-17.1 %)
+     - 8.36 uA (-16.4 %)
+     - 8.18 to 8.41 uA
    * - ff_hot
-     - 11.71 uA (+17.1 %)
-     - 11.67 uA (+16.7 %)
+     - 11.44 uA (+14.4 %)
+     - 11.48 uA (+14.8 %)
      - 11.75 uA (+17.5 %)
-     - 11.74 to 11.82 uA
+     - 11.88 to 12.28 uA
 
-With ``--at vdd=1.08,1.32`` at each corner IB moves by at most 1.6 %. The
-spread is set by the rsil sheet corners (6.02 to 7.98 ohm/sq, -14 to +14 %),
-with about 6 % more from the drop across R, which is slightly larger at ff.
+The first cut gave 9.81 to 9.86 uA at tt, 8.22 to 8.35 uA at ss_cold and
+11.67 to 11.75 uA at ff_hot, so the follower current, five times IB, moves
+by at most 1.6 %. The spread is set by the rsil sheet corners (6.02 to
+7.98 ohm/sq, -14 to +14 %), with about 4 % more at each end from the drop
+across R.
 
 The start-up row was measured by
-``signoff sim signoff/norcel.toml startup --corner CORNER``. The figure is
-the error of IB at 15 us against its mean over the last microsecond of a
-30 us run.
+``signoff sim signoff/norcel.toml startup --corner tt,ss_cold,ff_hot``, with
+the bias loaded by the extracted core. The figure is the error of IB at
+15 us against its mean over the last microsecond of a 30 us run.
 
 .. list-table::
    :header-rows: 1
@@ -162,38 +174,72 @@ the error of IB at 15 us against its mean over the last microsecond of a
      - startup_branch_pct
    * - tt
      - -40 C
-     - 1.5e-7
-     - 9.81
-     - 2.1e-17
+     - 3.2e-8
+     - 9.65
+     - 1.7e-16
    * - tt
      - 85 C
-     - 7.3e-7
-     - 9.86
-     - 1.1e-7
+     - 2.2e-8
+     - 9.79
+     - 6.2e-7
    * - ss_cold
      - -40 C
-     - 5.7e-4
-     - 8.22
+     - 2.1e-8
+     - 8.21
      - 1.1e-16
    * - ss_cold
      - 85 C
-     - 9.5e-7
-     - 8.35
-     - 1.0e-9
+     - 3.6e-8
+     - 8.36
+     - 4.9e-9
    * - ff_hot
      - -40 C
-     - 1.2e-7
-     - 11.71
-     - 1.1e-14
+     - 3.3e-8
+     - 11.44
+     - 8.1e-13
    * - ff_hot
      - 85 C
-     - 2.7e-7
+     - 5.1e-8
      - 11.75
-     - 5.5e-6
+     - 4.0e-5
 
-The slowest case is ss_cold at -40 C, where IB reaches 90 % of its final
-value at 9.8 us, near the end of the ramp, because the cascoded stack needs
-about 1 V before the loop can conduct.
+After a supply edge of 1 ns the loop takes longer to start with the larger
+XM1, XM2 and XM5: IB reaches 90 % of its final value 299 ns after the edge
+at ss_cold (227 ns in the first cut) and 64 and 92 ns at tt and ff_hot, in a
+scratch deck that loads the bias with the core as the bias bench does. The
+whole-circuit benches start their clock 392 ns after the edge, and the
+model's block runs 300 ns after it, so the followers run at full current
+from the first chip.
+
+Matching
+--------
+
+IB was run over 30 fixed-seed mismatch samples with
+``signoff sim bench/margins.toml bias --corner CORNERS --samples 30`` on each
+candidate (schematic bias and core). The first cut left the 8 to 12 uA band
+in 7 of 30 samples at ss_cold and 4 at ff_hot (doc/margins.rst).
+
+==============================================  ==================  ==================  ================
+Candidate                                       ss_cold, 30         ff_hot, 30          Start at ss_cold
+==============================================  ==================  ==================  ================
+First cut                                       7.87 to 8.66 uA     11.47 to 12.11 uA   227 ns
+A: XM1, XM2, XM5 and XM3A, XM4A four times      7.97 to 8.37 uA     11.51 to 11.85 uA   350 ns
+the area, same W/L
+B: A with a four times wider injector XMS3      not run             not run             345 ns
+C: A with XM3A and XM4A as in the first cut     7.98 to 8.40 uA     11.51 to 11.87 uA   299 ns
+D: C with the resistor units 0.7 % shorter      8.03 to 8.46 uA     11.59 to 11.95 uA   299 ns
+==============================================  ==================  ==================  ================
+
+A halved the sigma (0.111 uA at ss_cold against 0.216), but the extremes of
+the 30 samples still lay 1.486 apart against the band's 1.5, and the larger
+PMOS mirror slowed the start by half. A wider injector did not help, so the
+loop itself is slower, and C went back to the first cut's PMOS mirror, whose
+share of the offset is small. D centres C: over the 30 samples IB runs from
+9.54 to 9.92 uA at tt (mean 9.69 uA, sigma 0.106 uA), 8.03 to 8.46 uA at
+ss_cold (8.19 uA, 0.120 uA) and 11.59 to 11.95 uA at ff_hot (11.73 uA,
+0.095 uA). The band holds at every sample, with 0.4 % to spare at each end.
+The ten crossings of bench/crossings.toml give 8.31 to 11.63 uA without
+mismatch (doc/crossings.rst).
 
 Planted fault
 -------------
@@ -201,7 +247,7 @@ Planted fault
 tests/faults/startup_disconnected.patch moves the injector's drain to a
 misspelt net, so the start-up branch no longer reaches the loop. It was
 applied to a copy of the project and the startup bench was run at every
-corner.
+corner on the first cut, and at ss_cold on the present bias.
 
 .. list-table::
    :header-rows: 1
@@ -209,20 +255,22 @@ corner.
    * - Corner
      - settle_error_pct at -40 C
      - settle_error_pct at 85 C
-   * - tt
+   * - tt (first cut)
      - 6.7e-7
      - 2.1e-5
-   * - ss_cold
+   * - ss_cold (first cut)
      - 99.9 (fails)
      - 2.7e-5
-   * - ff_hot
+   * - ff_hot (first cut)
      - 6.8e-6
      - 1.7e-5
+   * - ss_cold
+     - 100 (fails)
+     - 2.8e-5
 
-The fault is caught at ss_cold and -40 C only. There IB stays near 9 nA
-through 15 us and creeps up on leakage until the loop starts near 25 us. At
-85 C, and at -40 C at tt and ff_hot, leakage starts the loop within
-the ramp, so the injector is not needed there.
+The fault is caught at ss_cold and -40 C only. There IB stays near 1 nA
+through 15 us. At 85 C, and at -40 C at tt and ff_hot, leakage starts the
+loop within the ramp, so the injector is not needed there.
 
 Design notes
 ------------

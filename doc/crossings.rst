@@ -38,34 +38,34 @@ non-overlap of at least 0.3 ns and edges of at most 150 ps.
 Bias
 ----
 
-Command: ``signoff sim bench/crossings.toml bias --corner CORNERS -j 2``, where
+Command: ``signoff sim bench/crossings.toml bias --corner CORNERS``, where
 CORNERS is the list of the ten corners above, separated by commas (the
-CROSSINGS variable of the Makefile). The runs were made in two groups, the
-first eight corners and then ff_cold_high and ss_hot_low.
+CROSSINGS variable of the Makefile), run on the present bias (XM1, XM2 and
+XM5 four times the area of the first cut, doc/bias.rst).
 IB and the bias supply current are means over 35 to 40 us after a 10 us
 supply ramp, and the pull-up current is that of XMS1A at 40 us.
 
 ============  ==================  ===================  =============
 Corner        IB                  Bias supply current  Pull-up
 ============  ==================  ===================  =============
-ss_cold_high  8.35 uA (-16.5 %)   8.40 uA              0.048 uA
-ff_hot_low    11.62 uA (+16.2 %)  11.85 uA             0.23 uA
-ss_cold_bcs   11.02 uA (+10.2 %)  10.95 uA             0.0001 uA
-ff_hot_wcs    8.80 uA (-12.0 %)   9.32 uA              0.50 uA
-ff_cold_high  11.71 uA (+17.1 %)  12.09 uA             0.36 uA
-ss_hot_low    8.35 uA (-16.5 %)   8.37 uA              0.040 uA
-sf_cold       9.61 uA (-3.9 %)    9.59 uA              0.015 uA
-sf_hot        9.70 uA (-3.0 %)    9.80 uA              0.11 uA
-fs_cold       9.79 uA (-2.1 %)    9.78 uA              0.021 uA
-fs_hot        9.84 uA (-1.6 %)    9.95 uA              0.12 uA
+ss_cold_high  8.31 uA (-16.9 %)   8.39 uA              0.070 uA
+ff_hot_low    11.63 uA (+16.3 %)  11.89 uA             0.26 uA
+ss_cold_bcs   10.98 uA (+9.8 %)   10.93 uA             0.0004 uA
+ff_hot_wcs    8.86 uA (-11.4 %)   9.41 uA              0.53 uA
+ff_cold_high  11.44 uA (+14.4 %)  11.88 uA             0.40 uA
+ss_hot_low    8.36 uA (-16.4 %)   8.41 uA              0.055 uA
+sf_cold       9.52 uA (-4.8 %)    9.52 uA              0.026 uA
+sf_hot        9.67 uA (-3.3 %)    9.80 uA              0.13 uA
+fs_cold       9.62 uA (-3.8 %)    9.63 uA              0.033 uA
+fs_hot        9.80 uA (-2.0 %)    9.94 uA              0.14 uA
 ============  ==================  ===================  =============
 
-Every crossing lies inside the 20 % budget, between 8.35 and 11.71 uA, so
-the extremes stay those of the locked corners (8.22 and 11.75 uA in
+Every crossing lies inside the 20 % budget, between 8.31 and 11.63 uA,
+within the extremes of the locked corners (8.21 and 11.75 uA in
 doc/bias.rst). IB follows the rsil corner rather than the transistors: ss
-with best-case resistors gives 11.02 uA and ff with worst-case resistors
-8.80 uA. The pull-up draws the most at ff_hot_wcs (0.50 uA), where VCN is
-lowest (0.29 V). It takes supply current only and does not reach IB.
+with best-case resistors gives 10.98 uA and ff with worst-case resistors
+8.86 uA. The pull-up draws the most at ff_hot_wcs (0.53 uA). It takes
+supply current only and does not reach IB.
 
 Start-up
 --------

@@ -48,9 +48,9 @@ Comparator offset (mV)   ff_hot    -0.297    3.022    -6.141    8.877
 Follower offset (mV)     tt        0.266     2.187    -3.871    3.875
 Follower offset (mV)     ss_cold   0.243     2.036    -3.719    3.918
 Follower offset (mV)     ff_hot    0.285     2.338    -4.349    3.934
-IB (uA)                  tt        9.798     0.187    9.515     10.194
-IB (uA)                  ss_cold   8.210     0.216    7.874     8.657
-IB (uA)                  ff_hot    11.732    0.173    11.472    12.107
+IB (uA)                  tt        9.689     0.106    9.539     9.923
+IB (uA)                  ss_cold   8.194     0.120    8.032     8.455
+IB (uA)                  ff_hot    11.733    0.095    11.587    11.948
 =======================  ========  ========  =======  ========  ========
 
 Sigma is the sample standard deviation of the 30 samples.
@@ -60,9 +60,13 @@ Sigma is the sample standard deviation of the 30 samples.
   8.88 mV). Without it ff_hot's sigma is 2.52 mV. With 30 samples a sigma
   is known to about 13 %, so this is no clear miss, but the budget has no
   margin left at ff_hot.
-- IB leaves its 20 % band in 7 of 30 samples at ss_cold (down to 7.87 uA)
-  and in 4 of 30 at ff_hot (up to 12.11 uA). The band holds at the nominal
-  corners only, as doc/bias.rst states.
+- IB stays within its 20 % band (8 to 12 uA) in every sample at every
+  corner, with 0.4 % to spare at each end. The IB rows come from the present
+  bias, with XM1, XM2 and XM5 four times the area of the first cut
+  (``signoff sim bench/margins.toml bias --corner tt,ss_cold,ff_hot --samples 30``,
+  at reltol = 1e-3 and trtol = 2). The first cut left the band in 7 of 30
+  samples at ss_cold (down to 7.87 uA, sigma 0.216 uA) and in 4 of 30 at
+  ff_hot (up to 12.11 uA). doc/bias.rst has every attempt.
 
 Decision margins
 ----------------
