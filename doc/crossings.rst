@@ -70,26 +70,26 @@ supply current only and does not reach IB.
 Start-up
 --------
 
-Command: ``signoff sim bench/crossings.toml startup --corner CORNERS -j 2``.
-The startup row of the locked limits sets the temperature to -40 and 85 C,
-so each crossing ran at both, and the sf and fs corners at -40 and 85 C each
-ran twice with the same result.
+Command: ``signoff sim bench/crossings.toml startup --corner CORNERS``, on
+the present bias. The startup row of the locked limits sets the temperature
+to -40 and 85 C, so each crossing ran at both, and the sf and fs corners at
+-40 and 85 C each ran twice with the same result.
 
 ============  ==================  ==================  ================
 Corner        settle_error_pct    ib_final_ua         Start-up branch
               at -40 C / 85 C     at -40 C / 85 C     (% of IB, worst)
 ============  ==================  ==================  ================
-ss_cold_high  5.9e-7 / 4.9e-7     8.35 / 8.46         1.8e-9
-ff_hot_low    3.0e-7 / 1.6e-7     11.57 / 11.62       5.2e-6
-ss_cold_bcs   1.2e-7 / 1.8e-7     11.02 / 11.16       5.8e-11
-ff_hot_wcs    1.4e-8 / 4.2e-7     8.73 / 8.80         2.8e-5
-ff_cold_high  1.0e-7 / 8.7e-8     11.71 / 11.75       7.7e-6
-ss_hot_low    1.5e-7 / 7.1e-8     8.22 / 8.35         1.1e-9
-sf            4.5e-8 / 2.8e-7     9.61 / 9.70         9.7e-9
-fs            5.8e-8 / 7.4e-8     9.79 / 9.84         9.5e-7
+ss_cold_high  7.9e-8 / 9.2e-8     8.31 / 8.45         1.2e-8
+ff_hot_low    7.3e-8 / 1.5e-7     11.33 / 11.63       1.7e-5
+ss_cold_bcs   6.6e-8 / 1.5e-7     10.98 / 11.18       1.2e-9
+ff_hot_wcs    2.4e-7 / 3.7e-7     8.54 / 8.86         3.9e-4
+ff_cold_high  2.9e-7 / 1.9e-7     11.44 / 11.75       4.0e-5
+ss_hot_low    1.1e-7 / 2.1e-7     8.21 / 8.36         4.9e-9
+sf            9.3e-8 / 1.0e-7     9.52 / 9.67         4.3e-8
+fs            4.7e-8 / 8.5e-8     9.62 / 9.80         3.3e-6
 ============  ==================  ==================  ================
 
-The row (at most 10 %) holds at every crossing, with 5.9e-7 % at worst.
+The row (at most 10 %) holds at every crossing, with 3.7e-7 % at worst.
 
 Comparator
 ----------
