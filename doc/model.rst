@@ -15,16 +15,16 @@ For chip k with differential input x_k (INP - INN):
 
 - The follower pair gives f(x) = V_sf + G x + c2 x^2 + c3 x^3 between SFP
   and SFN.
-- The share through PIP or PIN is v_k = t_s f(x_k) + V_ped,s + n_k, where s
-  is the side that the code bit picks, t_s the share's transfer of the
-  follower swing, V_ped,s its pedestal and n_k a Gaussian sample of the
-  share's noise.
+- The share through PIP or PIN is
+  v_k = V_ped,s + t_s F + k F^2 + m F^3 + n_k with F = f(x_k), where s is
+  the side that the code bit picks, t_s the share's transfer of the follower
+  swing, V_ped,s its pedestal, k and m the share's bend (common to both
+  sides) and n_k a Gaussian sample of the share's noise.
 - The load on side s becomes a V + (1 - a) v_k, with
   a = C_L / (C_L + C_C + C_p).
 - In every chip, each load also moves by its settling from PR,
   s_L q_L^k in chip k of the period, and by its leakage,
-  d - e V_L (the drift d at 0 V and the share e of its level V_L that it
-  loses in one chip).
+  d - e V_L - e2 V_L^2 - e3 V_L^3 at its level V_L.
 - Each period starts with each load at r times its last value plus its level
   just after PR (V_reset,s) and a kT/C sample.
 - After chip 126, V_out = V_P - V_N and V_cm = (V_P + V_N) / 2. DA is high
@@ -48,13 +48,16 @@ G, V_sf, c2, c3      DC sweep of x from -150 to 150 mV, bias and core,      0.97
 C_L                  1 MHz AC current into OUTP, switches open              10.21 pF
 C_C, C_p             1 MHz AC currents into plate A and plate B, both       55.9 fF with C_p 5.8 fF
                      open, from the plates' impedance matrix
-t_P, t_N             Shares transient: bias, phase generator and core,      1.082, 1.087
-                     one share into each load at 0 and at 100 mV
+t_P, t_N             Shares transient: bias, phase generator and core,      1.086, 1.088
+                     one share into each load at zero input, and one at
+                     100 mV and one at 150 mV of either sign
                      (model/shares.sp)
+k, m                 The same                                               0.026 /V, -0.31 /V^2
 V_ped,P - V_ped,N    The same, at zero input                                -0.07 mV
-s_P, s_N, q_P, q_N   The same, the idle load's steps, fitted                -54 and -48 uV, 0.64
-                                                                            and 0.72
-d, e                 Statics, OUTP held at 0 and 30 mV, switches open       8 nV, 6.7e-6
+s_P, s_N, q_P, q_N   The same, the idle load's steps, fitted                -50 and -44 uV, 0.68
+                                                                            and 0.75
+d, e, e2, e3         Statics, OUTP held at -50 to 150 mV, switches open,    -0.24 uV a chip at
+                     a cubic through the five currents                      30 mV
 r                    PR's width in the frame chip of the shares transient,  1.4e-5 (26.8 ohm)
                      with the switches' resistance from a 1 MHz AC
                      current into OUTP with PR closed
@@ -90,9 +93,11 @@ Notes on the measurements:
   to the idle steps (chips 1, 3, 7 and 9 for OUTP, 2, 4, 6 and 8 for OUTN)
   gives the model its settling.
 - The leakage is read in the statics deck, with every switch open and OUTP
-  held at 0 and at 30 mV. At ff_hot a load loses about 13 uV a chip at
-  30 mV, 0.04 % of its level; at tt and ss_cold the drift is under 0.2 uV a
-  chip.
+  held at -50, 0, 50, 100 and 150 mV. At ff_hot a load loses about 15 uV a
+  chip at 30 mV, and gains 41 nA (63 uV a chip) at -50 mV, where the reset
+  NMOS conducts from VSS. At tt and ss_cold the drift is under 0.3 uV a chip
+  at 30 mV. The loss grows more slowly than the level, so a line through
+  two levels would overstate it at the in-phase levels.
 - A share carries 6 to 9 % more than G x. The PMOS half of each sample
   switch sets the sampled charge, and its channel charge follows the
   follower level, so the share's gain cannot be read as
@@ -127,19 +132,19 @@ mismatch, extracted core), 100 mV chips:
 ======================================== ======== ======== ========
 Figure                                   tt       ss_cold  ff_hot
 ======================================== ======== ======== ========
-In-phase output (mV)                     62.36    62.14    60.27
-Loads' common mode after chip 126 (mV)   30.9     31.6     29.5
-Output at zero input (mV)                +0.32    +0.28    +0.38
-Worst off-peak output, offset 1 (mV)     -1.84    -1.86    -1.97
-Worst Gold interferer (mV)               +10.27   +10.19   +10.25
-Worst Gold interferer (% of in-phase)    16.46    16.39    17.01
-Trip point A at the common mode (mV)     22.19    22.19    21.71
-Trip point B at the common mode (mV)     22.07    21.94    22.71
-Trip points at 3 sigma adverse (mV)      12.43,   12.43,   11.95,
-                                         12.31    12.18    12.95
+In-phase output (mV)                     62.35    62.53    59.88
+Loads' common mode after chip 126 (mV)   31.0     31.6     29.8
+Output at zero input (mV)                +0.32    +0.28    +0.41
+Worst off-peak output, offset 1 (mV)     -1.85    -1.87    -2.01
+Worst Gold interferer (mV)               +10.26   +10.24   +10.30
+Worst Gold interferer (% of in-phase)    16.46    16.38    17.21
+Trip point A at the common mode (mV)     22.19    22.19    21.70
+Trip point B at the common mode (mV)     22.07    21.94    22.70
+Trip points at 3 sigma adverse (mV)      12.43,   12.43,   11.94,
+                                         12.31    12.18    12.94
 Offsets that fail to give neither        0        0        0
 Interferer cases that fail               0        0        0
-Margin of the in-phase output (sigma)    12.3     12.3     11.9
+Margin of the in-phase output (sigma)    12.3     12.4     11.7
 Margin of offset 1 (sigma)               6.2      6.2      6.1
 Margin of the worst interferer (sigma)   3.6      3.6      3.5
 ======================================== ======== ======== ========
@@ -152,10 +157,8 @@ The interferer is one equal-amplitude code of the Gold family built from
 the code and its decimation by 5 (128 other codes, cross-correlation -17, -1
 and 15), at every chip offset and both polarities. doc/records/ has every
 offset, every Gold code and the model's linearity from 0 to 150 mV at each
-corner (model/records.py). The model's linearity stays within 0.03 % from 20
-to 150 mV, since only the followers' bend is in it. The transistors' 0.8 to
-1.1 % (doc/verification.rst) comes from the sampling network, whose transfer
-the model takes at one step of 100 mV.
+corner (model/records.py). Its linearity is compared with the row's under
+Linearity.
 
 In CI the model rows run at tt, ss_cold and ff_hot with 5 mismatch samples
 each, and the fixed-seed noise of each run uses SIGNOFF_SEED. A scratch run
@@ -226,6 +229,60 @@ ff_hot    offset 126   -1.690       -1.636     +0.054
 
 .. model-check table end
 
+Linearity
+---------
+
+The linearity row reads 0.83 % at tt, 1.14 % at ss_cold and 0.80 % at ff_hot
+on the extracted core with the present phase generator, against 0.04 to
+0.37 % on the schematic with the first one. One linearity run at tt each
+separated the two changes. The scratch configurations build/lin/old_phases.toml
+(extracted core, circuit/phases.sp of commit b5122f0) and
+build/lin/schematic_core.toml (schematic core, present phase generator) were
+run with ``signoff sim CONFIGURATION linearity --corner tt``, on the first
+cut of the bias, with a copy of bench/linearity.sp that includes the
+configuration's own circuit files:
+
+==========  ================  =====================================  =========
+Core        Phase generator   Output at 20, 60, 100 and 150 mV        Deviation
+==========  ================  =====================================  =========
+Extracted   Present           12.72, 37.54, 62.23, 92.80 mV          0.80 %
+Extracted   First cut         11.71, 34.68, 57.60, 86.17 mV          0.28 %
+Schematic   Present           11.55, 34.06, 56.56, 84.66 mV          0.09 %
+==========  ================  =====================================  =========
+
+The first row is the CI run of doc/verification.rst. Neither change alone
+gives the bend. Together they raise the gain at 100 mV from 0.566 and 0.576
+to 0.622, and the share carries 6 to 10 % more than G x. In the extracted
+offset-1 decision run at tt the shares at plus and minus 100 mV sit 0.38 mV
+(PIP) and 0.34 mV (PIN) above the zero-input share on average, and they do
+not depend on whether the input changed sign from the chip before (within
+0.04 mV), so the bend is static, belongs to the share and is the same on
+both sides. We did not trace it to a device.
+
+The model therefore takes the share's bend as k F^2 + m F^3, common to both
+sides. The shares transient has one share a side at 100 mV and one at
+150 mV, each side at both signs (chips 6 to 9), which with the two
+zero-input shares fix t_P, t_N, k and m. The linearity of the model comes
+from ``make model-records`` (model/records.py, the row's four amplitudes and
+its line fit):
+
+========  ===================================  ==============  =============
+Corner    Model at 20, 60, 100 and 150 mV      Model           Linearity row
+========  ===================================  ==============  =============
+tt        12.76, 37.60, 62.35, 93.05 mV        0.63 %          0.83 %
+ss_cold   12.80, 37.77, 62.53, 93.00 mV        1.28 %          1.14 %
+ff_hot    12.32, 36.13, 59.88, 89.42 mV        0.40 %          0.80 %
+========  ===================================  ==============  =============
+
+At tt the share's cube is -0.31 /V^2, at ss_cold -0.64 /V^2 and at ff_hot
+-0.09 /V^2. At ff_hot most of the bend comes from the leakage instead: the
+load that ends low (OUTN in phase, about -15 mV at 150 mV) gains current from
+the reset NMOS, which pulls it toward VSS and takes from the output. With a
+leakage line through 0 and 30 mV the model gave 0.17 % at ff_hot, and with a
+cubic through 0 to 150 mV (no negative level) 0.28 %. The ff_hot figure lies
+just within a factor of 2 of the row's. The row's figures are those of the
+CI run on the first cut of the bias, and were not rerun on the present one.
+
 Agreement
 ---------
 
@@ -237,16 +294,20 @@ the model gave 61.591 mV and the whole circuit 62.256 mV, -1.07 % against the
 the trapezoidal rule at xtrtol 5, which the row's 10 % can carry
 (doc/simulation.rst), and the CI run of commit a91b306 read 62.142 mV from
 the circuit, -0.89 %. At 20 mV the transistors give 12.72 mV, 0.636 of
-the input against 0.622 at 100 mV, which the model, with one transfer taken
-at 100 mV, does not follow.
+the input against 0.622 at 100 mV, which the model now follows through the
+share's bend (Linearity).
 
 Cost
 ----
 
-One model run took 43 CPU seconds on average over the 15 runs of a CI run
-(eight at once). The shares transient and the two trip
-searches take about 40 % each and the static analyses the rest. Every run is
-within its 1-minute budget. The agreement run adds one whole-circuit period.
+Before the shares transient grew from 7 to 13 chips, one model run took
+43 CPU seconds on average over the 15 runs of a CI run (eight at once). The
+runs of ``make model-records`` now take 67 to 74 CPU seconds each without
+mismatch on this machine, with two other simulations running. The trip
+search at the nominal models takes about 21 of them, the static analyses
+about 7 and the shares transient the rest. A mismatch run adds the trip search at the
+sample's models, about 14 CPU seconds. The run is therefore over its
+1-minute budget by about a quarter to a half. The agreement run adds one whole-circuit period.
 With the decision bench's steps it took about 2.3 CPU minutes in CI, above
 its 2-minute budget; with the coarser steps it took 1.43 CPU minutes in the
 CI run of commit a91b306 (1.48 for the fault's patched copy).

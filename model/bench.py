@@ -77,9 +77,11 @@ def figures(params, rng, code=None):
         "parasitic_ff": params.parasitic_f * 1e15,
         "ratio_a": params.ratio,
         "pedestal_difference_mv": (params.pedestal_p - params.pedestal_n) * 1e3,
+        "share_square": params.share_square,
+        "share_cube": params.share_cube,
         "settle_p_uv": params.settle_p * 1e6,
         "settle_n_uv": params.settle_n * 1e6,
-        "drift_at_30mv_uv": (params.drift - params.drift_ratio * 0.03) * 1e6,
+        "drift_at_30mv_uv": (params.drift - 0.03 * (params.drift_ratio + 0.03 * (params.drift_square + 0.03 * params.drift_cube))) * 1e6,
         "reset_ratio": params.reset_ratio,
         "output_noise_uv": output_noise(params, code, rng) * 1e6,
     }

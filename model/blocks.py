@@ -20,24 +20,29 @@ VTH = 0.024
 VTH_COMMON = 0.031
 INPUT_COMMON = 0.2
 
-# Shares transient: a reset chip, then chips 0 to 10 and a frame chip. The
+# Shares transient: a reset chip, then chips 0 to 11 and a frame chip. The
 # code alternates, so each load is idle in every other chip and its settling
 # from PR can be read on either side of each share that is used: chips 2 and
-# 3 at zero input, chips 7 and 8 at STEP. The input steps in chip 6, and chip
-# 5, which carries the step's coupling, is left out.
+# 3 at zero input, then chips 6 to 9, one share a side at STEP and one at
+# LARGE, each side taking both signs, for the share's bend. The input swaps
+# sign from chip to chip there, as an in-phase stream does at each change of
+# code.
 STEP = 0.1
-CODE = [1, 0, 1, 0, 1, 0, 1, 0, 1, 0, 1, 1]
-INPUT = [0.0] * 6 + [STEP] * 6
+LARGE = 0.15
+CODE = [1, 0] * 6 + [1]
+INPUT = [0.0] * 6 + [STEP, -STEP, -LARGE, LARGE, LARGE, LARGE, LARGE]
 ZERO_SHARES = {"p": 2, "n": 3}
-STEP_SHARES = {"p": 8, "n": 7}
-SETTLING_CHIPS = {"p": [1, 3, 7, 9], "n": [2, 4, 6, 8]}
+SIGNAL_SHARES = [("p", 6), ("n", 7), ("p", 8), ("n", 9)]
+SETTLING_CHIPS = {"p": [1, 3, 7, 9], "n": [2, 4, 6, 8, 10]}
 PERIOD = 15.625e-9
-START = 300e-9
+# The clock starts 392 ns after the supply edge, as in the whole-circuit
+# benches, by which time the bias runs at every corner.
+START = 392e-9
 BRIDGE = 0.3e-9
 EDGE = 0.1e-9
 
 # Load leakage, from the statics deck
-LEAK_LEVEL = 0.03
+LEAK_LEVELS = [-0.05, 0.0, 0.05, 0.1, 0.15]
 HOLD_OHM = 1e9
 
 # Trip search
@@ -209,7 +214,7 @@ def statics(runner):
     names = [f"plate_{pair}_{part}" for pair in ("aa", "ba", "ab", "bb") for part in ("re", "im")]
     values = read_values(
         folder / "statics.values",
-        names + ["load_f", "sample_noise_v", "share_noise_v", "reset_noise_v", "reset_ohm", "leak_zero_a", "leak_level_a"],
+        names + ["load_f", "sample_noise_v", "share_noise_v", "reset_noise_v", "reset_ohm"] + [f"leak_{i}_a" for i in range(len(LEAK_LEVELS))],
     )
     follower = followers(read_table(folder / "statics_followers.dat", ["sfp", "sfn"]))
     plates = plate_capacitances(values)
@@ -230,17 +235,19 @@ def statics(runner):
     }
 
 
-def leakage(values, load_f, level=LEAK_LEVEL, hold_ohm=HOLD_OHM):
-    """Drift of a load in one chip at 0 V, and the share of its level that it loses.
+def leakage(values, load_f, levels=LEAK_LEVELS, hold_ohm=HOLD_OHM):
+    """A load's step in one chip, drift - e V - e2 V^2 - e3 V^3, from its leakage.
 
     The statics deck reads the current that holds OUTP at each level, which
     is the current that the load would otherwise lose. Its 1 GOhm hold is
-    taken out.
+    taken out. At ff_hot the loss grows more slowly than the level (about
+    8, 12 and 14 nA at 30, 60 and 100 mV), so a line would overstate it.
     """
-    lost_zero = values["leak_zero_a"]
-    lost_level = values["leak_level_a"] - level / hold_ohm
-    conductance = (lost_level - lost_zero) / level
-    return {"drift": -lost_zero * PERIOD / load_f, "drift_ratio": conductance * PERIOD / load_f}
+    levels = np.asarray(levels, dtype=float)
+    lost = np.array([values[f"leak_{i}_a"] for i in range(len(levels))]) - levels / hold_ohm
+    cube, square, conductance, zero = np.polyfit(levels, lost, 3)
+    scale = PERIOD / load_f
+    return {"drift": -zero * scale, "drift_ratio": conductance * scale, "drift_square": square * scale, "drift_cube": cube * scale}
 
 
 # SHARES
@@ -293,8 +300,12 @@ def geometric_fit(chips, steps):
     return best[1], best[2]
 
 
-def share_figures(table, vdd, swing, plate_f, load_f, drift=0.0, drift_ratio=0.0):
-    """Pedestals, settling, share transfer and reset from the shares transient.
+def share_figures(table, vdd, follower, plate_f, load_f, drift=0.0, drift_ratio=0.0):
+    """Pedestals, settling, share transfer and bend, and reset from the shares transient.
+
+    follower gives SFP - SFN for an input x. Each share is
+    v = V_ped,s + t_s F + k F^2 + m F^3 of the follower swing F, with k and m
+    common to both sides, since they come from the sampling.
 
     The loads are read where PC rises in every chip, after PS has let go of
     plate A and before PI. Read during PS they would carry plate A's coupling
@@ -335,7 +346,16 @@ def share_figures(table, vdd, swing, plate_f, load_f, drift=0.0, drift_ratio=0.0
         return (mixed - a * load[chip]) / (1.0 - a)
 
     zero = {side: share(side, chip) for side, chip in ZERO_SHARES.items()}
-    stepped = {side: share(side, chip) for side, chip in STEP_SHARES.items()}
+    level = follower(0.0)
+    rows, steps = [], []
+    for side, chip in SIGNAL_SHARES:
+        swing = follower(INPUT[chip])
+        rows.append([swing - level if side == "p" else 0.0, swing - level if side == "n" else 0.0,
+                     swing**2 - level**2, swing**3 - level**3])
+        steps.append(share(side, chip) - zero[side])
+    transfer_p, transfer_n, square, cube = np.linalg.solve(np.array(rows), np.array(steps))
+    transfer = {"p": transfer_p, "n": transfer_n}
+    pedestal = {side: zero[side] - transfer[side] * level - square * level**2 - cube * level**3 for side in zero}
     fits = {side: geometric_fit(chips, [settling(side, chip) for chip in chips]) for side, chips in SETTLING_CHIPS.items()}
 
     # Reset: the loads just after the first and the last PR, and the width of
@@ -347,10 +367,12 @@ def share_figures(table, vdd, swing, plate_f, load_f, drift=0.0, drift_ratio=0.0
     if len(starts) != 1 or len(ends) != 1 or ends[0] <= starts[0]:
         raise BlockError("shares: no whole PR pulse in the frame chip")
     return {
-        "transfer_p": (stepped["p"] - zero["p"]) / swing,
-        "transfer_n": (stepped["n"] - zero["n"]) / swing,
-        "shared_p": zero["p"],
-        "shared_n": zero["n"],
+        "transfer_p": float(transfer_p),
+        "transfer_n": float(transfer_n),
+        "share_square": float(square),
+        "share_cube": float(cube),
+        "pedestal_p": float(pedestal["p"]),
+        "pedestal_n": float(pedestal["n"]),
         "settle_p": fits["p"][0],
         "settle_n": fits["n"][0],
         "settle_ratio_p": fits["p"][1],
@@ -361,7 +383,7 @@ def share_figures(table, vdd, swing, plate_f, load_f, drift=0.0, drift_ratio=0.0
     }
 
 
-def shares(runner, swing, plate_f, load_f, drift, drift_ratio):
+def shares(runner, follower, plate_f, load_f, drift, drift_ratio):
     body = (HERE / "shares.sp").read_text() + shares_stimulus(runner.vdd)
     body += (
         ".save v(xdut.outp) v(xdut.outn) v(cmp) v(pc) v(pr)\n"
@@ -371,7 +393,7 @@ def shares(runner, swing, plate_f, load_f, drift, drift_ratio):
     )
     folder = runner.run("shares", body, params=f".param period={PERIOD} tstart={START}\n")
     table = read_table(folder / "shares.dat", ["outp", "outn", "cmp", "pc", "pr"])
-    return share_figures(table, runner.vdd, swing, plate_f, load_f, drift, drift_ratio)
+    return share_figures(table, runner.vdd, follower, plate_f, load_f, drift, drift_ratio)
 
 
 # TRIP SEARCH
@@ -484,9 +506,10 @@ def measure(folder, header, netlist, vdd, comparators=True):
     """
     runner = Runner(folder, header, netlist, vdd)
     fixed = statics(runner)
-    # Follower swing from zero to STEP, which the shares' step is taken against
-    swing = fixed["follower_gain"] * STEP + fixed["follower_square"] * STEP**2 + fixed["follower_cube"] * STEP**3
-    share = shares(runner, swing, fixed["plate_f"], fixed["load_f"], fixed["drift"], fixed["drift_ratio"])
+    def follower(x):
+        return fixed["follower_offset"] + x * (fixed["follower_gain"] + x * (fixed["follower_square"] + x * fixed["follower_cube"]))
+
+    share = shares(runner, follower, fixed["plate_f"], fixed["load_f"], fixed["drift"], fixed["drift_ratio"])
 
     header_text = Path(header).read_text()
     plain = nominal_header(header_text)
@@ -500,7 +523,6 @@ def measure(folder, header, netlist, vdd, comparators=True):
         else:
             drawn = trips(runner, [("a", VTH_COMMON), ("b", VTH_COMMON)], name="trip_sample")
 
-    offset = fixed["follower_offset"]
     params = Parameters(
         follower_gain=fixed["follower_gain"],
         follower_offset=fixed["follower_offset"],
@@ -511,14 +533,18 @@ def measure(folder, header, netlist, vdd, comparators=True):
         parasitic_f=fixed["parasitic_f"],
         transfer_p=share["transfer_p"],
         transfer_n=share["transfer_n"],
-        pedestal_p=share["shared_p"] - share["transfer_p"] * offset,
-        pedestal_n=share["shared_n"] - share["transfer_n"] * offset,
+        pedestal_p=share["pedestal_p"],
+        pedestal_n=share["pedestal_n"],
+        share_square=share["share_square"],
+        share_cube=share["share_cube"],
         settle_p=share["settle_p"],
         settle_n=share["settle_n"],
         settle_ratio_p=share["settle_ratio_p"],
         settle_ratio_n=share["settle_ratio_n"],
         drift=fixed["drift"],
         drift_ratio=fixed["drift_ratio"],
+        drift_square=fixed["drift_square"],
+        drift_cube=fixed["drift_cube"],
         reset_ratio=float(np.exp(-share["reset_width"] / (fixed["reset_ohm"] * fixed["load_f"]))),
         reset_p=share["reset_p"],
         reset_n=share["reset_n"],

@@ -25,12 +25,16 @@ class Parameters:
     transfer_n: float         # the same through PIN
     pedestal_p: float         # V_ped of a share through PIP
     pedestal_n: float         # V_ped of a share through PIN
+    share_square: float       # bend of a share, per V of follower swing squared
+    share_cube: float         # and cubed, both sides alike
     settle_p: float           # step of OUTP in chip 0 as it settles from PR
     settle_n: float           # the same for OUTN
     settle_ratio_p: float     # each later chip's settling step over the one before
     settle_ratio_n: float
     drift: float              # step of either load in a chip at 0 V, from its leakage
     drift_ratio: float        # and the share of its level that it loses in a chip
+    drift_square: float       # loss in a chip per V^2 of its level
+    drift_cube: float         # and per V^3
     reset_ratio: float        # r, the share of a load's level that survives PR
     reset_p: float            # OUTP just after PR, with r taken out
     reset_n: float            # OUTN just after PR
@@ -110,14 +114,15 @@ def period(params, code, inputs, periods=2, rng=None):
             x = inputs[:, chip]
             follower = params.follower_offset + x * (params.follower_gain + x * (params.follower_square + x * params.follower_cube))
             noise = rng.normal(0.0, params.share_noise, cases) if rng is not None and params.share_noise > 0 else 0.0
+            bend = follower * follower * (params.share_square + follower * params.share_cube) + noise
             if bit:
-                share = params.transfer_p * follower + params.pedestal_p + noise
+                share = params.transfer_p * follower + params.pedestal_p + bend
                 outp = a * outp + (1.0 - a) * share
             else:
-                share = params.transfer_n * follower + params.pedestal_n + noise
+                share = params.transfer_n * follower + params.pedestal_n + bend
                 outn = a * outn + (1.0 - a) * share
-            outp = outp + settle_p + params.drift - params.drift_ratio * outp
-            outn = outn + settle_n + params.drift - params.drift_ratio * outn
+            outp = outp + settle_p + params.drift - outp * (params.drift_ratio + outp * (params.drift_square + outp * params.drift_cube))
+            outn = outn + settle_n + params.drift - outn * (params.drift_ratio + outn * (params.drift_square + outn * params.drift_cube))
             settle_p *= params.settle_ratio_p
             settle_n *= params.settle_ratio_n
     return outp, outn

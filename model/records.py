@@ -75,6 +75,15 @@ def linearity_rows(params, corner, code):
     return rows
 
 
+def row_linearity(params, code):
+    """The linearity row's figure from the model: its four amplitudes and its line fit, in %."""
+    levels = np.array(FIT_LEVELS)
+    outputs = np.array([np.subtract(*correlator.period(params, code, level * correlator.streams(code, [0])))[0] for level in levels])
+    slope, intercept = np.polyfit(levels, outputs, 1)
+    line = slope * levels + intercept
+    return float(np.max(np.abs(outputs - line) / np.abs(line)) * 100)
+
+
 def write(path, header, rows):
     with open(path, "w", newline="") as handle:
         handle.write(NOTE + "\n")
@@ -111,7 +120,9 @@ def main(argv=None):
         wrong = sum(int(row[4]) + int(row[5]) for row in offsets if row[0] == corner)
         worst = max(float(row[3]) for row in gold if row[0] == corner)
         deviation = max(abs(float(row[3])) for row in linearity if row[0] == corner and float(row[1]) >= 20)
-        print(f"{corner}: offset failures {wrong}, worst Gold {worst:.2f} %, linearity {deviation:.2f} % from 20 to 150 mV")
+        row = row_linearity(corners[corner], code)
+        print(f"{corner}: offset failures {wrong}, worst Gold {worst:.2f} %, linearity {deviation:.2f} % from 20 to 150 mV, "
+              f"{row:.2f} % at the linearity row's amplitudes")
     return 0
 
 

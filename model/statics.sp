@@ -128,17 +128,30 @@ echo "reset_ohm = $&reset_ohm" >> statics.values
 alter iprobel acmag=0
 
 * LOAD LEAKAGE
-* Every switch open, OUTP held at 0 and at 30 mV, about its level late in a
+* Every switch open, OUTP held at five levels that span the loads in a
 * period. The current is the one that the source feeds into OUTP.
 alterparam clear=0
 reset
 alter rforce=1
+alter vforce dc=-0.05
 op
-let leak_zero_a = -i(vforce)
-echo "leak_zero_a = $&leak_zero_a" >> statics.values
-alter vforce dc=0.03
+let leak = -i(vforce)
+echo "leak_0_a = $&leak" >> statics.values
+alter vforce dc=0
 op
-let leak_level_a = -i(vforce)
-echo "leak_level_a = $&leak_level_a" >> statics.values
+let leak = -i(vforce)
+echo "leak_1_a = $&leak" >> statics.values
+alter vforce dc=0.05
+op
+let leak = -i(vforce)
+echo "leak_2_a = $&leak" >> statics.values
+alter vforce dc=0.1
+op
+let leak = -i(vforce)
+echo "leak_3_a = $&leak" >> statics.values
+alter vforce dc=0.15
+op
+let leak = -i(vforce)
+echo "leak_4_a = $&leak" >> statics.values
 .endc
 .end

@@ -32,12 +32,16 @@ def ideal(**changes):
         transfer_n=1.0,
         pedestal_p=0.0,
         pedestal_n=0.0,
+        share_square=0.0,
+        share_cube=0.0,
         settle_p=0.0,
         settle_n=0.0,
         settle_ratio_p=0.0,
         settle_ratio_n=0.0,
         drift=0.0,
         drift_ratio=0.0,
+        drift_square=0.0,
+        drift_cube=0.0,
         reset_ratio=0.0,
         reset_p=0.0,
         reset_n=0.0,
@@ -324,7 +328,7 @@ def test_plate_capacitances_with_the_plates_exchanged_differ():
 
 
 def synthetic_shares(vdd=1.2, pedestal_p=0.110, pedestal_n=0.111, transfer=1.08, gain=0.97, a=0.995, swap=False,
-                     settle=(0.0, 0.0), ratio=(0.5, 0.5), drift=0.0, drift_ratio=0.0):
+                     settle=(0.0, 0.0), ratio=(0.5, 0.5), drift=0.0, drift_ratio=0.0, square=0.0, cube=0.0):
     """Loads and CMP of the shares transient with known figures.
 
     PC rises at 0.55 of every chip, each share lands 1 ns later with the
@@ -351,7 +355,8 @@ def synthetic_shares(vdd=1.2, pedestal_p=0.110, pedestal_n=0.111, transfer=1.08,
         share_time = chip0 + (chip + 0.55) * period + 1e-9
         side = ("n" if bit else "p") if swap else ("p" if bit else "n")
         pedestal = pedestal_p if side == "p" else pedestal_n
-        level[side] = a * level[side] + (1 - a) * (transfer * gain * x + pedestal)
+        swing = gain * x
+        level[side] = a * level[side] + (1 - a) * (transfer * swing + pedestal + square * swing**2 + cube * swing**3)
         for load, trace in (("p", outp), ("n", outn)):
             level[load] += steps[load] + drift - drift_ratio * level[load]
             steps[load] *= ratios[load]
@@ -362,15 +367,21 @@ def synthetic_shares(vdd=1.2, pedestal_p=0.110, pedestal_n=0.111, transfer=1.08,
     return {"x": time, "outp": outp, "outn": outn, "cmp": cmp, "pc": pc, "pr": pr}
 
 
+def line(x):
+    return 0.97 * x
+
+
 def test_share_figures_recover_the_pedestals_and_transfer():
     a = 0.995
     plate_f = 61e-15
     load_f = plate_f * a / (1 - a)
-    figures = blocks.share_figures(synthetic_shares(a=a), 1.2, 0.97 * blocks.STEP, plate_f, load_f)
+    figures = blocks.share_figures(synthetic_shares(a=a), 1.2, line, plate_f, load_f)
     assert figures["transfer_p"] == pytest.approx(1.08, rel=1e-6)
     assert figures["transfer_n"] == pytest.approx(1.08, rel=1e-6)
-    assert figures["shared_p"] == pytest.approx(0.110, rel=1e-6)
-    assert figures["shared_n"] == pytest.approx(0.111, rel=1e-6)
+    assert figures["pedestal_p"] == pytest.approx(0.110, rel=1e-6)
+    assert figures["pedestal_n"] == pytest.approx(0.111, rel=1e-6)
+    assert figures["share_square"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["share_cube"] == pytest.approx(0.0, abs=1e-5)
     assert figures["settle_p"] == pytest.approx(0.0, abs=1e-12)
     assert figures["reset_p"] == pytest.approx(-0.0017)
     assert figures["reset_width"] == pytest.approx(3.4e-9, abs=0.05e-9)
@@ -382,9 +393,9 @@ def test_share_figures_take_each_loads_settling_out():
     plate_f = 61e-15
     load_f = plate_f * a / (1 - a)
     table = synthetic_shares(a=a, settle=(-60e-6, -90e-6), ratio=(0.7, 0.8), drift=1e-6, drift_ratio=2e-4)
-    figures = blocks.share_figures(table, 1.2, 0.97 * blocks.STEP, plate_f, load_f, drift=1e-6, drift_ratio=2e-4)
-    assert figures["shared_p"] == pytest.approx(0.110, abs=2e-6)
-    assert figures["shared_n"] == pytest.approx(0.111, abs=2e-6)
+    figures = blocks.share_figures(table, 1.2, line, plate_f, load_f, drift=1e-6, drift_ratio=2e-4)
+    assert figures["pedestal_p"] == pytest.approx(0.110, abs=2e-6)
+    assert figures["pedestal_n"] == pytest.approx(0.111, abs=2e-6)
     assert figures["transfer_p"] == pytest.approx(1.08, rel=1e-4)
     assert figures["transfer_n"] == pytest.approx(1.08, rel=1e-4)
     assert figures["settle_p"] == pytest.approx(-60e-6, rel=1e-3)
@@ -398,21 +409,56 @@ def test_share_figures_see_loads_exchanged():
     plate_f = 61e-15
     load_f = plate_f * a / (1 - a)
     figures = blocks.share_figures(
-        synthetic_shares(a=a, transfer=1.0, swap=True, pedestal_p=0.0, pedestal_n=0.0), 1.2, 0.97 * blocks.STEP, plate_f, load_f
+        synthetic_shares(a=a, transfer=1.0, swap=True, pedestal_p=0.0, pedestal_n=0.0), 1.2, line, plate_f, load_f
     )
     # The shares land on the idle load, which then looks like one that
     # settles by whole shares
-    assert abs(figures["transfer_p"] - 1.0) > 0.5
-    assert abs(figures["settle_p"]) > 1e-4
+    assert abs(figures["transfer_p"] - 1.0) > 0.1
+    assert abs(figures["settle_p"]) > 5e-5
 
 
-def test_leakage_from_the_two_held_levels():
-    # The load gains 1 nA at 0 V and loses 2 nA at 30 mV, so 100 nS, and the
-    # source also feeds the 30 pA of the hold
-    values = {"leak_zero_a": -1e-9, "leak_level_a": 2e-9 + 0.03 / 1e9}
+def test_share_figures_recover_the_bend():
+    # A compressive cube of -0.3 /V^2 takes 0.7 % off a share at 150 mV
+    a = 0.995
+    plate_f = 61e-15
+    load_f = plate_f * a / (1 - a)
+    table = synthetic_shares(a=a, square=0.04, cube=-0.3, settle=(-60e-6, -90e-6), ratio=(0.7, 0.8))
+    figures = blocks.share_figures(table, 1.2, line, plate_f, load_f)
+    assert figures["share_square"] == pytest.approx(0.04, rel=1e-3)
+    assert figures["share_cube"] == pytest.approx(-0.3, rel=1e-3)
+    assert figures["transfer_p"] == pytest.approx(1.08, rel=1e-5)
+    assert figures["pedestal_n"] == pytest.approx(0.111, abs=2e-6)
+
+
+def test_share_bend_compresses_the_in_phase_output():
+    code = window.m_sequence()
+    stream = correlator.streams(code, [0])
+    straight = [np.subtract(*correlator.period(ideal(), code, level * stream))[0] / level for level in (0.02, 0.15)]
+    bent = [np.subtract(*correlator.period(ideal(share_cube=-0.3), code, level * stream))[0] / level for level in (0.02, 0.15)]
+    assert straight[1] == pytest.approx(straight[0], rel=1e-9)
+    # The cube takes 0.3 x 0.15^2 = 0.68 % more at 150 mV than at 20 mV
+    assert bent[1] / bent[0] == pytest.approx(1 - 0.3 * (0.15**2 - 0.02**2), rel=1e-3)
+
+
+def test_leakage_from_the_held_levels():
+    # The load gains 1 nA at 0 V and loses 100 nS of its level, less 20 uS/V
+    # of its square; the source also feeds the hold's current
+    levels = blocks.LEAK_LEVELS
+    values = {f"leak_{i}_a": -1e-9 + 1e-7 * v - 2e-5 * v * v + v / 1e9 for i, v in enumerate(levels)}
     figures = blocks.leakage(values, 10e-12)
-    assert figures["drift"] == pytest.approx(1e-9 * blocks.PERIOD / 10e-12)
-    assert figures["drift_ratio"] == pytest.approx(1e-7 * blocks.PERIOD / 10e-12)
+    scale = blocks.PERIOD / 10e-12
+    assert figures["drift"] == pytest.approx(1e-9 * scale)
+    assert figures["drift_ratio"] == pytest.approx(1e-7 * scale)
+    assert figures["drift_square"] == pytest.approx(-2e-5 * scale)
+    assert figures["drift_cube"] == pytest.approx(0.0, abs=1e-9 * scale)
+
+
+def test_leakage_pulls_a_load_toward_zero():
+    code = window.m_sequence()
+    stream = correlator.streams(code, [0])
+    plain = np.subtract(*correlator.period(ideal(), code, 0.1 * stream))[0]
+    leaky = np.subtract(*correlator.period(ideal(drift_ratio=1e-3), code, 0.1 * stream))[0]
+    assert 0 < leaky < plain
 
 
 def test_geometric_fit():
@@ -425,21 +471,21 @@ def test_share_figures_need_every_cancel_phase():
     table = synthetic_shares()
     table["pc"][table["x"] > blocks.START + 4 * blocks.PERIOD] = 0.0
     with pytest.raises(blocks.BlockError, match="cancel"):
-        blocks.share_figures(table, 1.2, 0.097, 61e-15, 12e-12)
+        blocks.share_figures(table, 1.2, line, 61e-15, 12e-12)
 
 
 def test_share_figures_need_a_whole_reset_pulse():
     table = synthetic_shares()
     table["pr"][:] = 0.0
     with pytest.raises(blocks.BlockError, match="PR"):
-        blocks.share_figures(table, 1.2, 0.097, 61e-15, 12e-12)
+        blocks.share_figures(table, 1.2, line, 61e-15, 12e-12)
 
 
 def test_share_figures_need_the_frame_strobe():
     table = synthetic_shares()
     table["cmp"][:] = 0.0
     with pytest.raises(blocks.BlockError, match="strobes"):
-        blocks.share_figures(table, 1.2, 0.097, 61e-15, 12e-12)
+        blocks.share_figures(table, 1.2, line, 61e-15, 12e-12)
 
 
 # MATCHING
@@ -575,3 +621,15 @@ def test_check_offsets_from_the_table(tmp_path):
     path.write_text(".param offset_3=1 offset_4=56\n")
     with pytest.raises(check.CheckError, match="stimulus 5"):
         check.offset_table(path)
+
+
+def test_row_linearity_sees_the_share_bend():
+    import records
+
+    code = window.m_sequence()
+    assert records.row_linearity(ideal(), code) == pytest.approx(0.0, abs=1e-6)
+    bent = records.row_linearity(ideal(share_cube=-0.3), code)
+    # The 20 mV point sits lowest against the line, 0.71 % of it for a cube of
+    # -0.3 /V^2, and twice the cube gives about twice the figure
+    assert bent == pytest.approx(0.708, rel=0.01)
+    assert records.row_linearity(ideal(share_cube=-0.6), code) == pytest.approx(2 * bent, rel=0.05)
