@@ -16,9 +16,9 @@ For chip k with differential input x_k (INP - INN):
 - The follower pair gives f(x) = V_sf + G x + c2 x^2 + c3 x^3 between SFP
   and SFN.
 - The share through PIP or PIN is
-  v_k = V_ped,s + t_s F + k F^2 + m F^3 + n_k with F = f(x_k), where s is
+  v_k = V_ped,s + t_s F + b2 F^2 + b3 F^3 + n_k with F = f(x_k), where s is
   the side that the code bit picks, t_s the share's transfer of the follower
-  swing, V_ped,s its pedestal, k and m the share's bend (common to both
+  swing, V_ped,s its pedestal, b2 and b3 the share's bend (common to both
   sides) and n_k a Gaussian sample of the share's noise.
 - The load on side s becomes a V + (1 - a) v_k, with
   a = C_L / (C_L + C_C + C_p).
@@ -52,7 +52,7 @@ t_P, t_N             Shares transient: bias, phase generator and core,      1.08
                      one share into each load at zero input, and one at
                      100 mV and one at 150 mV of either sign
                      (model/shares.sp)
-k, m                 The same                                               0.026 /V, -0.31 /V^2
+b2, b3               The same                                               0.026 /V, -0.31 /V^2
 V_ped,P - V_ped,N    The same, at zero input                                -0.07 mV
 s_P, s_N, q_P, q_N   The same, the idle load's steps, fitted                -50 and -44 uV, 0.68
                                                                             and 0.75
@@ -90,15 +90,17 @@ Notes on the measurements:
   settling in that chip taken out, the geometric mean of its idle steps in
   the chips before and after. The code of the transient alternates, so every
   share has idle chips of its own load on both sides. A fit of s_L q_L^k
-  to the idle steps (chips 1, 3, 7 and 9 for OUTP, 2, 4, 6 and 8 for OUTN)
-  gives the model its settling.
+  to the idle steps (chips 1, 3, 7 and 9 for OUTP, 2, 4, 6, 8 and 10 for
+  OUTN) gives the model its settling. Chip 5, where the input first moves,
+  is left out, since plate A's level reaches the idle load through the off
+  steering switches (about -0.5 uV for a 100 mV step).
 - The leakage is read in the statics deck, with every switch open and OUTP
   held at -50, 0, 50, 100 and 150 mV. At ff_hot a load loses about 15 uV a
   chip at 30 mV, and gains 41 nA (63 uV a chip) at -50 mV, where the reset
   NMOS conducts from VSS. At tt and ss_cold the drift is under 0.3 uV a chip
   at 30 mV. The loss grows more slowly than the level, so a line through
   two levels would overstate it at the in-phase levels.
-- A share carries 6 to 9 % more than G x. The PMOS half of each sample
+- A share carries 6 to 10 % more than G x. The PMOS half of each sample
   switch sets the sampled charge, and its channel charge follows the
   follower level, so the share's gain cannot be read as
   (C_C + C_p / 2) / (C_C + C_p). C_p therefore comes from the AC probe, and
@@ -161,11 +163,13 @@ corner (model/records.py). Its linearity is compared with the row's under
 Linearity.
 
 In CI the model rows run at tt, ss_cold and ff_hot with 5 mismatch samples
-each, and the fixed-seed noise of each run uses SIGNOFF_SEED. A scratch run
-of the same 15 (``signoff sim signoff/norcel.toml model --corner tt,ss_cold,ff_hot --samples 5``)
+each, and the fixed-seed noise of each run uses SIGNOFF_SEED. With the
+present model, the 5 runs at tt (``signoff sim signoff/norcel.toml model --corner tt``)
 met all three rows: no wrong offset or interferer case, the interferer at
-16.58 to 17.20 % of in-phase, and the drawn trip point of comparator A from
-15.06 to 23.29 mV.
+16.51 to 16.56 % of in-phase, and the drawn trip point of comparator A from
+16.70 to 23.19 mV. The runs at ss_cold and ff_hot with mismatch were not
+repeated with the present model; the runs of ``make model-records`` without
+mismatch met the rows at all three corners (Figures).
 
 Zero input and the off-peak outputs
 -----------------------------------
@@ -205,26 +209,28 @@ offsets of bench/offsets.inc at tt, ss_cold and ff_hot, the model bench at the
 same corners, and then model/check.py, which writes the table below
 (outputs in mV, extracted core, model from block runs of the same netlist).
 Every difference must stay within 0.1 mV. The table below comes from the
-same commands run one by one, with the model's parameters from
-``make model-records``; the zero-input runs are those named above.
+target's two decision commands, run one simulation at a time on the present
+bias, with the model's parameters from the runs of ``make model-records``,
+which run the same model command. The largest difference is 0.081 mV, at
+zero input at ff_hot.
 
 .. model-check table start
 
 ========= ============ ============ ========== ============
 Corner    Case         Circuit      Model      Difference
 ========= ============ ============ ========== ============
-tt        zero input   +0.299       +0.321     +0.021
-tt        offset 1     -1.852       -1.849     +0.003
-tt        offset 56    -1.611       -1.597     +0.014
-tt        offset 126   -1.536       -1.521     +0.015
-ss_cold   zero input   +0.312       +0.285     -0.027
-ss_cold   offset 1     -1.831       -1.861     -0.030
-ss_cold   offset 56    -1.591       -1.613     -0.022
-ss_cold   offset 126   -1.522       -1.536     -0.014
-ff_hot    zero input   +0.326       +0.379     +0.053
-ff_hot    offset 1     -2.031       -1.980     +0.051
-ff_hot    offset 56    -1.756       -1.704     +0.052
-ff_hot    offset 126   -1.690       -1.636     +0.054
+tt        zero input   +0.298       +0.318     +0.020
+tt        offset 1     -1.856       -1.851     +0.005
+tt        offset 56    -1.613       -1.600     +0.012
+tt        offset 126   -1.537       -1.522     +0.014
+ss_cold   zero input   +0.312       +0.281     -0.030
+ss_cold   offset 1     -1.832       -1.878     -0.046
+ss_cold   offset 56    -1.592       -1.630     -0.038
+ss_cold   offset 126   -1.521       -1.552     -0.030
+ff_hot    zero input   +0.325       +0.406     +0.081
+ff_hot    offset 1     -2.030       -2.012     +0.018
+ff_hot    offset 56    -1.756       -1.725     +0.031
+ff_hot    offset 126   -1.689       -1.661     +0.028
 ========= ============ ============ ========== ============
 
 .. model-check table end
@@ -259,10 +265,10 @@ not depend on whether the input changed sign from the chip before (within
 0.04 mV), so the bend is static, belongs to the share and is the same on
 both sides. We did not trace it to a device.
 
-The model therefore takes the share's bend as k F^2 + m F^3, common to both
+The model therefore takes the share's bend as b2 F^2 + b3 F^3, common to both
 sides. The shares transient has one share a side at 100 mV and one at
 150 mV, each side at both signs (chips 6 to 9), which with the two
-zero-input shares fix t_P, t_N, k and m. The linearity of the model comes
+zero-input shares fix t_P, t_N, b2 and b3. The linearity of the model comes
 from ``make model-records`` (model/records.py, the row's four amplitudes and
 its line fit):
 
@@ -274,7 +280,7 @@ ss_cold   12.80, 37.77, 62.53, 93.00 mV        1.28 %          1.14 %
 ff_hot    12.32, 36.13, 59.88, 89.42 mV        0.40 %          0.80 %
 ========  ===================================  ==============  =============
 
-At tt the share's cube is -0.31 /V^2, at ss_cold -0.64 /V^2 and at ff_hot
+At tt b3 is -0.31 /V^2, at ss_cold -0.64 /V^2 and at ff_hot
 -0.09 /V^2. At ff_hot most of the bend comes from the leakage instead: the
 load that ends low (OUTN in phase, about -15 mV at 150 mV) gains current from
 the reset NMOS, which pulls it toward VSS and takes from the output. With a
@@ -293,7 +299,12 @@ the model gave 61.591 mV and the whole circuit 62.256 mV, -1.07 % against the
 10 % of the specification. The bench now runs its whole-circuit period with
 the trapezoidal rule at xtrtol 5, which the row's 10 % can carry
 (doc/simulation.rst), and the CI run of commit a91b306 read 62.142 mV from
-the circuit, -0.89 %. At 20 mV the transistors give 12.72 mV, 0.636 of
+the circuit, -0.89 %. With the present model and bias,
+``signoff sim signoff/norcel.toml agreement --corner tt`` gave 62.347 mV from
+the model and 62.146 mV from the circuit, +0.32 %, and took 189 CPU seconds
+on this machine with another simulation running, against 1.43 to 1.82 CPU
+minutes in the CI runs of the first model. Its shares transient is now
+about twice as long, so the run is likely over its 2-minute budget in CI. At 20 mV the transistors give 12.72 mV, 0.636 of
 the input against 0.622 at 100 mV, which the model now follows through the
 share's bend (Linearity).
 
@@ -322,5 +333,7 @@ switches. In scratch runs at tt on a patched copy, before the shares were
 read with the loads' settling taken out, the model measured
 t_N = -3.4 and a pedestal difference of -522 mV and gave 126 wrong offsets,
 and the agreement bench read -2390 mV from the model against -532 mV from
-the whole circuit (349 %). The fault is aimed at model_agreement, one run
-against the model rows' 15.
+the whole circuit (349 %). With the present model, the agreement bench on a
+patched copy of the project at tt read 812 mV from the model against -531 mV
+from the whole circuit (253 %). The fault is aimed at model_agreement, one
+run against the model rows' 15.

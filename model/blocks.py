@@ -304,7 +304,7 @@ def share_figures(table, vdd, follower, plate_f, load_f, drift=0.0, drift_ratio=
     """Pedestals, settling, share transfer and bend, and reset from the shares transient.
 
     follower gives SFP - SFN for an input x. Each share is
-    v = V_ped,s + t_s F + k F^2 + m F^3 of the follower swing F, with k and m
+    v = V_ped,s + t_s F + b2 F^2 + b3 F^3 of the follower swing F, with b2 and b3
     common to both sides, since they come from the sampling.
 
     The loads are read where PC rises in every chip, after PS has let go of
