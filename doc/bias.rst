@@ -207,9 +207,8 @@ After a supply edge of 1 ns the loop takes longer to start with the larger
 XM1, XM2 and XM5: IB reaches 90 % of its final value 299 ns after the edge
 at ss_cold (227 ns in the first cut) and 64 and 92 ns at tt and ff_hot, in a
 scratch deck that loads the bias with the core as the bias bench does. The
-whole-circuit benches start their clock 392 ns after the edge, and the
-model's block runs 300 ns after it, so the followers run at full current
-from the first chip.
+whole-circuit benches and the model's block runs start their clock 392 ns
+after the edge, so the followers run at full current from the first chip.
 
 Matching
 --------
@@ -293,9 +292,8 @@ Design notes
   ff_hot (``signoff sim signoff/norcel.toml bias --corner ff_hot --at temp=-40,85``).
   The startup row still passes at every corner and temperature, and the
   planted fault still fails it at ss_cold and -40 C (100 %).
-* Mismatch is not part of the IB budget. The runs
+* In the first cut mismatch was left out of the IB budget. The runs
   ``signoff sim signoff/norcel.toml bias --corner ff_hot --samples 3 --at temp=85``
   and the same at ss_cold and -40 C gave a sigma of 0.13 and 0.18 uA, and
   30 samples a corner (doc/margins.rst) put several samples outside 20 %.
-  The corner margin of about 2 % does not cover a 3 sigma draw, so the 20 %
-  limit holds at the nominal corners only.
+  The present sizes (Matching) bring every sample inside.
