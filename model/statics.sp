@@ -43,6 +43,11 @@ RHOLDB xdut.xcorr_pb 0 1g
 RHOLDP xdut.outp 0 1g
 RHOLDN xdut.outn 0 1g
 
+* LEAKAGE PROBE
+* Open until the last analysis, which holds OUTP at two levels through it.
+VFORCE force 0 dc 0
+RFORCE force xdut.outp 1e15
+
 * LATCH STATES
 * Both decision latches hold while CMP is low, so the operating point is
 * given one of their two states.
@@ -121,5 +126,32 @@ ac lin 1 1e6 1e6
 let reset_ohm = real(v(xdut.outp))
 echo "reset_ohm = $&reset_ohm" >> statics.values
 alter iprobel acmag=0
+
+* LOAD LEAKAGE
+* Every switch open, OUTP held at five levels that span the loads in a
+* period. The current is the one that the source feeds into OUTP.
+alterparam clear=0
+reset
+alter rforce=1
+alter vforce dc=-0.05
+op
+let leak = -i(vforce)
+echo "leak_0_a = $&leak" >> statics.values
+alter vforce dc=0
+op
+let leak = -i(vforce)
+echo "leak_1_a = $&leak" >> statics.values
+alter vforce dc=0.05
+op
+let leak = -i(vforce)
+echo "leak_2_a = $&leak" >> statics.values
+alter vforce dc=0.1
+op
+let leak = -i(vforce)
+echo "leak_3_a = $&leak" >> statics.values
+alter vforce dc=0.15
+op
+let leak = -i(vforce)
+echo "leak_4_a = $&leak" >> statics.values
 .endc
 .end
