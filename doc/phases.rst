@@ -271,6 +271,28 @@ Open points
   dead times after the falling edge (CMP to PR and PR to PI) take 1.13 and
   0.84 ns at ss_cold. A PR chain that tracks R_on of the reset NMOS, or the clock at
   twice the chip rate, is needed to hold the frame at 128 Mchip/s.
+
+  A further attempt at 128 Mchip/s was run and not kept. PR ended when a
+  kit RC (two rsil units of about 4.2 kOhm into a 9.5u cap_cmim) fell
+  through a NAND threshold, CMP started a dead-time cell after PI instead of
+  waiting for PS, and PI of chip 0 started one L = 1u stage after PR. PR over
+  7 R_on C_L then spread 1.32 times over the 13 corners (1.8 times for the
+  gate chain), because the 72u switch's R_on is mostly access resistance
+  and follows supply and temperature rather than the MOS corner. A 0.72u
+  NMOS replica spread 2.1 times. With
+  ``signoff sim bench/crossings.toml phases --corner CROSSINGS,tt,ss_cold,ff_hot --at mchips=64,128 -j 2``
+  PI of chip 0 was still lost at ss_cold and ss, 1.08 V, 85 C with the 55 %
+  clock and lasted 0.60 to 0.76 ns at ss_cold_bcs, sf_hot, fs_hot and
+  ss_hot_low, CMP was 2.68 ns at ss, 1.08 V, 85 C against 2.94 ns, and the
+  PR to PI non-overlap fell to 0.299 ns at ff, 1.32 V, -40 C, so the design
+  was not taken. At ss, 1.08 V, 85 C with the 55 % clock the 3.52 ns low half
+  already holds the end of CMP (0.58 ns), the dead time to PR (0.89 ns), PR
+  (1.76 ns) and the dead time to PI (0.72 ns), and even an ideal PR would
+  leave about 0.4 ns for PI of chip 0. Every dead time is a gate delay that
+  spreads from 0.30 to 0.46 ns at ff, 1.32 V, -40 C to 0.72 to 0.97 ns at
+  ss, 1.08 V, 85 C, so fitting 128 Mchip/s needs dead times that hold 0.3 ns
+  at the fast cold crossing and stay near 0.4 ns at the slow hot one, or the
+  clock at twice the chip rate.
 - The rising PR edge is the slowest edge at ss_cold and misses the 150 ps
   budget there (176 ps), at ss, 1.08 V, 85 C (157 ps) and at fs, 1.08 V,
   -40 C (150.3 ps). It first dips by about 0.13 V as the driver's input falls, and its
