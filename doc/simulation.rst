@@ -545,3 +545,29 @@ with cap_cmim (4.5u side), at 128 Mchip/s
   racing PI (design review finding 3), so no interface was changed.
 
 The budget of 1.2 CPU minutes a decision run stays open.
+
+Solver settings on the present circuit
+--------------------------------------
+
+The frame chip, the reset switch, the comparator's output gate and the bias
+all changed in this round, so the chosen settings (reltol = 1e-3, gear,
+trtol = 2, xtrtol = 2 in the decks) were checked again against
+reltol = 1e-4 with gear. The reference was a scratch copy of
+signoff/norcel.toml that differs only in its [spice] options, run as
+``signoff sim build/ref/ref.toml decision --corner tt,ss_cold,ff_hot --at stimulus=1 --at mchips=64 --samples 0 -j 3``
+beside the same command on signoff/norcel.toml, on the extracted core of the
+merged design with the reset switch in 6 fingers:
+
+======= ============== ============ ========== ============ ============
+Corner  Reference (mV) Chosen (mV)  Change     Reference    Chosen
+                                               CPU s        CPU s
+======= ============== ============ ========== ============ ============
+tt      61.989         61.975       -0.02 %    697          366
+ss_cold 62.097         62.235       +0.22 %    767          348
+ff_hot  53.880         53.792       -0.16 %    676          349
+======= ============== ============ ========== ============ ============
+
+Every decision was right with both settings and no run voided. Only
+stimulus 1 without mismatch was compared; stimulus 2 and 3 with a mismatch
+sample, a linearity run and the block benches were not, and that comparison
+stays open. The CPU times are from a machine shared with other simulations.
