@@ -107,3 +107,20 @@ margins:
 
 records-128: rtl
 	signoff sim $(CONFIG) decision --corner ss_cold,ff_hot --at stimulus=1,2,3 --at mchips=128 --samples 0 -j 3 --out build/signoff/records-128
+
+# COMPARATOR RECORDS
+# Comparator A cut from the extracted core at every corner and crossing and
+# over 30 samples at each corner, and both latches' power-up state, kept in
+# doc/records/ and quoted in doc/comparator.rst. Hand runs outside CI.
+.PHONY: comparator-records
+
+COMPARATOR := signoff sim bench/comparator.toml
+COMPARATOR_OUT := build/signoff/comparator-records
+
+comparator-records: layout
+	$(COMPARATOR) comparator --corner tt,ss_cold,ff_hot,$(CROSSINGS) --samples 0 -j 2 --out $(COMPARATOR_OUT)/corners
+	$(COMPARATOR) comparator --corner $(MISMATCH_CORNERS) --samples 30 -j 2 --out $(COMPARATOR_OUT)/mismatch
+	$(COMPARATOR) powerup --corner tt,ss_cold,ff_hot,$(CROSSINGS) --at ramp=1n,10u --samples 0 -j 2 --out $(COMPARATOR_OUT)/powerup
+	$(COMPARATOR) powerup --corner $(MISMATCH_CORNERS) --at ramp=1n,10u --samples 30 -j 2 --out $(COMPARATOR_OUT)/powerup-mismatch
+	$(PYTHON) bench/comparator_records.py --comparator $(COMPARATOR_OUT)/corners $(COMPARATOR_OUT)/mismatch --write doc/records/comparator.csv
+	$(PYTHON) bench/comparator_records.py --powerup $(COMPARATOR_OUT)/powerup $(COMPARATOR_OUT)/powerup-mismatch --write doc/records/comparator_powerup.csv

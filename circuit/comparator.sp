@@ -46,14 +46,20 @@ XMSI set set_n VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1                 ; isolatio
 XMSJ set set_n VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1                 ; isolation
 XMRI reset reset_n VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1             ; isolation
 XMRJ reset reset_n VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1             ; isolation
-XMQ1 hold_top reset VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1            ; NOR
-XMQ2 hold hold_n hold_top VDD sg13_lv_pmos w=2u l=0.13u ng=1          ; NOR
-XMQ3 hold reset VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1                ; NOR
-XMQ4 hold hold_n VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1               ; NOR
-XMQ5 hold_n_top set VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1            ; NOR
-XMQ6 hold_n hold hold_n_top VDD sg13_lv_pmos w=2u l=0.13u ng=1        ; NOR
-XMQ7 hold_n set VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1                ; NOR
-XMQ8 hold_n hold VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1               ; NOR
+
+* The two NOR gates are skewed on purpose so that the latch powers up with Q
+* low. With set and reset low, hold_n's gate pulls up hard and down weakly
+* and hold's the other way round. At ss_cold the supply passes the
+* thresholds with both nodes near half supply, and a symmetric latch came up
+* with Q high, helped by the output driver's gate load on hold_n.
+XMQ1 hold_top reset VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1          ; weak, power-up skew
+XMQ2 hold hold_n hold_top VDD sg13_lv_pmos w=0.5u l=0.13u ng=1        ; weak, power-up skew
+XMQ3 hold reset VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1                ; reset
+XMQ4 hold hold_n VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1               ; strong, power-up skew
+XMQ5 hold_n_top set VDD VDD sg13_lv_pmos w=6u l=0.13u ng=1            ; strong, power-up skew
+XMQ6 hold_n hold hold_n_top VDD sg13_lv_pmos w=6u l=0.13u ng=1        ; strong, power-up skew
+XMQ7 hold_n set VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1                ; set
+XMQ8 hold_n hold VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1             ; weak, power-up skew
 
 * OUTPUT DRIVER
 XMOP Q hold_n VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1                  ; 20 fF plus a gate

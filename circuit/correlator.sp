@@ -73,10 +73,11 @@ XCLN15 OUTN VSS cap_cmim w=20.3u l=20.3u
 XCLN16 OUTN VSS cap_cmim w=20.3u l=20.3u
 
 * RESET SWITCHES
-* About 30 ohm at ss_cold, so 4 ns of PR leaves the loads within a few uV of VSS.
-XRPN OUTP PR VSS VSS sg13_lv_nmos w=24u l=0.13u ng=8
+* Only the NMOS half conducts near VSS. About 14 ohm at ss, 1.08 V, 85 C, so
+* a PR of 1 ns (7 R_on C_L) leaves r below 1e-3 at 128 Mchip/s.
+XRPN OUTP PR VSS VSS sg13_lv_nmos w=72u l=0.13u ng=24
 XRPP OUTP PRB VSS VDD sg13_lv_pmos w=4u l=0.13u ng=2
-XRNN OUTN PR VSS VSS sg13_lv_nmos w=24u l=0.13u ng=8
+XRNN OUTN PR VSS VSS sg13_lv_nmos w=72u l=0.13u ng=24
 XRNP OUTN PRB VSS VDD sg13_lv_pmos w=4u l=0.13u ng=2
 
 .ends correlator

@@ -620,8 +620,8 @@ class Logic:
         (("second_p", "first_p", "second_tail", 3), ("second_p", "CMP", "VDD", 0.3), "d"),
         (("second_tail", "CMP", "VSS", 1.5), ("set_n", "CMP", "VDD", 0.3), "g"),
         (("set", "set_n", "VSS", 1), ("set", "set_n", "VDD", 2), "gd"),
-        (("hold_n", "hold", "VSS", 1), ("hold_n", "hold", "hold_n_top", 2), "gd"),
-        (("hold_n", "set", "VSS", 1), ("hold_n_top", "set", "VDD", 2), "g"),
+        (("hold_n", "hold", "VSS", (0.3, 3)), ("hold_n", "hold", "hold_n_top", (6, 0.5)), "gd"),
+        (("hold_n", "set", "VSS", 1), ("hold_n_top", "set", "VDD", (6, 0.5)), "g"),
         (("Q", "hold_n", "VSS", 2), ("Q", "hold_n", "VDD", 4), "gd"),
     ]
     names = [("XM3P", "XM4P", "XM3N", "XM4N"), ("XM2P", "XM5P", "XM2N", "XM5N"),
@@ -631,6 +631,8 @@ class Logic:
     partner = {"set_n": "reset_n", "reset_n": "set_n", "second_p": "second_n", "first_p": "first_n",
                "set": "reset", "hold": "hold_n", "hold_n": "hold", "hold_n_top": "hold_top"}
     gap = ["hold_n", "hold", "twist"]   # gap lines from the NMOS side down
+    # A pair of widths is (P side, N side): the NOR gates of the latch are
+    # skewed so that it powers up with Q low.
 
     def __init__(self, canvas, prefix, q):
         self.canvas, self.prefix, self.q = canvas, prefix, q
@@ -644,9 +646,13 @@ class Logic:
             return name
         return self.q if name == "Q" else self.prefix + name
 
+    @staticmethod
+    def widest(w):
+        return max(w) if isinstance(w, tuple) else w
+
     def levels(self):
-        fingers_n = max(n[3] for n, _, _ in self.columns)
-        fingers_p = max(p[3] for _, p, _ in self.columns)
+        fingers_n = max(self.widest(n[3]) for n, _, _ in self.columns)
+        fingers_p = max(self.widest(p[3]) for _, p, _ in self.columns)
         self.front_n = -0.5 - 1.52 - fingers_n
         self.lines = [self.front_n - 0.7 - TRACK * index for index in range(len(self.gap))]
         self.front_p = self.lines[-1] - 0.7
@@ -672,7 +678,8 @@ class Logic:
                 drain = left + 0.66 if side < 0 else 2 * axis - left - 0.66
                 for row, spec, name in ((0, spec_n, names[0 if side < 0 else 2]),
                                         (1, spec_p, names[1 if side < 0 else 3])):
-                    d, g, s, w = (self.net(n, side) if isinstance(n, str) else n for n in spec)
+                    d, g, s = (self.net(n, side) for n in spec[:3])
+                    w = spec[3][0 if side < 0 else 1] if isinstance(spec[3], tuple) else spec[3]
                     model = "nmos" if row == 0 else "pmos"
                     mos = Mos(canvas, model, w, 0.13, 1, d, g, s)
                     if row == 0:
@@ -738,7 +745,7 @@ class Logic:
 
     def wells(self):
         canvas, axis, half = self.canvas, self.axis, self.half
-        fingers = max(p[3] for _, p, _ in self.columns)
+        fingers = max(self.widest(p[3]) for _, p, _ in self.columns)
         canvas.box("NWell", axis - half - 0.3, self.front_p - 0.6, axis + half + 0.3, self.rail - 1.5)
         canvas.box("pSD", axis - half, self.front_p - 0.71, axis + half, self.front_p - 1.31 - fingers)
         tap = canvas.pcell("ntap1", {"w": "1u", "l": "1u"})
@@ -820,12 +827,12 @@ def followers(canvas, strip):
 def steering(canvas, strip):
     # RESET SWITCHES BESIDE THE FRONT END
     section(strip, [pmos(canvas, "XRPP", "OUTP", "PRB", "VSS", 4, 0.13, 2)],
-            [nmos(canvas, "XRPN", "OUTP", "PR", "VSS", 24, 0.13, 8)])
+            [nmos(canvas, "XRPN", "OUTP", "PR", "VSS", 72, 0.13, 24)])
     strip.upper.put(Spacer(1.0))
     front = strip.upper.put(FrontEnd(canvas))
     strip.upper.put(Spacer(1.0))
     section(strip, [pmos(canvas, "XRNP", "OUTN", "PRB", "VSS", 4, 0.13, 2)],
-            [nmos(canvas, "XRNN", "OUTN", "PR", "VSS", 24, 0.13, 8)])
+            [nmos(canvas, "XRNN", "OUTN", "PR", "VSS", 72, 0.13, 24)])
     return front
 
 
