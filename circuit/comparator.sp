@@ -26,9 +26,9 @@ XMDN first_n CMPB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1            ; reset
 * An NMOS StrongARM turns the first stage's 0.1 to 0.7 V split into full-swing
 * active-low set and reset. It resets every evaluation, so the first stage
 * sees the same load whatever Q holds.
-XM2T second_tail CMP VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1           ; speed
-XM2P second_p first_p second_tail VSS sg13_lv_nmos w=3u l=0.13u ng=1  ; input
-XM2N second_n first_n second_tail VSS sg13_lv_nmos w=3u l=0.13u ng=1  ; input
+XM2T second_tail CMP VSS VSS sg13_lv_nmos w=6u l=0.13u ng=1           ; speed
+XM2P second_p first_p second_tail VSS sg13_lv_nmos w=6u l=0.13u ng=1  ; offset and speed
+XM2N second_n first_n second_tail VSS sg13_lv_nmos w=6u l=0.13u ng=1  ; offset and speed
 XM3P set_n reset_n second_p VSS sg13_lv_nmos w=0.5u l=0.13u ng=1      ; latch, minimum
 XM3N reset_n set_n second_n VSS sg13_lv_nmos w=0.5u l=0.13u ng=1      ; latch, minimum
 XM4P set_n reset_n VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1           ; latch, minimum

@@ -237,6 +237,67 @@ Its offset read -0.09 mV against 0.13 mV on the schematic, and its threshold
 agreed within 0.05 mV. This scratch run is not a project command, and the
 budget miss stands in signoff/pending.
 
+Shares through PIP and PIN
+--------------------------
+
+The model's shares run (model/shares.sp through model/blocks.py) gave
+transfers of 1.108 for the share through PIP and 1.056 through PIN on the
+extracted core at tt (``signoff sim signoff/norcel.toml model --corner tt
+--samples 0``). We reran the same shares deck from Python with the
+statics of that run held fixed, on the schematic core and on edited copies of
+the extracted netlist, all at tt:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Netlist
+     - Through PIP
+     - Through PIN
+   * - Extracted
+     - 1.1083
+     - 1.0561
+   * - Schematic
+     - 0.9987
+     - 1.0018
+   * - Extracted, no capacitor between two signal nets
+     - 0.9739
+     - 0.9781
+   * - Extracted, no capacitor on plate A or plate B
+     - 0.9592
+     - 0.9665
+   * - Extracted, no capacitor on OUTP or OUTN
+     - 1.1239
+     - 1.1245
+   * - Extracted, no capacitor from OUTP or OUTN to plate A, plate B or SFP
+     - 1.1113
+     - 1.1199
+   * - Extracted, those couplings made equal on both loads
+     - 1.1082
+     - 1.0509
+   * - Extracted, one more ordinary chip before the frame chip
+     - 1.1079
+     - 1.1041
+   * - Schematic, one more ordinary chip before the frame chip
+     - 0.9987
+     - 0.9912
+
+The two halves of the front end are not the cause. With the loads'
+couplings to the plates made exactly equal the difference stays, and with one
+more ordinary chip in the stimulus it falls to 0.4 %. The shares run reads
+the last load just ahead of CMP in the frame chip, while every other reading
+is taken where PC rises. At those two points plates A and B sit at different
+levels, and they reach the loads through about 0.27 fF (plate A) and 0.22 to
+0.30 fF (plate B) of coupling, which the read of the share through PIN, and
+not the one through PIP, picks up. The measurement in model/blocks.py must
+read every share at the same phase, for example with one more ordinary chip
+before the frame chip. The remaining excess of both transfers over 1 comes
+from the plates' couplings to the follower nodes (the second and third rows
+above), which the model takes as measured.
+
+The one coupling that differs between the halves is that of plate B, 0.300 fF
+to OUTP against 0.224 fF to OUTN, with 0.150 against 0.051 fF from SFP. Made
+equal, they move the difference by 0.005, so we did not redraw them.
+
 Design failures
 ---------------
 

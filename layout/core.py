@@ -617,8 +617,8 @@ class Logic:
     pitch = 1.2
     columns = [  # NMOS (drain, gate, source, w), PMOS (drain, gate, source, w), shared
         (("set_n", "reset_n", "second_p", 0.5), ("set_n", "reset_n", "VDD", 0.5), "gd"),
-        (("second_p", "first_p", "second_tail", 3), ("second_p", "CMP", "VDD", 0.3), "d"),
-        (("second_tail", "CMP", "VSS", 1.5), ("set_n", "CMP", "VDD", 0.3), "g"),
+        (("second_p", "first_p", "second_tail", 6), ("second_p", "CMP", "VDD", 0.3), "d"),
+        (("second_tail", "CMP", "VSS", 3), ("set_n", "CMP", "VDD", 0.3), "g"),
         (("set", "set_n", "VSS", 1), ("set", "set_n", "VDD", 2), "gd"),
         (("hold_n", "hold", "VSS", (0.3, 3)), ("hold_n", "hold", "hold_n_top", (6, 0.5)), "gd"),
         (("hold_n", "set", "VSS", 1), ("hold_n_top", "set", "VDD", (6, 0.5)), "g"),
