@@ -39,8 +39,8 @@ rusage all
 * share of the supply there, so under 50 means the latch reads low.
 meas tran tlive when v(vdd)=0.3 rise=1
 let live = tlive
-let da_share = v(da)/v(vdd)*100
-let db_share = v(db)/v(vdd)*100
+let da_share = 100*v(da)/(abs(v(vdd)) + 1e-6)
+let db_share = 100*v(db)/(abs(v(vdd)) + 1e-6)
 meas tran da_peak max da_share from=$&live to=$&tstop
 meas tran db_peak max db_share from=$&live to=$&tstop
 meas tran da_end find da_share at=$&tend

@@ -46,7 +46,7 @@ INP     Signal input, positive (a 10 pF load of the correlator)
 INN     Signal input, negative
 REFP    Reference, positive (V_th above REFN, common mode 36 mV)
 REFN    Reference, negative
-CMP     Evaluate, high for about 2 ns (second-stage tail and precharge)
+CMP     Evaluate (second-stage tail and precharge), Q is decided within it
 CMPB    Complement of CMP (first-stage tails and reset switches)
 Q       Decision, CMOS, held between evaluations
 ======  ====================================================================
@@ -60,16 +60,17 @@ Devices                       W / L (um)           Reason
 Tails (2, PMOS)               5 / 0.5              Weak enough that the tail node does not overshoot
                                                    and push the pairs into triode before the latch
                                                    fires. A narrower tail left almost no delay margin
-                                                   at ss_cold, and a wider one raised the offset.
+                                                   at ss_cold, and a wider one raised the offset
+                                                   (6 um gave 4.23 mV sigma at ff_hot, see Budgets).
 Input pairs (4, PMOS)         24 / 0.75            Offset. Six fingers. Roughly 0.15 V of overdrive at
                                                    tt, so both pairs are in strong inversion.
 First-stage latch (2, NMOS)   8 / 0.4              Offset over the first-stage gain, against speed. Two
                                                    fingers.
 Reset switches (2, NMOS)      0.5 / 0.13           Minimum.
-Second stage                  3 / 0.13             Inputs and tail, sized for speed only. Its offset is
-                                                   divided by the first stage's regenerated swing.
-SR latch                      2 / 0.13, 1 / 0.13   NOR gates fed through inverters (see the failures
-                                                   below).
+Second stage                  6 / 0.13             Inputs and tail. Speed, and the inputs' offset, which
+                                                   the first stage divides by only about 3 to 5.
+SR latch                      0.3 to 6 / 0.13      NOR gates fed through inverters (see the failures
+                                                   below), skewed for the power-up state.
 Output driver                 4 / 0.13, 2 / 0.13   Drives 20 fF and an inverter.
 ============================  ===================  ====================================================
 
@@ -252,6 +253,214 @@ Failures met
   1.3 mV below the comparator bench's threshold (ss_cold, DB), because both
   comparators kick the shared references unequally. A second unit on each
   reference brought them within 0.3 mV.
+
+Power-up state
+--------------
+
+Until the first CMP, CMP is low and CMPB follows the supply, so set_n and
+reset_n are precharged, set and reset are low and the NOR latch holds
+whatever state its own asymmetry gives it. At ss_cold no device conducts
+until the supply passes about 0.45 V, and the latch nodes wait on a
+capacitive division near half supply. With both NOR gates alike, the output
+driver's gate load on hold_n let hold win, and both latches came up with Q
+high, so DA and DB were high together. On the extracted core this happened at
+ss_cold with both ramps (DA and DB at 100 % of the supply with a 1 ns ramp,
+``signoff sim bench/comparator.toml powerup --corner ss_cold --at
+ramp=1n,10u``).
+
+The NOR gates are now skewed so that hold_n pulls up hard and down weakly,
+and hold the other way round. The skew lies behind the second stage and the
+isolation inverters, so it moves neither the trip point nor the load on
+set_n and reset_n.
+
+========  ======================  ======================
+Device    hold_n gate (um)        hold gate (um)
+========  ======================  ======================
+PMOS      6 and 6 (XMQ5, XMQ6)    0.5 and 0.5 (XMQ1, XMQ2)
+NMOS      1 and 0.3 (XMQ7, XMQ8)  1 and 3 (XMQ3, XMQ4)
+========  ======================  ======================
+
+A smaller skew (PMOS 4 and 1 um, NMOS 0.5 and 2 um) held at every corner
+without mismatch, but came up high in 2 of 30 samples at ss_cold with the
+1 ns ramp and 1 of 30 with the 10 us ramp, in scratch runs of the comparator
+alone.
+
+bench/powerup.sp ramps the supply of the core and a bias instance in 1 ns or
+10 us through 10 ohm, with every phase line idle, the inputs at 0.2 V and
+the references at 43 and 19 mV through 1 kOhm. It reports each latch's
+highest level as a share of the supply, from the moment the supply reaches
+0.3 V to 1 us after the ramp. ``make comparator-records`` runs it on the
+extracted core at every corner and crossing and over 30 samples at each of
+tt, ss_cold and ff_hot, and writes doc/records/comparator_powerup.csv.
+
+=============  =======  ==============  ==============  ==========
+Corner         Samples  Highest, 1 ns   Highest, 10 us  Read high
+=============  =======  ==============  ==============  ==========
+tt             none     29.7 %          33.2 %          0
+ss_cold        none     25.8 %          19.3 %          0
+ff_hot         none     35.5 %          0.1 %           0
+ss_cold_high   none     25.4 %          19.3 %          0
+ff_hot_low     none     35.0 %          0.1 %           0
+ss_cold_bcs    none     28.6 %          21.6 %          0
+ff_hot_wcs     none     31.8 %          0.1 %           0
+ff_cold_high   none     31.9 %          30.1 %          0
+ss_hot_low     none     27.1 %          33.9 %          0
+sf_cold        none     30.3 %          31.3 %          0
+sf_hot         none     33.5 %          0.4 %           0
+fs_cold        none     26.7 %          18.8 %          0
+fs_hot         none     28.9 %          0.0 %           0
+tt             30       32.7 %          45.9 %          0
+ss_cold        30       29.1 %          22.0 %          0
+ff_hot         30       40.2 %          0.1 %           0
+=============  =======  ==============  ==============  ==========
+
+The table gives the higher of DA and DB, and the last column counts latches
+that reached 50 % of the supply in the 2 or 60 runs of the row. Neither latch
+read high in any of the 206 runs. The highest levels fall at the start of
+the judged window. In the sample with the highest one (tt, seed 15, 10 us
+ramp, DB at 45.9 %) the supply stood at 0.30 V, and DB was 0 from 0.35 V
+on. Every latch ends the run below 0.001 % of the supply.
+
+Extracted records
+-----------------
+
+``make comparator-records`` cuts comparator A from the extracted core and
+measures it with bench/comparator_records.py, a command bench of
+bench/comparator.toml that receives the extracted core as
+$SIGNOFF_NETLIST. The cut keeps every device with a node inside comparator
+A or on DA, keeps each parasitic capacitor from such a node to a port of
+the comparator, and lumps the rest to VSS. Capacitors between two ports are
+wiring that the core shares and are left out. The inputs are 10 pF cap_cmim
+loads driven through 10 ohm, the references are held at 1 kOhm onto 2 pF
+as in the core, and Q drives 20 fF and an inverter. CMP stays high for 7 ns.
+
+- The offset is found with REFP = REFN = 36 mV by successive approximation
+  over ten evaluations 16 ns apart, from 0 in steps of 8 mV halving each
+  time (resolution 16 uV).
+- The threshold is found the same way with REFP = 48 mV and REFN = 24 mV.
+- The decision time runs from CMP at half supply to Q at half supply, with
+  the input 1 mV and 5 mV either side of that threshold, and is the worse of
+  the rising and the falling decision.
+
+The target writes doc/records/comparator.csv. Every crossing of
+bench/crossings.toml is run without mismatch.
+
+============  ======  =========  =====  =====
+Corner        Offset  Threshold  1 mV   5 mV
+============  ======  =========  =====  =====
+tt             -0.35      22.85   1.19   1.04
+ss_cold        -0.01      23.00   1.55   1.38
+ff_hot         -1.45      21.72   0.90   0.84
+ss_cold_high   -0.17      23.13   1.05   0.90
+ff_hot_low     -0.89      22.32   1.26   1.13
+ss_cold_bcs    -0.01      23.00   1.53   1.38
+ff_hot_wcs     -1.35      21.97   0.91   0.84
+ff_cold_high   -0.45      22.72   0.79   0.72
+ss_hot_low     -0.29      23.07   1.94   1.58
+sf_cold        -0.20      23.19   1.49   1.24
+sf_hot         -0.98      22.44   1.59   1.38
+fs_cold        -0.01      23.00   1.27   1.15
+fs_hot         -0.32      22.85   1.53   1.32
+============  ======  =========  =====  =====
+
+Offsets and thresholds are in mV at a 36 mV common mode, and the decision
+times in ns. The threshold lies 0.8 to 2.3 mV below V_th, most at ff_hot,
+where the drawn comparator has an offset of -1.45 mV of its own.
+
+========  =======  =====  ======  =======  =========  ============  ====  ====
+Corner    Samples  Mean   Sigma   Least    Greatest   Threshold     1 mV  5 mV
+========  =======  =====  ======  =======  =========  ============  ====  ====
+tt        30       -0.25  2.12    -3.82    4.82       19.5 to 28.2  1.25  1.06
+ss_cold   30       -0.21  1.86    -4.23    3.98       18.8 to 27.3  1.81  1.42
+ff_hot    30       -0.55  3.59    -6.79    9.26       16.5 to 32.6  0.93  0.85
+========  =======  =====  ======  =======  =========  ============  ====  ====
+
+The offsets and thresholds of the 30 fixed-seed samples are in mV, and the
+decision times (in ns, the worst sample) are taken about each sample's own
+threshold. Sigma is the sample standard deviation. It meets the 3 mV budget
+at tt and ss_cold and misses it at ff_hot. These figures replace, for the
+drawn comparator, the schematic spreads of doc/margins.rst.
+
+At 64 Mchip/s CMP must last at least twice the decision time at 1 mV, which
+is 3.9 ns at ss_hot_low, against about 7 ns. At 128 Mchip/s it must last at
+least that decision time plus 1 ns, 2.9 ns, against about 3.2 ns at the slow
+hot crossing.
+
+Budgets
+-------
+
+The decision must take at most 1.5 ns at 5 mV overdrive and the offset sigma
+must stay at most 3 mV over 30 samples, both at every corner, on the
+extracted core. Each attempt below was drawn, passed DRC and LVS and was
+measured with the commands of ``make comparator-records`` (delay at every
+corner and crossing, sigma over 30 samples at ff_hot, or at all three corners
+where given).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Design
+     - 5 mV, worst (ns)
+     - 1 mV, worst (ns)
+     - Offset sigma (mV)
+   * - Start: second stage 3 um, tails 5 um, latch skewed
+     - 1.727
+     - 2.099
+     - 3.63 ff_hot, 3.06 tt, 2.58 ss_cold
+   * - 1: second stage 6 um (inputs and tail), as built
+     - 1.578
+     - 1.942
+     - 3.59 ff_hot, 2.12 tt, 1.86 ss_cold
+   * - 2: as 1, tails 6 um
+     - 1.484
+     - 1.899
+     - 4.23 ff_hot
+
+The worst decision is at ss_hot_low in every row. Attempt 2 was run at
+ss_hot_low and ss_cold only (1.297 ns at 5 mV there) and over 30 samples at
+ff_hot, and was taken back for its offset. The commands were ``signoff sim
+bench/comparator.toml comparator --corner CORNERS --samples 0 -j 2`` and
+``... --corner ff_hot --samples 30 -j 2``.
+
+The faster decision costs offset because the second stage fires while the
+first stage's outputs are still rising past V_tn, so its input pair's offset
+is divided by only about 3 to 5. We shifted one device at a time by 10 mV in
+series with its gate, in scratch runs of the same decks on the schematic
+comparator at ff_hot (drive script not kept), and read the move of the trip
+point:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Second stage and tails (um)
+     - Second-stage input (mV)
+     - First-stage latch (mV)
+     - Input device (mV)
+   * - 3 and 5 (the start)
+     - 2.2
+     - 5.2
+     - 10.0
+   * - 3 and 12
+     - 5.7
+     - 4.2
+     - not run
+   * - 6 and 5 (attempt 1, as built)
+     - 3.1
+     - 3.8
+     - not run
+   * - 6 and 6 (attempt 2)
+     - 3.7
+     - not run
+     - not run
+
+A second-stage input of 0.13 um length has a threshold spread of 6.2 mV at
+3 um and 4.4 mV at 6 um, and a length spread that does not shrink with
+width, so the second stage is the largest term, and a wider tail raises it
+faster than it lowers the latch's.
+
+Both budgets stay open. The decision misses only at ss_hot_low (1.58 ns) and
+meets at every other corner and crossing. The offset misses only at ff_hot
+(3.59 mV).
 
 Open points
 -----------

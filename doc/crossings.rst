@@ -96,7 +96,10 @@ Comparator
 
 Command: ``signoff sim bench/crossings.toml comparator --corner CORNERS -j 2``.
 The bench is described in doc/comparator.rst. The threshold range covers the
-signal common modes of 0 to 120 mV with the reference at 36 mV.
+signal common modes of 0 to 120 mV with the reference at 36 mV. The table
+below was run on the schematic before the second stage was widened to 6 um
+and the SR latch was skewed for its power-up state, and it has not been
+rerun since.
 
 ============  ===============  ===========  ======  =====  ======
 Corner        Threshold range  Worst error  Offset  Delay  Supply
@@ -134,6 +137,13 @@ The decision is fastest at ff_cold_high (0.74 ns), which is also where CMP is
 shortest. CMP lasted 1.19 ns there with an earlier cut of the phase
 generator and lasts 0.86 ns with the final one (below), so it still fits,
 with 0.12 ns to spare.
+
+``make comparator-records`` now measures comparator A cut from the extracted
+core at every crossing (doc/comparator.rst, doc/records/comparator.csv). The
+decision at 5 mV overdrive takes at most 1.38 ns at every crossing except
+ss_hot_low, where it takes 1.58 ns (1.94 ns at 1 mV), so the 1.5 ns budget
+is still missed there. Both latches come up low at every crossing with the
+1 ns and the 10 us supply ramp (doc/records/comparator_powerup.csv).
 
 Phase generator
 ---------------

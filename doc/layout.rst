@@ -52,8 +52,15 @@ latch. The load array lies above the strip.
    * - Second stage and latch
      - Every NMOS above its PMOS partner in one column, the P side left of
        the same axis and the N side mirrored right of it. XM2T is drawn as
-       two 1.5 um halves, one on each side, and the output driver sits
-       beside the latch.
+       two 3 um halves, one on each side, and the output driver sits
+       beside the latch. The NOR gates of the SR latch are the one
+       deliberate departure from mirror symmetry: the P side draws the
+       hold_n gate (XMQ5, XMQ6 at 6 um, XMQ8 at 0.3 um) and the N side the
+       hold gate (XMQ1, XMQ2 at 0.5 um, XMQ4 at 3 um) in the same columns,
+       so that the latch powers up with Q low (doc/comparator.rst).
+   * - Reset switches
+     - XRPN and XRNN with 24 fingers of 3 um each (72 um), beside the front
+       end, with XRPP and XRNP above them
 
 Plate A runs up the axis of the front end as the middle diffusion column of
 the four stacked devices, so the PIP and PIN sides (and PIPB and PINB) are
@@ -102,9 +109,14 @@ Results
 -------
 
 Figures come from the extracted layout unless a column says schematic.
-``signoff run signoff/core.toml`` passed (SIGNOFF PASS) with no DRC error, an
-LVS match of all devices and ports, and the layout fault caught by LVS. It
-gave the area of 56,986 um2 (285.8 by 199.4 um). LVS needed no change to the
+``signoff run signoff/core.toml --only drc,lvs,pex`` passed with no DRC
+error and an LVS match of all devices and ports, and gave the area of
+58,646 um2 (286.9 by 204.4 um). With tests/faults/load_column_on_outn.patch
+applied to a copy of the project, ``make layout`` and ``signoff run
+signoff/core.toml --only lvs`` failed as they must (12 units of C_L+ against
+20 of C_L-). The whole ``signoff run signoff/core.toml`` was last run before
+the reset switches were widened and the comparator changed, so its row and
+fault check were not repeated on this layout. LVS needed no change to the
 schematic.
 
 Wiring capacitance was read with ``signoff extract signoff/core.toml core``
@@ -120,10 +132,10 @@ from circuit/correlator.sp when the core was drawn.
      - Extracted (fF)
    * - OUTP
      - 40
-     - 163.9
+     - 172.2
    * - OUTN
      - 40
-     - 146.0
+     - 154.2
    * - PA (plate A)
      - 5
      - 3.50
@@ -139,7 +151,8 @@ from circuit/correlator.sp when the core was drawn.
 
 About two thirds of the load wiring goes to VSS, most of it the fringe of
 each unit's top plate to its own bottom plate. The wiring adds about 1.5 % to
-each 10 pF load, and the two loads differ by 18 fF, or 0.2 %.
+each 10 pF load, and the two loads differ by 18 fF, or 0.2 %. The reset
+switches at 72 um added about 8 fF to each load.
 
 .. list-table:: Coupling of plate A to the steering lines
    :header-rows: 1

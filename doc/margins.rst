@@ -64,6 +64,18 @@ Sigma is the sample standard deviation of the 30 samples.
   and in 4 of 30 at ff_hot (up to 12.11 uA). The band holds at the nominal
   corners only, as doc/bias.rst states.
 
+Comparator offset on the extracted core
+---------------------------------------
+
+``make comparator-records`` measures comparator A cut from the extracted core
+over the same 30 seeds (doc/comparator.rst, doc/records/comparator.csv),
+with the second stage at 6 um and the SR latch skewed for its power-up
+state. Its offset sigma is 2.12 mV at tt, 1.86 mV at ss_cold and 3.59 mV at
+ff_hot (least -6.79 and greatest 9.26 mV at ff_hot). ff_hot misses the
+3 mV budget by more than the 13 % that 30 samples leave open, and the
+margins below, worked out with the schematic sigmas, shrink there by the
+ratio 3.02 to 3.59.
+
 Decision margins
 ----------------
 
