@@ -92,7 +92,9 @@ and 0.27 mV on a 1 um PMOS, so we take about 0.35 mV at 0.75 um.
   first stage's gain before the latch fires is about V_tn / V_ov, or 2.7,
   which refers it to about 1.15 mV at the input.
 * In scratch runs with mismatch on the second stage and SR latch alone, the
-  trip point did not move.
+  trip point did not move. The gate-shift runs under Budgets contradict this
+  at ff_hot, where the second stage's input pair is the largest term, so the
+  estimate below is low.
 
 The estimate is therefore sigma = 1.7 mV at the input, against a budget of
 3 mV. The mismatch runs below give 2.3 to 2.6 mV from five samples each.
@@ -131,29 +133,34 @@ rising and falling decisions.
 ========================  =======  =======  =======
 Figure                    tt       ss_cold  ff_hot
 ========================  =======  =======  =======
-Threshold at 0 mV (mV)    23.41    23.15    23.39
-Threshold at 36 mV (mV)   22.65    22.65    22.64
-Threshold at 60 mV (mV)   22.40    22.65    22.40
+Threshold at 0 mV (mV)    23.15    23.15    22.88
+Threshold at 36 mV (mV)   22.65    22.65    22.39
+Threshold at 60 mV (mV)   22.40    22.65    22.14
 Threshold at 90 mV (mV)   22.41    22.91    22.15
-Threshold at 120 mV (mV)  22.66    23.42    22.16
-Worst error (%)           6.7      5.6      7.7
-Offset (mV)               -0.13    0.13     -0.12
-Delay, rise (ns)          0.93     1.18     0.76
-Delay, fall (ns)          1.05     1.36     0.84
-Supply, average (uA)      52.7     39.3     69.3
-Idle current (nA)         2.8      1.8      38.8
+Threshold at 120 mV (mV)  22.66    23.42    22.15
+Worst error (%)           6.7      5.6      7.8
+Offset (mV)               -0.13    0.13     -0.37
+Delay, rise (ns)          0.93     1.20     0.76
+Delay, fall (ns)          0.92     1.20     0.75
+Supply, average (uA)      53.9     40.2     70.4
+Idle current (nA)         3.0      1.8      57.1
 REFP kickback, pp (mV)    42       29       59
-INP kickback, pp (mV)     7.3      5.2      10.0
-CPU time (s)              109      102      107
+INP kickback, pp (mV)     7.3      5.1      10.0
 ========================  =======  =======  =======
 
-The threshold stays within 7.7 % of V_th from 0 to 120 mV at every corner,
-inside the 10 % budget. It falls by about 0.75 mV from 0 to 36 mV at every
-corner, and above 60 mV it rises again at ss_cold (23.42 mV at 120 mV) and
-keeps falling at ff_hot. The CPU time is user plus system time of
-one run (bash ``time``). An earlier version of the bench held the reference at
-20 mV and swept the signal from 0 to 60 mV. It gave 22.2 to 23.2 mV and an
-offset of -0.13 to 0.14 mV over the three corners.
+These figures are for the comparator as built, with the second stage at
+6 um and the SR latch skewed, from ``signoff sim signoff/norcel.toml
+comparator --corner tt,ss_cold,ff_hot -j 2``. The threshold stays within
+7.8 % of V_th from 0 to 120 mV at every corner, inside the 10 % budget. It
+falls by about 0.5 mV from 0 to 36 mV at every corner, and above 60 mV it
+rises again at ss_cold (23.42 mV at 120 mV) and stays low at ff_hot. Against
+the first cut (second stage at 3 um, symmetric latch) the thresholds moved by
+at most 0.51 mV (ff_hot at 0 mV), the offset at ff_hot by 0.25 mV, and the
+worse of the two delays at 5 mV fell by up to 0.16 ns (1.36 to 1.20 ns at
+ss_cold). An earlier version of the
+bench held the reference at 20 mV and swept the signal from 0 to 60 mV. It
+gave 22.2 to 23.2 mV and an offset of -0.13 to 0.14 mV over the three
+corners.
 
 The supply figure is for one evaluation every chip. At one evaluation per
 127 chips it falls to about 0.4 uA at tt. The idle current is the average over
@@ -207,7 +214,8 @@ Each row compares the trip point with the comparator bench's threshold at
 36 mV from the table above (the common-mode slope there is about 0.01 mV per
 mV, so the 1 mV difference in common mode does not matter). The figures come
 from ``signoff sim signoff/norcel.toml threshold --corner CORNER`` on the
-schematic.
+schematic of the first cut, before the core was drawn, and compare with that
+cut's comparator bench.
 
 =========================  =======  =======  =======
 Figure                     tt       ss_cold  ff_hot
@@ -224,6 +232,31 @@ CPU time (s)               146      136      151
 
 The reference kickback is the larger peak-to-peak swing of VTHP and VTHN in
 one evaluation. The CPU time is ngspice's analysis time (``rusage all``).
+
+signoff/norcel.toml now simulates the extracted core, so the same command
+measures the core as drawn. With the second stage at 6 um and the latch
+skewed (``signoff sim signoff/norcel.toml threshold --corner
+tt,ss_cold,ff_hot -j 2``) it gave:
+
+=========================  =======  =======  =======
+Figure, extracted core     tt       ss_cold  ff_hot
+=========================  =======  =======  =======
+Trip point of DA (mV)      22.42    22.77    21.03
+Trip point of DB (mV)      22.39    22.31    23.17
+Common mode at trip (mV)   38.8     39.3     33.7
+Step at the trip (mV)      0.42     0.41     0.44
+Reference kickback (mV)    58       42       78
+Stray decisions            0        0        0
+=========================  =======  =======  =======
+
+DA trips 2.97 mV (12.4 %) below V_th at ff_hot, outside the 10 % budget,
+and DB 0.83 mV below it. Comparator A cut from the same extraction has an
+offset of -1.45 mV at ff_hot against -0.82 mV before its second stage was
+widened, so the widening added about 0.6 mV of drawn offset there. The
+threshold bench was not run on the extracted core before the change. The
+miss stays open (see Open points). The decision rows keep their margins,
+since the in-phase output stays near 60 mV and the worst off-peak one near
+2 mV.
 
 With one 1 pF unit on each reference (the first cut) the same bench gave
 trip points of 21.74 and 21.74 mV at tt, 21.69 and 21.36 mV at ss_cold, and
@@ -465,11 +498,22 @@ meets at every other corner and crossing. The offset misses only at ff_hot
 Open points
 -----------
 
-* The threshold sits about 1.35 mV below V_th at equal common mode at every
-  corner. We attribute this to the reference pair, whose 1 pF nodes rise by
-  20 to 30 mV in common mode during an evaluation and lower its
-  transconductance, but no run has isolated it. The model takes the measured
-  threshold, not V_th.
-* The threshold bench runs on the schematic. On the extracted core the
-  loads' common mode at the trip will follow the plate-A parasitic, and the
-  comparator bench covers up to 120 mV for that reason.
+* The decision takes 1.58 ns at 5 mV overdrive at ss_hot_low on the
+  extracted core, above the 1.5 ns budget (Budgets above). The first stage's
+  outputs carry 23.5 fF of channel wiring each, which a shorter route would
+  cut without the offset cost of a wider tail, but it was not attempted.
+* The offset sigma is 3.59 mV at ff_hot on the extracted core, above the
+  3 mV budget. The second stage's input pair is the largest term.
+* The threshold sits about 1.35 mV below V_th at equal common mode on the
+  schematic at every corner, and 0.8 to 2.3 mV below it on the extracted
+  comparator at 36 mV (21.72 mV at ff_hot, 9.5 % low). We attribute the
+  schematic part to the reference pair, whose nodes rise by 20 to 30 mV in
+  common mode during an evaluation and lower its transconductance, but no run
+  has isolated it. The model takes the measured threshold, not V_th.
+* At ff_hot DA trips 12.4 % below V_th on the extracted core (Threshold at
+  the core), outside the 10 % budget. The drawn offset of comparator A there
+  (-1.45 mV, 0.6 mV more than before the second stage was widened) is
+  systematic, so it comes from the layout, but no run has found its source.
+* The threshold over the common-mode range (bench/comparator.sp) runs on the
+  schematic comparator. On the extracted comparator only the 36 mV point
+  (records) and the core's trip points are measured.
