@@ -119,6 +119,14 @@ the reset switches were widened and the comparator changed, so its row and
 fault check were not repeated on this layout. LVS needed no change to the
 schematic.
 
+After the reset switches were widened, and again after the comparator was
+changed, ``signoff sim signoff/core.toml decision --corner ss_cold --at
+stimulus=1`` decided correctly, with DA high, DB low and OUTP - OUTN at
+62.28 mV both times (62.55 mV before), and 0.121 mW. The two runs took 326
+and 269 ngspice CPU seconds on a shared machine, above the 2.1 to 2.6 CPU
+minutes recorded for decision runs before. The extraction now holds 32 more
+reset fingers, but no run has separated the cause.
+
 Wiring capacitance was read with ``signoff extract signoff/core.toml core``
 and ``python3 layout/wiring.py``, which sums every extracted capacitor on a
 net, to ground and to other nets alike. The schematic estimates were removed
