@@ -125,7 +125,7 @@ COMPARATOR_OUT := build/signoff/comparator-records
 comparator-records: layout
 	$(COMPARATOR) comparator --corner tt,ss_cold,ff_hot,$(CROSSINGS) --samples 0 -j 2 --out $(COMPARATOR_OUT)/corners
 	$(COMPARATOR) comparator --corner $(MISMATCH_CORNERS) --samples 30 -j 2 --out $(COMPARATOR_OUT)/mismatch
-	$(COMPARATOR) powerup --corner tt,ss_cold,ff_hot,$(CROSSINGS) --at ramp=1n,10u --samples 0 -j 2 --out $(COMPARATOR_OUT)/powerup
-	$(COMPARATOR) powerup --corner $(MISMATCH_CORNERS) --at ramp=1n,10u --samples 30 -j 2 --out $(COMPARATOR_OUT)/powerup-mismatch
+	$(COMPARATOR) powerup --corner tt,ss_cold,ff_hot,$(CROSSINGS) --at ramp=1n,10u --at follow=0,1 --samples 0 -j 2 --out $(COMPARATOR_OUT)/powerup
+	$(COMPARATOR) powerup --corner $(MISMATCH_CORNERS) --at ramp=1n,10u --at follow=0,1 --samples 30 -j 2 --out $(COMPARATOR_OUT)/powerup-mismatch
 	$(PYTHON) bench/comparator_records.py --comparator $(COMPARATOR_OUT)/corners $(COMPARATOR_OUT)/mismatch --write doc/records/comparator.csv
 	$(PYTHON) bench/comparator_records.py --powerup $(COMPARATOR_OUT)/powerup $(COMPARATOR_OUT)/powerup-mismatch --write doc/records/comparator_powerup.csv

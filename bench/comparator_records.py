@@ -319,7 +319,8 @@ def measure():
 
 # SUMMARY
 
-RUN = re.compile(r"(?P<corner>.+?)(?:_ramp_(?P<ramp>[^_]+))?(?:_sample_(?P<sample>\d+))?")
+RUN = re.compile(r"(?P<corner>.+?)(?:_follow_(?P<follow>[^_]+))?(?:_ramp_(?P<ramp>[^_]+))?"
+                 r"(?:_sample_(?P<sample>\d+))?")
 POWERUP = ["da_peak_pct", "db_peak_pct"]
 
 
@@ -340,15 +341,29 @@ def read_run(path, names):
 
 
 def collect(folder, bench, log, names):
-    """{(corner, ramp): [figures of each run]} from a signoff sim folder."""
+    """{(corner, ramp, CMP): [figures of each run]} from a signoff sim folder."""
     runs = sorted(Path(folder).glob(f"spec/{bench}/*/{log}"))
     if not runs:
         raise RecordError(f"no {bench} runs under {folder}")
     found = {}
     for path in runs:
         match = RUN.fullmatch(path.parent.name)
-        found.setdefault((match.group("corner"), match.group("ramp") or ""), []).append(read_run(path, names))
+        key = (match.group("corner"), match.group("ramp") or "", cmp_mode(match.group("follow")))
+        found.setdefault(key, []).append(read_run(path, names))
     return found
+
+
+def cmp_mode(follow):
+    """CMP of a power-up run: held low, or following the supply during the ramp."""
+    if follow is None:
+        return ""
+    try:
+        value = float(follow)
+    except ValueError:
+        raise RecordError(f"follow={follow} is not a number") from None
+    if value not in (0, 1):
+        raise RecordError(f"follow={follow} is neither 0 nor 1")
+    return "supply" if value else "low"
 
 
 def sigma(values):
@@ -361,7 +376,7 @@ def sigma(values):
 def comparator_rows(found):
     """One row a corner: the offset's spread, the threshold's range and the worst decision times."""
     rows = []
-    for (corner, _), runs in found.items():
+    for (corner, _, _), runs in found.items():
         offsets = [run["offset_mv"] for run in runs]
         thresholds = [run["threshold_mv"] for run in runs]
         rows.append([
@@ -374,20 +389,20 @@ def comparator_rows(found):
 
 
 def powerup_rows(found):
-    """One row a corner and ramp: each latch's highest level and the runs in which it read high."""
+    """One row a corner, ramp and CMP: each latch's highest level and the runs in which it read high."""
     rows = []
-    for (corner, ramp), runs in found.items():
+    for (corner, ramp, cmp), runs in found.items():
         high_a = sum(run["da_peak_pct"] >= 50 for run in runs)
         high_b = sum(run["db_peak_pct"] >= 50 for run in runs)
         both = sum(run["da_peak_pct"] >= 50 and run["db_peak_pct"] >= 50 for run in runs)
-        rows.append([corner, ramp, len(runs), f"{max(run['da_peak_pct'] for run in runs):.2f}",
+        rows.append([corner, ramp, cmp, len(runs), f"{max(run['da_peak_pct'] for run in runs):.2f}",
                      f"{max(run['db_peak_pct'] for run in runs):.2f}", high_a, high_b, both])
     return rows
 
 
 COMPARATOR_COLUMNS = ["corner", "runs", "offset_mean_mv", "offset_sigma_mv", "offset_least_mv", "offset_greatest_mv",
                       "threshold_least_mv", "threshold_greatest_mv", "decision_1mv_ns", "decision_5mv_ns"]
-POWERUP_COLUMNS = ["corner", "ramp", "runs", "da_peak_pct", "db_peak_pct", "da_high", "db_high", "both_high"]
+POWERUP_COLUMNS = ["corner", "ramp", "cmp", "runs", "da_peak_pct", "db_peak_pct", "da_high", "db_high", "both_high"]
 
 
 def write(columns, rows, output):

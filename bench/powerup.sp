@@ -3,6 +3,7 @@ decision latches at power-up
 .include circuit/core.sp
 
 .param ramp=10u
+.param follow=0
 .param tstop={ramp+1u}
 .csparam tstop={tstop}
 .csparam tend={tstop-10n}
@@ -12,10 +13,18 @@ Vsupply vsupply 0 pwl(0 0 {ramp} {vdd})
 Rsupply vsupply vdd 10
 
 * BIAS AND CORE
-* No clock has run yet, so every switch and both comparators sit idle, with
-* CMPB and the other active-low lines following the supply.
+* No clock has run yet, so every switch sits idle, with CMPB and the other
+* active-low lines following the supply. With follow=0 CMP stays low. With
+* follow=1 it follows the supply until the ramp ends, as the phase generator's
+* CMP does while its own gates come up, so both second stages evaluate with
+* the first stages held in reset, and it then falls.
 XBIAS vdd 0 ib bias
-XDUT vdd 0 inp inn ib vthp vthn 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd da db core
+XDUT vdd 0 inp inn ib vthp vthn 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd cmp vdd da db core
+
+* CMP
+Vwindow window 0 pwl(0 {follow} {ramp} {follow} {ramp+100p} 0)
+Bcmp cmp_s 0 v={v(vdd)*v(window)}
+Rcmp cmp_s cmp 50
 XLDA da 0 cap_cmim w=3.6u l=3.6u
 XLDB db 0 cap_cmim w=3.6u l=3.6u
 
@@ -29,7 +38,7 @@ Rthp vthp_s vthp 1k
 Rthn vthn_s vthn 1k
 
 .tran {ramp/100} {tstop} 0 20n
-.save v(vdd) v(da) v(db)
+.save v(vdd) v(da) v(db) v(cmp)
 
 .control
 run

@@ -61,8 +61,15 @@ XMQ6 hold_n hold hold_n_top VDD sg13_lv_pmos w=6u l=0.13u ng=1        ; strong, 
 XMQ7 hold_n set VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1                ; set
 XMQ8 hold_n hold VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1             ; weak, power-up skew
 
-* OUTPUT DRIVER
-XMOP Q hold_n VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1                  ; 20 fF plus a gate
+* OUTPUT GATE
+* Q is NOR(hold_n, reset) rather than NOT hold_n. When set and reset are both
+* high (an evaluation during the supply ramp, with CMP following the supply),
+* hold and hold_n are both low, and reset alone then holds Q low. The reset
+* PMOS sits at VDD so that the stack's middle node is already high when
+* hold_n falls.
+XMOP Q hold_n output_top VDD sg13_lv_pmos w=6u l=0.13u ng=1           ; 20 fF plus a gate, two in series
+XMOR output_top reset VDD VDD sg13_lv_pmos w=6u l=0.13u ng=1          ; as XMOP
 XMON Q hold_n VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1                  ; output
+XMOS Q reset VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1                   ; output
 
 .ends comparator

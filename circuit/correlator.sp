@@ -75,9 +75,9 @@ XCLN16 OUTN VSS cap_cmim w=20.3u l=20.3u
 * RESET SWITCHES
 * Only the NMOS half conducts near VSS. About 14 ohm at ss, 1.08 V, 85 C, so
 * a PR of 1 ns (7 R_on C_L) leaves r below 1e-3 at 128 Mchip/s.
-XRPN OUTP PR VSS VSS sg13_lv_nmos w=72u l=0.13u ng=24
+XRPN OUTP PR VSS VSS sg13_lv_nmos w=72u l=0.13u ng=6     ; few fingers, each is one extracted device
 XRPP OUTP PRB VSS VDD sg13_lv_pmos w=4u l=0.13u ng=2
-XRNN OUTN PR VSS VSS sg13_lv_nmos w=72u l=0.13u ng=24
+XRNN OUTN PR VSS VSS sg13_lv_nmos w=72u l=0.13u ng=6     ; as XRPN
 XRNP OUTN PRB VSS VDD sg13_lv_pmos w=4u l=0.13u ng=2
 
 .ends correlator

@@ -17,8 +17,8 @@ is proportional to (INP - INN) - (REFP - REFN). An NMOS cross-coupled pair on
 the same nodes regenerates that difference. The second stage is an NMOS
 StrongARM whose inputs are ``first_p`` and ``first_n``. It turns the first
 stage's split (roughly 0.1 V against 0.7 V) into full-swing active-low set and
-reset pulses. Two inverters buffer these into a NOR SR latch, and an inverter
-drives Q.
+reset pulses. Two inverters buffer these into a NOR SR latch, and a NOR gate
+of hold_n and reset drives Q, so that Q can rise only while reset is low.
 
 While CMP is low and CMPB is high, both tails are off, the first-stage nodes
 are held at VSS and the second stage is precharged to VDD. No path conducts
@@ -71,7 +71,8 @@ Second stage                  6 / 0.13             Inputs and tail. Speed, and t
                                                    the first stage divides by only about 3 to 5.
 SR latch                      0.3 to 6 / 0.13      NOR gates fed through inverters (see the failures
                                                    below), skewed for the power-up state.
-Output driver                 4 / 0.13, 2 / 0.13   Drives 20 fF and an inverter.
+Output gate                   6 / 0.13, 2 / 0.13   NOR(hold_n, reset). Drives 20 fF and an inverter
+                                                   through two PMOS in series.
 ============================  ===================  ====================================================
 
 Offset estimate

@@ -52,15 +52,19 @@ latch. The load array lies above the strip.
    * - Second stage and latch
      - Every NMOS above its PMOS partner in one column, the P side left of
        the same axis and the N side mirrored right of it. XM2T is drawn as
-       two 3 um halves, one on each side, and the output driver sits
-       beside the latch. The NOR gates of the SR latch are the one
-       deliberate departure from mirror symmetry: the P side draws the
+       two 3 um halves, one on each side. The NOR gates of the SR latch are
+       a deliberate departure from mirror symmetry: the P side draws the
        hold_n gate (XMQ5, XMQ6 at 6 um, XMQ8 at 0.3 um) and the N side the
        hold gate (XMQ1, XMQ2 at 0.5 um, XMQ4 at 3 um) in the same columns,
-       so that the latch powers up with Q low (doc/comparator.rst).
+       so that the latch powers up with Q low (doc/comparator.rst). The
+       output gate, NOR(hold_n, reset), takes the two outer columns of the
+       N side alone, because reset lives there, and the same two columns of
+       the P side stay empty.
    * - Reset switches
-     - XRPN and XRNN with 24 fingers of 3 um each (72 um), beside the front
-       end, with XRPP and XRNP above them
+     - XRPN and XRNN with 6 fingers of 12 um each (72 um), beside the front
+       end, with XRPP and XRNP above them. Magic extracts every finger as a
+       device of its own, so the few long fingers keep the extracted core
+       at 178 devices. They set the depth of the NMOS row.
 
 Plate A runs up the axis of the front end as the middle diffusion column of
 the four stacked devices, so the PIP and PIN sides (and PIPB and PINB) are
@@ -83,9 +87,10 @@ same neighbours over the same length.
 The second stage and latch are not routed through the channel. A gate or
 drain shared by an NMOS and the PMOS under it is one Metal1 column across a
 gap of 2.6 um, neighbours in a row that share a node (second_p,
-second_tail, hold_top, hold_n_top) are joined by a Metal1 jumper across
-their diffusions, and the remaining nets run on Metal2 beside the pins or on
-three lines in the gap. set_n and reset_n swap levels at the axis. The inputs
+second_tail, hold_top, hold_n_top, output_top) are joined by a Metal1
+jumper across their diffusions, and the remaining nets run on Metal2 beside
+the pins or on three lines in the gap. set_n and reset_n swap levels at the
+axis, and Q joins its two NMOS drains on the lowest gap line outside them. The inputs
 first_p and first_n come down from the main channel on Metal2 through the
 VSS rail.
 
@@ -111,7 +116,7 @@ Results
 Figures come from the extracted layout unless a column says schematic.
 ``signoff run signoff/core.toml --only drc,lvs,pex`` passed with no DRC
 error and an LVS match of all devices and ports, and gave the area of
-58,646 um2 (286.9 by 204.4 um). With tests/faults/load_column_on_outn.patch
+60,701 um2 (285.8 by 212.4 um). With tests/faults/load_column_on_outn.patch
 applied to a copy of the project, ``make layout`` and ``signoff run
 signoff/core.toml --only lvs`` failed as they must (12 units of C_L+ against
 20 of C_L-). The whole ``signoff run signoff/core.toml`` was last run before
@@ -140,10 +145,10 @@ from circuit/correlator.sp when the core was drawn.
      - Extracted (fF)
    * - OUTP
      - 40
-     - 172.2
+     - 168.8
    * - OUTN
      - 40
-     - 154.2
+     - 150.8
    * - PA (plate A)
      - 5
      - 3.50
@@ -160,7 +165,7 @@ from circuit/correlator.sp when the core was drawn.
 About two thirds of the load wiring goes to VSS, most of it the fringe of
 each unit's top plate to its own bottom plate. The wiring adds about 1.5 % to
 each 10 pF load, and the two loads differ by 18 fF, or 0.2 %. The reset
-switches at 72 um added about 8 fF to each load.
+switches at 72 um add about 4.6 fF to each load in 6 fingers (8 fF in 24).
 
 .. list-table:: Coupling of plate A to the steering lines
    :header-rows: 1

@@ -622,25 +622,28 @@ class Logic:
         (("set", "set_n", "VSS", 1), ("set", "set_n", "VDD", 2), "gd"),
         (("hold_n", "hold", "VSS", (0.3, 3)), ("hold_n", "hold", "hold_n_top", (6, 0.5)), "gd"),
         (("hold_n", "set", "VSS", 1), ("hold_n_top", "set", "VDD", (6, 0.5)), "g"),
-        (("Q", "hold_n", "VSS", 2), ("Q", "hold_n", "VDD", 4), "gd"),
+        (("Q", "hold_n", "VSS", 2), ("Q", "hold_n", "output_top", 6), "gd"),
+        (("Q", "reset", "VSS", 2), ("output_top", "reset", "VDD", 6), "g"),
     ]
     names = [("XM3P", "XM4P", "XM3N", "XM4N"), ("XM2P", "XM5P", "XM2N", "XM5N"),
              ("XM2T", "XM6P", "XM2T", "XM6N"), ("XMSJ", "XMSI", "XMRJ", "XMRI"),
              ("XMQ8", "XMQ6", "XMQ4", "XMQ2"), ("XMQ7", "XMQ5", "XMQ3", "XMQ1"),
-             ("XMON", "XMOP", None, None)]
+             (None, None, "XMON", "XMOP"), (None, None, "XMOS", "XMOR")]
     partner = {"set_n": "reset_n", "reset_n": "set_n", "second_p": "second_n", "first_p": "first_n",
                "set": "reset", "hold": "hold_n", "hold_n": "hold", "hold_n_top": "hold_top"}
     gap = ["hold_n", "hold", "twist"]   # gap lines from the NMOS side down
     # A pair of widths is (P side, N side): the NOR gates of the latch are
-    # skewed so that it powers up with Q low.
+    # skewed so that it powers up with Q low. The output gate needs hold_n
+    # and reset, so it is drawn on the N side only, and its nets are named as
+    # they are there.
 
     def __init__(self, canvas, prefix, q):
         self.canvas, self.prefix, self.q = canvas, prefix, q
         self.half = AXIS / 2 + len(self.columns) * self.pitch
         self.feed = self.half + 0.6
 
-    def net(self, name, side):
-        if side > 0:
+    def net(self, name, side, own=False):
+        if side > 0 and not own:
             name = self.partner.get(name, name)
         if name in ("VDD", "VSS", "CMP"):
             return name
@@ -671,17 +674,19 @@ class Logic:
         for index, (spec_n, spec_p, shared) in enumerate(self.columns):
             names = self.names[index]
             for side in (-1, 1):
-                if side > 0 and names[2] is None:
+                if names[0 if side < 0 else 2] is None:
                     continue
+                own = names[0] is None
                 left = axis - AXIS / 2 - index * pitch - 0.81
                 gate = left + 0.15 if side < 0 else 2 * axis - left - 0.15
                 drain = left + 0.66 if side < 0 else 2 * axis - left - 0.66
                 for row, spec, name in ((0, spec_n, names[0 if side < 0 else 2]),
                                         (1, spec_p, names[1 if side < 0 else 3])):
-                    d, g, s = (self.net(n, side) for n in spec[:3])
+                    d, g, s = (self.net(n, side, own) for n in spec[:3])
                     w = spec[3][0 if side < 0 else 1] if isinstance(spec[3], tuple) else spec[3]
                     model = "nmos" if row == 0 else "pmos"
-                    mos = Mos(canvas, model, w, 0.13, 1, d, g, s)
+                    length = spec[4] if len(spec) > 4 else 0.13
+                    mos = Mos(canvas, model, w, length, 1, d, g, s)
                     if row == 0:
                         origin = self.front_n + w + 1.01
                         turn = db.DTrans.R180 if side > 0 else db.DTrans.M0
@@ -700,8 +705,8 @@ class Logic:
                         add(g, gate, kind + "G")
                     if "d" not in shared:
                         add(d, drain, kind + "D")
-                n_gate = self.net(spec_n[1], side)
-                n_drain = self.net(spec_n[0], side)
+                n_gate = self.net(spec_n[1], side, own)
+                n_drain = self.net(spec_n[0], side, own)
                 if "g" in shared:
                     canvas.vline("Metal1", gate, self.gate_p, self.gate_n)
                     add(n_gate, gate, "S")
@@ -717,6 +722,8 @@ class Logic:
                 inner, outer = self.columns[index][row], self.columns[index + 1][row]
                 if outer[0] == inner[2] and inner[2] not in ("VSS", "VDD"):
                     for side in (-1, 1):
+                        if self.names[index][0 if side < 0 else 2] is None:
+                            continue
                         left = axis - AXIS / 2 - index * pitch - 0.81
                         a, b = left + 0.15, left - pitch + 0.66
                         if side > 0:
@@ -726,7 +733,8 @@ class Logic:
         # LEVELS
         # Beside the rows: first_p and first_n at the NMOS gates, second_tail,
         # set and reset at the NMOS drains, set_n and reset_n at the PMOS
-        # drains, CMP at the PMOS gates.
+        # drains, CMP at the PMOS gates. Q joins its two NMOS on the lowest
+        # gap line, which is free outside the twist.
         def n(name):
             return self.prefix + name
 
@@ -740,6 +748,7 @@ class Logic:
         for net, y in placed.items():
             self.wire(net, y, points[net])
         self.twist(points[n("set_n")], points[n("reset_n")])
+        self.wire(self.q, self.lines[-1], points[self.q])
         self.cmp = [x for x, _ in points["CMP"]]
         self.wells()
 
@@ -827,12 +836,12 @@ def followers(canvas, strip):
 def steering(canvas, strip):
     # RESET SWITCHES BESIDE THE FRONT END
     section(strip, [pmos(canvas, "XRPP", "OUTP", "PRB", "VSS", 4, 0.13, 2)],
-            [nmos(canvas, "XRPN", "OUTP", "PR", "VSS", 72, 0.13, 24)])
+            [nmos(canvas, "XRPN", "OUTP", "PR", "VSS", 72, 0.13, 6)])
     strip.upper.put(Spacer(1.0))
     front = strip.upper.put(FrontEnd(canvas))
     strip.upper.put(Spacer(1.0))
     section(strip, [pmos(canvas, "XRNP", "OUTN", "PRB", "VSS", 4, 0.13, 2)],
-            [nmos(canvas, "XRNN", "OUTN", "PR", "VSS", 72, 0.13, 24)])
+            [nmos(canvas, "XRNN", "OUTN", "PR", "VSS", 72, 0.13, 6)])
     return front
 
 

@@ -112,8 +112,23 @@ def test_powerup_rows_count_high_latches(tmp_path):
     write_run(bench, "ss_cold_ramp_1n_sample_2", "da_peak_pct = 21\ndb_peak_pct = 100.1\n", "run.log")
     write_run(bench, "ss_cold_ramp_10u", "da_peak_pct = 18\ndb_peak_pct = 19\n", "run.log")
     rows = records.powerup_rows(records.collect(tmp_path, "powerup", "run.log", records.POWERUP))
-    assert ["ss_cold", "1n", 2, "99.90", "100.10", 1, 1, 0] in rows
-    assert ["ss_cold", "10u", 1, "18.00", "19.00", 0, 0, 0] in rows
+    assert ["ss_cold", "1n", "", 2, "99.90", "100.10", 1, 1, 0] in rows
+    assert ["ss_cold", "10u", "", 1, "18.00", "19.00", 0, 0, 0] in rows
+
+
+def test_powerup_rows_keep_the_cmp_cases_apart(tmp_path):
+    bench = tmp_path / "spec" / "powerup"
+    write_run(bench, "ss_cold_high_follow_1.0_ramp_1n", "da_peak_pct = 60\ndb_peak_pct = 55\n", "run.log")
+    write_run(bench, "ss_cold_high_follow_0.0_ramp_1n", "da_peak_pct = 10\ndb_peak_pct = 12\n", "run.log")
+    rows = records.powerup_rows(records.collect(tmp_path, "powerup", "run.log", records.POWERUP))
+    assert ["ss_cold_high", "1n", "supply", 1, "60.00", "55.00", 1, 1, 1] in rows
+    assert ["ss_cold_high", "1n", "low", 1, "10.00", "12.00", 0, 0, 0] in rows
+
+
+def test_powerup_rows_reject_an_unknown_cmp_case(tmp_path):
+    write_run(tmp_path / "spec" / "powerup", "tt_follow_0.5_ramp_1n", "da_peak_pct = 1\ndb_peak_pct = 1\n", "run.log")
+    with pytest.raises(records.RecordError):
+        records.collect(tmp_path, "powerup", "run.log", records.POWERUP)
 
 
 def test_missing_runs_and_figures_fail(tmp_path):
