@@ -54,11 +54,11 @@ XMRJ reset reset_n VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1             ; isolatio
 * with Q high, helped by the output driver's gate load on hold_n.
 XMQ1 hold_top reset VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1          ; weak, power-up skew
 XMQ2 hold hold_n hold_top VDD sg13_lv_pmos w=0.5u l=0.13u ng=1        ; weak, power-up skew
-XMQ3 hold reset VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1                ; reset
+XMQ3 hold reset VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1                ; as XMQ7
 XMQ4 hold hold_n VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1               ; strong, power-up skew
 XMQ5 hold_n_top set VDD VDD sg13_lv_pmos w=6u l=0.13u ng=1            ; strong, power-up skew
 XMQ6 hold_n hold hold_n_top VDD sg13_lv_pmos w=6u l=0.13u ng=1        ; strong, power-up skew
-XMQ7 hold_n set VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1                ; set
+XMQ7 hold_n set VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1                ; set, rise decision
 XMQ8 hold_n hold VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1             ; weak, power-up skew
 
 * OUTPUT GATE
@@ -68,8 +68,16 @@ XMQ8 hold_n hold VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1             ; weak, po
 * PMOS sits at VDD so that the stack's middle node is already high when
 * hold_n falls.
 XMOP Q hold_n output_top VDD sg13_lv_pmos w=6u l=0.13u ng=1           ; 20 fF plus a gate, two in series
-XMOR output_top reset VDD VDD sg13_lv_pmos w=6u l=0.13u ng=1          ; as XMOP
+XMOR output_top reset VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1          ; lighter load on reset
 XMON Q hold_n VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1                  ; output
-XMOS Q reset VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1                   ; output
+XMOS Q reset VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1                   ; output, fall decision
+
+* The spare gate mirrors the output gate on set and hold and drives nothing.
+* Without it, reset carried 8 um more gate than set and first_n passed one
+* more gate line than first_p, and the offset moved by about 0.7 mV.
+XMYP spare hold spare_top VDD sg13_lv_pmos w=6u l=0.13u ng=1          ; as XMOP
+XMYR spare_top set VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1             ; as XMOR
+XMYN spare hold VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1                ; as XMON
+XMYS spare set VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1                 ; as XMOS
 
 .ends comparator

@@ -594,7 +594,10 @@ def comparator(canvas, main, prefix, inp, inn, q):
     main.lower.mirror(axis, latch[:-1])
     for feed, side in ((latch[-1][0], -1), (latch[-1][1], 1)):
         main.lower.place(feed, axis + side * logic.feed - 0.2)
+    # The VSS tap's riser is kept 2 um off the first_n feed. Right beside it,
+    # it gave first_n 0.4 fF more than first_p and about 1 mV of offset.
     main.upper.put(RailTap("VDD"))
+    main.lower.put(Spacer(2.0))
     main.lower.put(RailTap("VSS"))
 
     # The first stage's pair is twisted at the axis so that both nets see
@@ -621,29 +624,31 @@ class Logic:
         (("second_tail", "CMP", "VSS", 3), ("set_n", "CMP", "VDD", 0.3), "g"),
         (("set", "set_n", "VSS", 1), ("set", "set_n", "VDD", 2), "gd"),
         (("hold_n", "hold", "VSS", (0.3, 3)), ("hold_n", "hold", "hold_n_top", (6, 0.5)), "gd"),
-        (("hold_n", "set", "VSS", 1), ("hold_n_top", "set", "VDD", (6, 0.5)), "g"),
-        (("Q", "hold_n", "VSS", 2), ("Q", "hold_n", "output_top", 6), "gd"),
-        (("Q", "reset", "VSS", 2), ("output_top", "reset", "VDD", 6), "g"),
+        (("hold_n", "set", "VSS", 3), ("hold_n_top", "set", "VDD", (6, 0.5)), "g"),
+        (("spare", "hold", "VSS", 2), ("spare", "hold", "spare_top", 6), "gd"),
+        (("spare", "set", "VSS", 2), ("spare_top", "set", "VDD", 4), "g"),
     ]
     names = [("XM3P", "XM4P", "XM3N", "XM4N"), ("XM2P", "XM5P", "XM2N", "XM5N"),
              ("XM2T", "XM6P", "XM2T", "XM6N"), ("XMSJ", "XMSI", "XMRJ", "XMRI"),
              ("XMQ8", "XMQ6", "XMQ4", "XMQ2"), ("XMQ7", "XMQ5", "XMQ3", "XMQ1"),
-             (None, None, "XMON", "XMOP"), (None, None, "XMOS", "XMOR")]
+             ("XMYN", "XMYP", "XMON", "XMOP"), ("XMYS", "XMYR", "XMOS", "XMOR")]
     partner = {"set_n": "reset_n", "reset_n": "set_n", "second_p": "second_n", "first_p": "first_n",
-               "set": "reset", "hold": "hold_n", "hold_n": "hold", "hold_n_top": "hold_top"}
+               "set": "reset", "hold": "hold_n", "hold_n": "hold", "hold_n_top": "hold_top",
+               "spare": "Q", "spare_top": "output_top"}
     gap = ["hold_n", "hold", "twist"]   # gap lines from the NMOS side down
     # A pair of widths is (P side, N side): the NOR gates of the latch are
-    # skewed so that it powers up with Q low. The output gate needs hold_n
-    # and reset, so it is drawn on the N side only, and its nets are named as
-    # they are there.
+    # skewed so that it powers up with Q low. The output gate NOR(hold_n,
+    # reset) is on the N side, and its mirror on the P side, NOR(hold, set)
+    # on the spare net, gives first_p, set and hold the same neighbours and
+    # loads as first_n, reset and hold_n.
 
     def __init__(self, canvas, prefix, q):
         self.canvas, self.prefix, self.q = canvas, prefix, q
         self.half = AXIS / 2 + len(self.columns) * self.pitch
         self.feed = self.half + 0.6
 
-    def net(self, name, side, own=False):
-        if side > 0 and not own:
+    def net(self, name, side):
+        if side > 0:
             name = self.partner.get(name, name)
         if name in ("VDD", "VSS", "CMP"):
             return name
@@ -674,15 +679,12 @@ class Logic:
         for index, (spec_n, spec_p, shared) in enumerate(self.columns):
             names = self.names[index]
             for side in (-1, 1):
-                if names[0 if side < 0 else 2] is None:
-                    continue
-                own = names[0] is None
                 left = axis - AXIS / 2 - index * pitch - 0.81
                 gate = left + 0.15 if side < 0 else 2 * axis - left - 0.15
                 drain = left + 0.66 if side < 0 else 2 * axis - left - 0.66
                 for row, spec, name in ((0, spec_n, names[0 if side < 0 else 2]),
                                         (1, spec_p, names[1 if side < 0 else 3])):
-                    d, g, s = (self.net(n, side, own) for n in spec[:3])
+                    d, g, s = (self.net(n, side) for n in spec[:3])
                     w = spec[3][0 if side < 0 else 1] if isinstance(spec[3], tuple) else spec[3]
                     model = "nmos" if row == 0 else "pmos"
                     length = spec[4] if len(spec) > 4 else 0.13
@@ -705,8 +707,8 @@ class Logic:
                         add(g, gate, kind + "G")
                     if "d" not in shared:
                         add(d, drain, kind + "D")
-                n_gate = self.net(spec_n[1], side, own)
-                n_drain = self.net(spec_n[0], side, own)
+                n_gate = self.net(spec_n[1], side)
+                n_drain = self.net(spec_n[0], side)
                 if "g" in shared:
                     canvas.vline("Metal1", gate, self.gate_p, self.gate_n)
                     add(n_gate, gate, "S")
@@ -722,8 +724,6 @@ class Logic:
                 inner, outer = self.columns[index][row], self.columns[index + 1][row]
                 if outer[0] == inner[2] and inner[2] not in ("VSS", "VDD"):
                     for side in (-1, 1):
-                        if self.names[index][0 if side < 0 else 2] is None:
-                            continue
                         left = axis - AXIS / 2 - index * pitch - 0.81
                         a, b = left + 0.15, left - pitch + 0.66
                         if side > 0:
@@ -733,8 +733,8 @@ class Logic:
         # LEVELS
         # Beside the rows: first_p and first_n at the NMOS gates, second_tail,
         # set and reset at the NMOS drains, set_n and reset_n at the PMOS
-        # drains, CMP at the PMOS gates. Q joins its two NMOS on the lowest
-        # gap line, which is free outside the twist.
+        # drains, CMP at the PMOS gates. Q and spare join their two NMOS on
+        # the lowest gap line, which is free outside the twist.
         def n(name):
             return self.prefix + name
 
@@ -749,6 +749,7 @@ class Logic:
             self.wire(net, y, points[net])
         self.twist(points[n("set_n")], points[n("reset_n")])
         self.wire(self.q, self.lines[-1], points[self.q])
+        self.wire(n("spare"), self.lines[-1], points[n("spare")])
         self.cmp = [x for x, _ in points["CMP"]]
         self.wells()
 
