@@ -54,11 +54,11 @@ XMRJ reset reset_n VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1             ; isolatio
 * with Q high, helped by the output driver's gate load on hold_n.
 XMQ1 hold_top reset VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1          ; weak, power-up skew
 XMQ2 hold hold_n hold_top VDD sg13_lv_pmos w=0.5u l=0.13u ng=1        ; weak, power-up skew
-XMQ3 hold reset VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1                ; as XMQ7
+XMQ3 hold reset VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1                ; reset
 XMQ4 hold hold_n VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1               ; strong, power-up skew
 XMQ5 hold_n_top set VDD VDD sg13_lv_pmos w=6u l=0.13u ng=1            ; strong, power-up skew
 XMQ6 hold_n hold hold_n_top VDD sg13_lv_pmos w=6u l=0.13u ng=1        ; strong, power-up skew
-XMQ7 hold_n set VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1                ; set, rise decision
+XMQ7 hold_n set VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1                ; set
 XMQ8 hold_n hold VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1             ; weak, power-up skew
 
 * OUTPUT GATE

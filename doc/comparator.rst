@@ -18,7 +18,9 @@ the same nodes regenerates that difference. The second stage is an NMOS
 StrongARM whose inputs are ``first_p`` and ``first_n``. It turns the first
 stage's split (roughly 0.1 V against 0.7 V) into full-swing active-low set and
 reset pulses. Two inverters buffer these into a NOR SR latch, and a NOR gate
-of hold_n and reset drives Q, so that Q can rise only while reset is low.
+of hold_n and reset drives Q, so that Q can rise only while reset is low. A
+spare NOR gate of hold and set, which drives nothing, mirrors it so that
+set and reset carry the same load.
 
 While CMP is low and CMPB is high, both tails are off, the first-stage nodes
 are held at VSS and the second stage is precharged to VDD. No path conducts
@@ -71,8 +73,9 @@ Second stage                  6 / 0.13             Inputs and tail. Speed, and t
                                                    the first stage divides by only about 3 to 5.
 SR latch                      0.3 to 6 / 0.13      NOR gates fed through inverters (see the failures
                                                    below), skewed for the power-up state.
-Output gate                   6 / 0.13, 2 / 0.13   NOR(hold_n, reset). Drives 20 fF and an inverter
-                                                   through two PMOS in series.
+Output gate                   6 and 4 / 0.13,      NOR(hold_n, reset). Drives 20 fF and an inverter
+                              2 / 0.13             through two PMOS in series (6 um on hold_n, 4 um
+                                                   on reset). The spare gate has the same sizes.
 ============================  ===================  ====================================================
 
 Offset estimate
@@ -251,7 +254,10 @@ Stray decisions            0        0        0
 =========================  =======  =======  =======
 
 DA trips 2.97 mV (12.4 %) below V_th at ff_hot, outside the 10 % budget,
-and DB 0.83 mV below it. Comparator A cut from the same extraction has an
+and DB 0.83 mV below it. The same command on commit d5d14f2, before the
+second stage was widened, the latch skewed and the reset switches widened
+(in a scratch worktree), gave 22.07 mV for DA and 22.52 mV for DB at ff_hot,
+so those changes moved DA by about 1 mV. Comparator A cut from the same extraction has an
 offset of -1.45 mV at ff_hot against -0.82 mV before its second stage was
 widened, so the widening added about 0.6 mV of drawn offset there. The
 threshold bench was not run on the extracted core before the change. The
@@ -318,6 +324,26 @@ A smaller skew (PMOS 4 and 1 um, NMOS 0.5 and 2 um) held at every corner
 without mismatch, but came up high in 2 of 30 samples at ss_cold with the
 1 ns ramp and 1 of 30 with the 10 us ramp, in scratch runs of the comparator
 alone.
+
+In the whole circuit, CMP does not stay low during the ramp. The phase
+generator's CMP follows the supply to about 0.45 V until about 1 ns, while
+CMPB holds the first stages in reset. Both second stages then evaluate with
+equal inputs, set_n and reset_n both fall, set and reset are both high, and
+hold and hold_n are both low. With Q = NOT hold_n, ``signoff sim
+signoff/norcel.toml decision --corner tt,ss_cold --at stimulus=1 --at
+mchips=64 --samples 0`` gave both_high = 1 at tt and ss_cold, with DA and DB
+at about 0.7 V until about 1.7 ns at ss_cold. Q is therefore NOR(hold_n, reset): in
+that state reset holds Q low, and from an all-zero start Q can only follow
+hold_n and reset down. In normal operation it changes nothing, since reset
+is low whenever hold_n is low and Q must be high.
+
+bench/powerup.sp has a case for it (``follow=1``), in which CMP follows the
+supply through 50 ohm until the ramp ends and then falls in 100 ps. On the
+extracted core with Q = NOT hold_n it read DA and DB at 66 and 65 % of the
+supply at ss_cold and 77 and 69 % at tt with the 1 ns ramp (``signoff sim
+bench/comparator.toml powerup --corner ss_cold,tt --at ramp=1n --at
+follow=1``, run on the previous commit with this bench). With the output
+gate the same case reads at most 30 % (the table below).
 
 bench/powerup.sp ramps the supply of the core and a bias instance in 1 ns or
 10 us through 10 ohm, with every phase line idle, the inputs at 0.2 V and

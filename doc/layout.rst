@@ -58,13 +58,13 @@ latch. The load array lies above the strip.
        hold gate (XMQ1, XMQ2 at 0.5 um, XMQ4 at 3 um) in the same columns,
        so that the latch powers up with Q low (doc/comparator.rst). The
        output gate, NOR(hold_n, reset), takes the two outer columns of the
-       N side alone, because reset lives there, and the same two columns of
-       the P side stay empty.
+       N side and its spare mirror, NOR(hold, set), the same columns of the
+       P side.
    * - Reset switches
      - XRPN and XRNN with 6 fingers of 12 um each (72 um), beside the front
        end, with XRPP and XRNP above them. Magic extracts every finger as a
-       device of its own, so the few long fingers keep the extracted core
-       at 178 devices. They set the depth of the NMOS row.
+       device of its own, so the extracted core holds 12 of them rather
+       than 48. They set the depth of the NMOS row.
 
 Plate A runs up the axis of the front end as the middle diffusion column of
 the four stacked devices, so the PIP and PIN sides (and PIPB and PINB) are
@@ -87,10 +87,14 @@ same neighbours over the same length.
 The second stage and latch are not routed through the channel. A gate or
 drain shared by an NMOS and the PMOS under it is one Metal1 column across a
 gap of 2.6 um, neighbours in a row that share a node (second_p,
-second_tail, hold_top, hold_n_top, output_top) are joined by a Metal1
-jumper across their diffusions, and the remaining nets run on Metal2 beside
-the pins or on three lines in the gap. set_n and reset_n swap levels at the
-axis, and Q joins its two NMOS drains on the lowest gap line outside them. The inputs
+second_tail, hold_top, hold_n_top, output_top, spare_top) are joined by a
+Metal1 jumper across their diffusions, and the remaining nets run on Metal2
+beside the pins or on three lines in the gap. set_n and reset_n swap levels
+at the axis, and Q and spare join their NMOS drains on the lowest gap line
+outside them. first_p and first_n run beside the NMOS gates of their own
+side, so every gate line on one side needs its mirror on the other (the
+spare gate is there for that), and the VSS tap after each comparator stands
+2 um off the first_n feed, which otherwise ran beside its riser. The inputs
 first_p and first_n come down from the main channel on Metal2 through the
 VSS rail.
 
@@ -119,10 +123,15 @@ error and an LVS match of all devices and ports, and gave the area of
 60,701 um2 (285.8 by 212.4 um). With tests/faults/load_column_on_outn.patch
 applied to a copy of the project, ``make layout`` and ``signoff run
 signoff/core.toml --only lvs`` failed as they must (12 units of C_L+ against
-20 of C_L-). The whole ``signoff run signoff/core.toml`` was last run before
-the reset switches were widened and the comparator changed, so its row and
-fault check were not repeated on this layout. LVS needed no change to the
-schematic.
+20 of C_L-), last checked on this layout. The whole ``signoff run
+signoff/core.toml`` was last run before the reset switches were widened and
+the comparator changed, so its row was not repeated on this layout. LVS
+needed no change to the schematic.
+
+The extracted core (build/signoff/core/netlists/core.spice of the same run)
+holds 186 MOS devices. It held 178 before the reset switches were widened,
+210 with them in 24 fingers, and 178 again in 6 fingers, before the output
+gate (two devices a comparator) and its spare mirror (two more) were added.
 
 After the reset switches were widened, and again after the comparator was
 changed, ``signoff sim signoff/core.toml decision --corner ss_cold --at

@@ -624,7 +624,7 @@ class Logic:
         (("second_tail", "CMP", "VSS", 3), ("set_n", "CMP", "VDD", 0.3), "g"),
         (("set", "set_n", "VSS", 1), ("set", "set_n", "VDD", 2), "gd"),
         (("hold_n", "hold", "VSS", (0.3, 3)), ("hold_n", "hold", "hold_n_top", (6, 0.5)), "gd"),
-        (("hold_n", "set", "VSS", 3), ("hold_n_top", "set", "VDD", (6, 0.5)), "g"),
+        (("hold_n", "set", "VSS", 1), ("hold_n_top", "set", "VDD", (6, 0.5)), "g"),
         (("spare", "hold", "VSS", 2), ("spare", "hold", "spare_top", 6), "gd"),
         (("spare", "set", "VSS", 2), ("spare_top", "set", "VDD", 4), "g"),
     ]
