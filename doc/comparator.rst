@@ -343,43 +343,52 @@ extracted core with Q = NOT hold_n it read DA and DB at 66 and 65 % of the
 supply at ss_cold and 77 and 69 % at tt with the 1 ns ramp (``signoff sim
 bench/comparator.toml powerup --corner ss_cold,tt --at ramp=1n --at
 follow=1``, run on the previous commit with this bench). With the output
-gate the same case reads at most 30 % (the table below).
+gate the same case reads at most 43.6 % (the table below).
 
 bench/powerup.sp ramps the supply of the core and a bias instance in 1 ns or
-10 us through 10 ohm, with every phase line idle, the inputs at 0.2 V and
-the references at 43 and 19 mV through 1 kOhm. It reports each latch's
+10 us through 10 ohm, with every phase line but CMP idle, CMP low or
+following the supply (follow=0 or 1), the inputs at 0.2 V and the references
+at 43 and 19 mV through 1 kOhm. It reports each latch's
 highest level as a share of the supply, from the moment the supply reaches
 0.3 V to 1 us after the ramp. ``make comparator-records`` runs it on the
 extracted core at every corner and crossing and over 30 samples at each of
 tt, ss_cold and ff_hot, and writes doc/records/comparator_powerup.csv.
 
-=============  =======  ==============  ==============  ==========
-Corner         Samples  Highest, 1 ns   Highest, 10 us  Read high
-=============  =======  ==============  ==============  ==========
-tt             none     29.7 %          33.2 %          0
-ss_cold        none     25.8 %          19.3 %          0
-ff_hot         none     35.5 %          0.1 %           0
-ss_cold_high   none     25.4 %          19.3 %          0
-ff_hot_low     none     35.0 %          0.1 %           0
-ss_cold_bcs    none     28.6 %          21.6 %          0
-ff_hot_wcs     none     31.8 %          0.1 %           0
-ff_cold_high   none     31.9 %          30.1 %          0
-ss_hot_low     none     27.1 %          33.9 %          0
-sf_cold        none     30.3 %          31.3 %          0
-sf_hot         none     33.5 %          0.4 %           0
-fs_cold        none     26.7 %          18.8 %          0
-fs_hot         none     28.9 %          0.0 %           0
-tt             30       32.7 %          45.9 %          0
-ss_cold        30       29.1 %          22.0 %          0
-ff_hot         30       40.2 %          0.1 %           0
-=============  =======  ==============  ==============  ==========
+=============  ==========  ==========  ==========  ==========
+Corner         Low, 1 ns   Low, 10 us  Follows,    Follows,
+                                       1 ns        10 us
+=============  ==========  ==========  ==========  ==========
+tt             22.1 %      22.8 %      27.7 %      18.5 %
+ss_cold        24.2 %      23.0 %      30.1 %      40.9 %
+ff_hot         24.1 %      0.1 %       22.7 %      0.1 %
+ss_cold_high   21.9 %      23.0 %      31.6 %      41.3 %
+ff_hot_low     23.9 %      0.1 %       23.2 %      0.0 %
+ss_cold_bcs    26.1 %      25.0 %      32.5 %      43.6 %
+ff_hot_wcs     21.9 %      0.1 %       21.0 %      0.1 %
+ff_cold_high   24.3 %      26.7 %      31.0 %      28.2 %
+ss_hot_low     21.3 %      20.8 %      26.8 %      17.7 %
+sf_cold        26.3 %      31.2 %      33.6 %      33.3 %
+sf_hot         23.1 %      0.5 %       23.9 %      0.5 %
+fs_cold        22.6 %      18.6 %      32.3 %      31.7 %
+fs_hot         20.7 %      0.0 %       20.8 %      0.9 %
+=============  ==========  ==========  ==========  ==========
 
-The table gives the higher of DA and DB, and the last column counts latches
-that reached 50 % of the supply in the 2 or 60 runs of the row. Neither latch
-read high in any of the 206 runs. The highest levels fall at the start of
-the judged window. In the sample with the highest one (tt, seed 15, 10 us
-ramp, DB at 45.9 %) the supply stood at 0.30 V, and DB was 0 from 0.35 V
-on. Every latch ends the run below 0.001 % of the supply.
+The table gives the higher of DA and DB as a share of the supply, with CMP
+low or following the supply, from the extracted core as built, by the
+first powerup line of ``make comparator-records`` (``signoff sim
+bench/comparator.toml powerup --corner tt,ss_cold,ff_hot,CROSSINGS --at
+ramp=1n,10u --at follow=0,1 --samples 0``, run with -j 1). No latch reached
+50 % in any of the 52 runs, and the highest level was 43.6 % (DA, ss_cold_bcs,
+10 us, CMP following). The 30-sample runs of the target were not repeated
+after the output gate was added. With Q = NOT hold_n and CMP low they had
+read no latch high in 180 runs (highest 45.9 %, tt, 10 us). Neither was
+doc/records/comparator_powerup.csv rewritten, so it still holds the runs of
+attempt 1 with CMP low.
+
+In the whole circuit, ``signoff sim signoff/norcel.toml decision --corner
+tt,ss_cold --at stimulus=1 --at mchips=64 --samples 0 -j 2`` and the same
+at ff_hot gave both_high = 0 and the right decision (DA high, DB low) at
+all three corners with the output gate.
 
 Extracted records
 -----------------
@@ -403,7 +412,10 @@ as in the core, and Q drives 20 fF and an inverter. CMP stays high for 7 ns.
   the rising and the falling decision.
 
 The target writes doc/records/comparator.csv. Every crossing of
-bench/crossings.toml is run without mismatch.
+bench/crossings.toml is run without mismatch. The tables below and the CSV
+files were made with attempt 1 (Budgets), before the output gate and the
+spare gate. The comparator records were not rerun in full afterwards, and
+attempt 3's figures are under Budgets.
 
 ============  ======  =========  =====  =====
 Corner        Offset  Threshold  1 mV   5 mV
@@ -518,29 +530,99 @@ A second-stage input of 0.13 um length has a threshold spread of 6.2 mV at
 width, so the second stage is the largest term, and a wider tail raises it
 faster than it lowers the latch's.
 
-Both budgets stay open. The decision misses only at ss_hot_low (1.58 ns) and
-meets at every other corner and crossing. The offset misses only at ff_hot
-(3.59 mV).
+Attempt 3 came with the output gate NOR(hold_n, reset), which first moved
+the offset of comparator A by about -1.4 mV at every corner (tt -1.79 mV,
+ff_hot -2.82 mV, threshold 20.38 mV at ff_hot). The extraction showed why:
+first_n, which runs beside the N side's NMOS gates, coupled 0.82 fF to reset
+against 0.49 fF from first_p to set, and first_n carried 0.70 fF more than
+first_p in all (``signoff extract signoff/core.toml core`` and the sums of
+layout/wiring.py). Two layout changes aimed at the drawn offset followed:
+
+- A spare NOR gate of hold and set, mirrored on the P side, gives first_p
+  the same gate lines as first_n and set the same load as reset. This
+  brought the offset to -1.07 mV at tt and -2.17 mV at ff_hot.
+- The VSS tap after each comparator stood right beside the first_n feed,
+  whose riser grew with the 12 um reset fingers. A 2 um space brought
+  first_n within 0.04 fF of first_p, and the offset to -0.07 mV at tt and
+  -1.04 mV at ff_hot.
+
+Set and reset pull-downs of 3 um (XMQ3, XMQ7) gave 1.579 ns at 5 mV at
+ss_hot_low, but let DA reach 57 to 100 % of the supply in the power-up
+bench with CMP following it (ss_cold_high, ss_cold_bcs, sf_cold, fs_cold,
+fs_hot), ended one run at fs_hot with DA high, and failed two runs with a
+timestep too small (ss_cold with follow=1, sf_cold with follow=0, both at
+10 us). They went back to 1 um. All figures of attempt 3 below are from
+``signoff sim bench/comparator.toml comparator --corner
+tt,ss_cold,ff_hot,ss_hot_low --samples 0 -j 2`` on the extracted core as
+built, which is all that was run of it. The 30-sample run was not made.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Offset (mV)
+     - Threshold (mV)
+     - 1 mV (ns)
+     - 5 mV (ns)
+   * - tt
+     - -0.07
+     - 23.13
+     - 1.24
+     - 1.11
+   * - ss_cold
+     - 0.01
+     - 23.53
+     - 1.61
+     - 1.47
+   * - ff_hot
+     - -1.04
+     - 22.16
+     - 0.95
+     - 0.88
+   * - ss_hot_low
+     - -0.01
+     - 23.35
+     - 1.94
+     - 1.68
+
+Against attempt 1 the drawn offset at ff_hot fell from -1.45 to -1.04 mV
+and the threshold rose from 21.72 to 22.16 mV, but the decision at 5 mV at
+ss_hot_low rose from 1.58 to 1.68 ns, the cost of the output gate's two
+PMOS in series and of the spare gate's load on set. ``signoff sim
+signoff/norcel.toml threshold --corner ff_hot`` with the 3 um pull-downs
+(the same offset in the records) gave trip points of 21.47 mV for DA and
+23.55 mV for DB, 10.5 % and 1.9 % below V_th. DA is 0.44 mV higher than
+with attempt 1 and still outside the 10 % budget. DB now trips 2.1 mV above
+DA, so comparator B's own drawn offset differs from A's by about 2 mV.
+
+All three budgets stay open. The decision misses only at ss_hot_low
+(1.68 ns) among the four corners run. The offset sigma was last measured at
+3.59 mV at ff_hot (attempt 1). DA's threshold at ff_hot is 10.5 % below V_th.
 
 Open points
 -----------
 
-* The decision takes 1.58 ns at 5 mV overdrive at ss_hot_low on the
-  extracted core, above the 1.5 ns budget (Budgets above). The first stage's
-  outputs carry 23.5 fF of channel wiring each, which a shorter route would
-  cut without the offset cost of a wider tail, but it was not attempted.
-* The offset sigma is 3.59 mV at ff_hot on the extracted core, above the
-  3 mV budget. The second stage's input pair is the largest term.
+* The decision takes 1.68 ns at 5 mV overdrive at ss_hot_low on the
+  extracted core, above the 1.5 ns budget and 0.1 ns more than before the
+  output gate (Budgets above). Stronger set and reset pull-downs won the
+  0.1 ns back but broke the power-up state. The first stage's outputs carry
+  about 24 fF of wiring each, which a shorter route would cut, but it was
+  not attempted.
+* The offset sigma was 3.59 mV at ff_hot on the extracted core (attempt 1),
+  above the 3 mV budget, and was not measured again after attempt 3. The
+  second stage's input pair is the largest term.
 * The threshold sits about 1.35 mV below V_th at equal common mode on the
-  schematic at every corner, and 0.8 to 2.3 mV below it on the extracted
-  comparator at 36 mV (21.72 mV at ff_hot, 9.5 % low). We attribute the
-  schematic part to the reference pair, whose nodes rise by 20 to 30 mV in
-  common mode during an evaluation and lower its transconductance, but no run
-  has isolated it. The model takes the measured threshold, not V_th.
-* At ff_hot DA trips 12.4 % below V_th on the extracted core (Threshold at
-  the core), outside the 10 % budget. The drawn offset of comparator A there
-  (-1.45 mV, 0.6 mV more than before the second stage was widened) is
-  systematic, so it comes from the layout, but no run has found its source.
+  schematic at every corner. On the extracted comparator at 36 mV it is
+  0.47 to 1.84 mV below V_th at the four corners run (22.16 mV at ff_hot).
+  We attribute the schematic part to the reference pair, whose nodes rise by
+  20 to 30 mV in common mode during an evaluation and lower its
+  transconductance, but no run has isolated it. The model takes the
+  measured threshold, not V_th.
+* At ff_hot DA trips 10.5 % below V_th on the extracted core (21.47 mV),
+  outside the 10 % budget, and DB 1.9 % below it. The remaining drawn
+  offset of comparator A (-1.04 mV at ff_hot) and the 2.1 mV between DA and
+  DB are systematic and come from the layout. The coupling sums of
+  layout/wiring.py found two sources (Budgets), but not these.
 * The threshold over the common-mode range (bench/comparator.sp) runs on the
   schematic comparator. On the extracted comparator only the 36 mV point
   (records) and the core's trip points are measured.

@@ -97,9 +97,11 @@ Comparator
 Command: ``signoff sim bench/crossings.toml comparator --corner CORNERS -j 2``.
 The bench is described in doc/comparator.rst. The threshold range covers the
 signal common modes of 0 to 120 mV with the reference at 36 mV. The table
-below was run on the schematic before the second stage was widened to 6 um
-and the SR latch was skewed for its power-up state, and it has not been
-rerun since.
+below was run on the schematic before the second stage was widened to 6 um,
+the SR latch was skewed for its power-up state and Q was driven by
+NOR(hold_n, reset), and it has not been rerun since. The extracted
+comparator's figures at every crossing, for attempt 1 of doc/comparator.rst,
+are in doc/records/comparator.csv.
 
 ============  ===============  ===========  ======  =====  ======
 Corner        Threshold range  Worst error  Offset  Delay  Supply

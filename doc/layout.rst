@@ -138,8 +138,19 @@ changed, ``signoff sim signoff/core.toml decision --corner ss_cold --at
 stimulus=1`` decided correctly, with DA high, DB low and OUTP - OUTN at
 62.28 mV both times (62.55 mV before), and 0.121 mW. The two runs took 326
 and 269 ngspice CPU seconds on a shared machine, above the 2.1 to 2.6 CPU
-minutes recorded for decision runs before. The extraction now holds 32 more
+minutes recorded for decision runs before. The extraction then held 32 more
 reset fingers, but no run has separated the cause.
+
+With the reset switches in 6 fingers, the output gate and the spare gate,
+``signoff sim signoff/norcel.toml decision --corner tt,ss_cold --at
+stimulus=1 --at mchips=64 --samples 0 -j 2`` (the whole circuit with the
+phase generator) decided correctly with both_high = 0, OUTP - OUTN at
+61.97 and 62.23 mV and 0.167 and 0.123 mW at tt and ss_cold. The two runs
+took 308 and 293 ngspice CPU seconds. The same command at tt and ss_cold
+took 251 and 248 CPU seconds on the 178-device core without the spare gate
+and 338 and 340 with the spare gate and 3 um set and reset pull-downs, on a
+machine whose load changed from run to run, so these times do not separate
+the cost of the 8 added devices.
 
 Wiring capacitance was read with ``signoff extract signoff/core.toml core``
 and ``python3 layout/wiring.py``, which sums every extracted capacitor on a
