@@ -342,7 +342,7 @@ supply through 50 ohm until the ramp ends and then falls in 100 ps. On the
 extracted core with Q = NOT hold_n it read DA and DB at 66 and 65 % of the
 supply at ss_cold and 77 and 69 % at tt with the 1 ns ramp (``signoff sim
 bench/comparator.toml powerup --corner ss_cold,tt --at ramp=1n --at
-follow=1``, run on the previous commit with this bench). With the output
+follow=1``, run on commit ca75553 with this bench). With the output
 gate the same case reads at most 43.6 % (the table below).
 
 bench/powerup.sp ramps the supply of the core and a bias instance in 1 ns or
