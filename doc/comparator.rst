@@ -17,8 +17,10 @@ is proportional to (INP - INN) - (REFP - REFN). An NMOS cross-coupled pair on
 the same nodes regenerates that difference. The second stage is an NMOS
 StrongARM whose inputs are ``first_p`` and ``first_n``. It turns the first
 stage's split (roughly 0.1 V against 0.7 V) into full-swing active-low set and
-reset pulses. Two inverters buffer these into a NOR SR latch, and an inverter
-drives Q.
+reset pulses. Two inverters buffer these into a NOR SR latch, and a NOR gate
+of hold_n and reset drives Q, so that Q can rise only while reset is low. A
+spare NOR gate of hold and set, which drives nothing, mirrors it so that
+set and reset carry the same load.
 
 While CMP is low and CMPB is high, both tails are off, the first-stage nodes
 are held at VSS and the second stage is precharged to VDD. No path conducts
@@ -46,7 +48,7 @@ INP     Signal input, positive (a 10 pF load of the correlator)
 INN     Signal input, negative
 REFP    Reference, positive (V_th above REFN, common mode 36 mV)
 REFN    Reference, negative
-CMP     Evaluate, high for about 2 ns (second-stage tail and precharge)
+CMP     Evaluate (second-stage tail and precharge), Q is decided within it
 CMPB    Complement of CMP (first-stage tails and reset switches)
 Q       Decision, CMOS, held between evaluations
 ======  ====================================================================
@@ -60,17 +62,20 @@ Devices                       W / L (um)           Reason
 Tails (2, PMOS)               5 / 0.5              Weak enough that the tail node does not overshoot
                                                    and push the pairs into triode before the latch
                                                    fires. A narrower tail left almost no delay margin
-                                                   at ss_cold, and a wider one raised the offset.
+                                                   at ss_cold, and a wider one raised the offset
+                                                   (6 um gave 4.23 mV sigma at ff_hot, see Budgets).
 Input pairs (4, PMOS)         24 / 0.75            Offset. Six fingers. Roughly 0.15 V of overdrive at
                                                    tt, so both pairs are in strong inversion.
 First-stage latch (2, NMOS)   8 / 0.4              Offset over the first-stage gain, against speed. Two
                                                    fingers.
 Reset switches (2, NMOS)      0.5 / 0.13           Minimum.
-Second stage                  3 / 0.13             Inputs and tail, sized for speed only. Its offset is
-                                                   divided by the first stage's regenerated swing.
-SR latch                      2 / 0.13, 1 / 0.13   NOR gates fed through inverters (see the failures
-                                                   below).
-Output driver                 4 / 0.13, 2 / 0.13   Drives 20 fF and an inverter.
+Second stage                  6 / 0.13             Inputs and tail. Speed, and the inputs' offset, which
+                                                   the first stage divides by only about 3 to 5.
+SR latch                      0.3 to 6 / 0.13      NOR gates fed through inverters (see the failures
+                                                   below), skewed for the power-up state.
+Output gate                   6 and 4 / 0.13,      NOR(hold_n, reset). Drives 20 fF and an inverter
+                              2 / 0.13             through two PMOS in series (6 um on hold_n, 4 um
+                                                   on reset). The spare gate has the same sizes.
 ============================  ===================  ====================================================
 
 Offset estimate
@@ -91,7 +96,9 @@ and 0.27 mV on a 1 um PMOS, so we take about 0.35 mV at 0.75 um.
   first stage's gain before the latch fires is about V_tn / V_ov, or 2.7,
   which refers it to about 1.15 mV at the input.
 * In scratch runs with mismatch on the second stage and SR latch alone, the
-  trip point did not move.
+  trip point did not move. The gate-shift runs under Budgets contradict this
+  at ff_hot, where the second stage's input pair is the largest term, so the
+  estimate below is low.
 
 The estimate is therefore sigma = 1.7 mV at the input, against a budget of
 3 mV. The mismatch runs below give 2.3 to 2.6 mV from five samples each.
@@ -130,29 +137,34 @@ rising and falling decisions.
 ========================  =======  =======  =======
 Figure                    tt       ss_cold  ff_hot
 ========================  =======  =======  =======
-Threshold at 0 mV (mV)    23.41    23.15    23.39
-Threshold at 36 mV (mV)   22.65    22.65    22.64
-Threshold at 60 mV (mV)   22.40    22.65    22.40
+Threshold at 0 mV (mV)    23.15    23.15    22.88
+Threshold at 36 mV (mV)   22.65    22.65    22.39
+Threshold at 60 mV (mV)   22.40    22.65    22.14
 Threshold at 90 mV (mV)   22.41    22.91    22.15
-Threshold at 120 mV (mV)  22.66    23.42    22.16
-Worst error (%)           6.7      5.6      7.7
-Offset (mV)               -0.13    0.13     -0.12
-Delay, rise (ns)          0.93     1.18     0.76
-Delay, fall (ns)          1.05     1.36     0.84
-Supply, average (uA)      52.7     39.3     69.3
-Idle current (nA)         2.8      1.8      38.8
+Threshold at 120 mV (mV)  22.66    23.42    22.15
+Worst error (%)           6.7      5.6      7.8
+Offset (mV)               -0.13    0.13     -0.37
+Delay, rise (ns)          0.93     1.20     0.76
+Delay, fall (ns)          0.92     1.20     0.75
+Supply, average (uA)      53.9     40.2     70.4
+Idle current (nA)         3.0      1.8      57.1
 REFP kickback, pp (mV)    42       29       59
-INP kickback, pp (mV)     7.3      5.2      10.0
-CPU time (s)              109      102      107
+INP kickback, pp (mV)     7.3      5.1      10.0
 ========================  =======  =======  =======
 
-The threshold stays within 7.7 % of V_th from 0 to 120 mV at every corner,
-inside the 10 % budget. It falls by about 0.75 mV from 0 to 36 mV at every
-corner, and above 60 mV it rises again at ss_cold (23.42 mV at 120 mV) and
-keeps falling at ff_hot. The CPU time is user plus system time of
-one run (bash ``time``). An earlier version of the bench held the reference at
-20 mV and swept the signal from 0 to 60 mV. It gave 22.2 to 23.2 mV and an
-offset of -0.13 to 0.14 mV over the three corners.
+These figures are for the comparator as built, with the second stage at
+6 um and the SR latch skewed, from ``signoff sim signoff/norcel.toml
+comparator --corner tt,ss_cold,ff_hot -j 2``. The threshold stays within
+7.8 % of V_th from 0 to 120 mV at every corner, inside the 10 % budget. It
+falls by about 0.5 mV from 0 to 36 mV at every corner, and above 60 mV it
+rises again at ss_cold (23.42 mV at 120 mV) and stays low at ff_hot. Against
+the first cut (second stage at 3 um, symmetric latch) the thresholds moved by
+at most 0.51 mV (ff_hot at 0 mV), the offset at ff_hot by 0.25 mV, and the
+worse of the two delays at 5 mV fell by up to 0.16 ns (1.36 to 1.20 ns at
+ss_cold). An earlier version of the
+bench held the reference at 20 mV and swept the signal from 0 to 60 mV. It
+gave 22.2 to 23.2 mV and an offset of -0.13 to 0.14 mV over the three
+corners.
 
 The supply figure is for one evaluation every chip. At one evaluation per
 127 chips it falls to about 0.4 uA at tt. The idle current is the average over
@@ -206,7 +218,8 @@ Each row compares the trip point with the comparator bench's threshold at
 36 mV from the table above (the common-mode slope there is about 0.01 mV per
 mV, so the 1 mV difference in common mode does not matter). The figures come
 from ``signoff sim signoff/norcel.toml threshold --corner CORNER`` on the
-schematic.
+schematic of the first cut, before the core was drawn, and compare with that
+cut's comparator bench.
 
 =========================  =======  =======  =======
 Figure                     tt       ss_cold  ff_hot
@@ -223,6 +236,34 @@ CPU time (s)               146      136      151
 
 The reference kickback is the larger peak-to-peak swing of VTHP and VTHN in
 one evaluation. The CPU time is ngspice's analysis time (``rusage all``).
+
+signoff/norcel.toml now simulates the extracted core, so the same command
+measures the core as drawn. With the second stage at 6 um and the latch
+skewed (``signoff sim signoff/norcel.toml threshold --corner
+tt,ss_cold,ff_hot -j 2``) it gave:
+
+=========================  =======  =======  =======
+Figure, extracted core     tt       ss_cold  ff_hot
+=========================  =======  =======  =======
+Trip point of DA (mV)      22.42    22.77    21.03
+Trip point of DB (mV)      22.39    22.31    23.17
+Common mode at trip (mV)   38.8     39.3     33.7
+Step at the trip (mV)      0.42     0.41     0.44
+Reference kickback (mV)    58       42       78
+Stray decisions            0        0        0
+=========================  =======  =======  =======
+
+DA trips 2.97 mV (12.4 %) below V_th at ff_hot, outside the 10 % budget,
+and DB 0.83 mV below it. The same command on commit d5d14f2, before the
+second stage was widened, the latch skewed and the reset switches widened
+(in a scratch worktree), gave 22.07 mV for DA and 22.52 mV for DB at ff_hot,
+so those changes moved DA by about 1 mV. Comparator A cut from the same extraction has an
+offset of -1.45 mV at ff_hot against -0.82 mV before its second stage was
+widened, so the widening added about 0.6 mV of drawn offset there. The
+threshold bench was not run on the extracted core before the change. The
+miss stays open (see Open points). The decision rows keep their margins,
+since the in-phase output stays near 60 mV and the worst off-peak one near
+2 mV.
 
 With one 1 pF unit on each reference (the first cut) the same bench gave
 trip points of 21.74 and 21.74 mV at tt, 21.69 and 21.36 mV at ss_cold, and
@@ -253,14 +294,335 @@ Failures met
   comparators kick the shared references unequally. A second unit on each
   reference brought them within 0.3 mV.
 
+Power-up state
+--------------
+
+Until the first CMP, CMP is low and CMPB follows the supply, so set_n and
+reset_n are precharged, set and reset are low and the NOR latch holds
+whatever state its own asymmetry gives it. At ss_cold no device conducts
+until the supply passes about 0.45 V, and the latch nodes wait on a
+capacitive division near half supply. With both NOR gates alike, the output
+driver's gate load on hold_n let hold win, and both latches came up with Q
+high, so DA and DB were high together. On the extracted core this happened at
+ss_cold with both ramps (DA and DB at 100 % of the supply with a 1 ns ramp,
+``signoff sim bench/comparator.toml powerup --corner ss_cold --at
+ramp=1n,10u``).
+
+The NOR gates are now skewed so that hold_n pulls up hard and down weakly,
+and hold the other way round. The skew lies behind the second stage and the
+isolation inverters, so it moves neither the trip point nor the load on
+set_n and reset_n.
+
+========  ======================  ======================
+Device    hold_n gate (um)        hold gate (um)
+========  ======================  ======================
+PMOS      6 and 6 (XMQ5, XMQ6)    0.5 and 0.5 (XMQ1, XMQ2)
+NMOS      1 and 0.3 (XMQ7, XMQ8)  1 and 3 (XMQ3, XMQ4)
+========  ======================  ======================
+
+A smaller skew (PMOS 4 and 1 um, NMOS 0.5 and 2 um) held at every corner
+without mismatch, but came up high in 2 of 30 samples at ss_cold with the
+1 ns ramp and 1 of 30 with the 10 us ramp, in scratch runs of the comparator
+alone.
+
+In the whole circuit, CMP does not stay low during the ramp. The phase
+generator's CMP follows the supply to about 0.45 V until about 1 ns, while
+CMPB holds the first stages in reset. Both second stages then evaluate with
+equal inputs, set_n and reset_n both fall, set and reset are both high, and
+hold and hold_n are both low. With Q = NOT hold_n, ``signoff sim
+signoff/norcel.toml decision --corner tt,ss_cold --at stimulus=1 --at
+mchips=64 --samples 0`` gave both_high = 1 at tt and ss_cold, with DA and DB
+at about 0.7 V until about 1.7 ns at ss_cold. Q is therefore NOR(hold_n, reset): in
+that state reset holds Q low, and from an all-zero start Q can only follow
+hold_n and reset down. In normal operation it changes nothing, since reset
+is low whenever hold_n is low and Q must be high.
+
+bench/powerup.sp has a case for it (``follow=1``), in which CMP follows the
+supply through 50 ohm until the ramp ends and then falls in 100 ps. On the
+extracted core with Q = NOT hold_n it read DA and DB at 66 and 65 % of the
+supply at ss_cold and 77 and 69 % at tt with the 1 ns ramp (``signoff sim
+bench/comparator.toml powerup --corner ss_cold,tt --at ramp=1n --at
+follow=1``, run on commit ca75553 with this bench). With the output
+gate the same case reads at most 43.6 % (the table below).
+
+bench/powerup.sp ramps the supply of the core and a bias instance in 1 ns or
+10 us through 10 ohm, with every phase line but CMP idle, CMP low or
+following the supply (follow=0 or 1), the inputs at 0.2 V and the references
+at 43 and 19 mV through 1 kOhm. It reports each latch's
+highest level as a share of the supply, from the moment the supply reaches
+0.3 V to 1 us after the ramp. ``make comparator-records`` runs it on the
+extracted core at every corner and crossing and over 30 samples at each of
+tt, ss_cold and ff_hot, and writes doc/records/comparator_powerup.csv.
+
+=============  ==========  ==========  ==========  ==========
+Corner         Low, 1 ns   Low, 10 us  Follows,    Follows,
+                                       1 ns        10 us
+=============  ==========  ==========  ==========  ==========
+tt             22.1 %      22.8 %      27.7 %      18.5 %
+ss_cold        24.2 %      23.0 %      30.1 %      40.9 %
+ff_hot         24.1 %      0.1 %       22.7 %      0.1 %
+ss_cold_high   21.9 %      23.0 %      31.6 %      41.3 %
+ff_hot_low     23.9 %      0.1 %       23.2 %      0.0 %
+ss_cold_bcs    26.1 %      25.0 %      32.5 %      43.6 %
+ff_hot_wcs     21.9 %      0.1 %       21.0 %      0.1 %
+ff_cold_high   24.3 %      26.7 %      31.0 %      28.2 %
+ss_hot_low     21.3 %      20.8 %      26.8 %      17.7 %
+sf_cold        26.3 %      31.2 %      33.6 %      33.3 %
+sf_hot         23.1 %      0.5 %       23.9 %      0.5 %
+fs_cold        22.6 %      18.6 %      32.3 %      31.7 %
+fs_hot         20.7 %      0.0 %       20.8 %      0.9 %
+=============  ==========  ==========  ==========  ==========
+
+The table gives the higher of DA and DB as a share of the supply, with CMP
+low or following the supply, from the extracted core as built, by the
+first powerup line of ``make comparator-records`` (``signoff sim
+bench/comparator.toml powerup --corner tt,ss_cold,ff_hot,CROSSINGS --at
+ramp=1n,10u --at follow=0,1 --samples 0``, run with -j 1). No latch reached
+50 % in any of the 52 runs, and the highest level was 43.6 % (DA, ss_cold_bcs,
+10 us, CMP following). The 30-sample runs of the target were not repeated
+after the output gate was added. With Q = NOT hold_n and CMP low they had
+read no latch high in 180 runs (highest 45.9 %, tt, 10 us). Neither was
+doc/records/comparator_powerup.csv rewritten, so it still holds the runs of
+attempt 1 with CMP low.
+
+In the whole circuit, ``signoff sim signoff/norcel.toml decision --corner
+tt,ss_cold --at stimulus=1 --at mchips=64 --samples 0 -j 2`` and the same
+at ff_hot gave both_high = 0 and the right decision (DA high, DB low) at
+all three corners with the output gate.
+
+Extracted records
+-----------------
+
+``make comparator-records`` cuts comparator A from the extracted core and
+measures it with bench/comparator_records.py, a command bench of
+bench/comparator.toml that receives the extracted core as
+$SIGNOFF_NETLIST. The cut keeps every device with a node inside comparator
+A or on DA, keeps each parasitic capacitor from such a node to a port of
+the comparator, and lumps the rest to VSS. Capacitors between two ports are
+wiring that the core shares and are left out. The inputs are 10 pF cap_cmim
+loads driven through 10 ohm, the references are held at 1 kOhm onto 2 pF
+as in the core, and Q drives 20 fF and an inverter. CMP stays high for 7 ns.
+
+- The offset is found with REFP = REFN = 36 mV by successive approximation
+  over ten evaluations 16 ns apart, from 0 in steps of 8 mV halving each
+  time (resolution 16 uV).
+- The threshold is found the same way with REFP = 48 mV and REFN = 24 mV.
+- The decision time runs from CMP at half supply to Q at half supply, with
+  the input 1 mV and 5 mV either side of that threshold, and is the worse of
+  the rising and the falling decision.
+
+The target writes doc/records/comparator.csv. Every crossing of
+bench/crossings.toml is run without mismatch. The tables below and the CSV
+files were made with attempt 1 (Budgets), before the output gate and the
+spare gate. The comparator records were not rerun in full afterwards, and
+attempt 3's figures are under Budgets.
+
+============  ======  =========  =====  =====
+Corner        Offset  Threshold  1 mV   5 mV
+============  ======  =========  =====  =====
+tt             -0.35      22.85   1.19   1.04
+ss_cold        -0.01      23.00   1.55   1.38
+ff_hot         -1.45      21.72   0.90   0.84
+ss_cold_high   -0.17      23.13   1.05   0.90
+ff_hot_low     -0.89      22.32   1.26   1.13
+ss_cold_bcs    -0.01      23.00   1.53   1.38
+ff_hot_wcs     -1.35      21.97   0.91   0.84
+ff_cold_high   -0.45      22.72   0.79   0.72
+ss_hot_low     -0.29      23.07   1.94   1.58
+sf_cold        -0.20      23.19   1.49   1.24
+sf_hot         -0.98      22.44   1.59   1.38
+fs_cold        -0.01      23.00   1.27   1.15
+fs_hot         -0.32      22.85   1.53   1.32
+============  ======  =========  =====  =====
+
+Offsets and thresholds are in mV at a 36 mV common mode, and the decision
+times in ns. The threshold lies 0.8 to 2.3 mV below V_th, most at ff_hot,
+where the drawn comparator has an offset of -1.45 mV of its own.
+
+========  =======  =====  ======  =======  =========  ============  ====  ====
+Corner    Samples  Mean   Sigma   Least    Greatest   Threshold     1 mV  5 mV
+========  =======  =====  ======  =======  =========  ============  ====  ====
+tt        30       -0.25  2.12    -3.82    4.82       19.5 to 28.2  1.25  1.06
+ss_cold   30       -0.21  1.86    -4.23    3.98       18.8 to 27.3  1.81  1.42
+ff_hot    30       -0.55  3.59    -6.79    9.26       16.5 to 32.6  0.93  0.85
+========  =======  =====  ======  =======  =========  ============  ====  ====
+
+The offsets and thresholds of the 30 fixed-seed samples are in mV, and the
+decision times (in ns, the worst sample) are taken about each sample's own
+threshold. Sigma is the sample standard deviation. It meets the 3 mV budget
+at tt and ss_cold and misses it at ff_hot. These figures replace, for the
+drawn comparator, the schematic spreads of doc/margins.rst.
+
+At 64 Mchip/s CMP must last at least twice the decision time at 1 mV, which
+is 3.9 ns at ss_hot_low, against about 7 ns. At 128 Mchip/s it must last at
+least that decision time plus 1 ns, 2.9 ns, against about 3.2 ns at the slow
+hot crossing.
+
+Budgets
+-------
+
+The decision must take at most 1.5 ns at 5 mV overdrive and the offset sigma
+must stay at most 3 mV over 30 samples, both at every corner, on the
+extracted core. Each attempt below was drawn, passed DRC and LVS and was
+measured with the commands of ``make comparator-records`` (delay at every
+corner and crossing, sigma over 30 samples at ff_hot, or at all three corners
+where given).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Design
+     - 5 mV, worst (ns)
+     - 1 mV, worst (ns)
+     - Offset sigma (mV)
+   * - Start: second stage 3 um, tails 5 um, latch skewed
+     - 1.727
+     - 2.099
+     - 3.63 ff_hot, 3.06 tt, 2.58 ss_cold
+   * - 1: second stage 6 um (inputs and tail), as built
+     - 1.578
+     - 1.942
+     - 3.59 ff_hot, 2.12 tt, 1.86 ss_cold
+   * - 2: as 1, tails 6 um
+     - 1.484
+     - 1.899
+     - 4.23 ff_hot
+
+The worst decision is at ss_hot_low in every row. Attempt 2 was run at
+ss_hot_low and ss_cold only (1.297 ns at 5 mV there) and over 30 samples at
+ff_hot, and was taken back for its offset. The commands were ``signoff sim
+bench/comparator.toml comparator --corner CORNERS --samples 0 -j 2`` and
+``... --corner ff_hot --samples 30 -j 2``.
+
+The faster decision costs offset because the second stage fires while the
+first stage's outputs are still rising past V_tn, so its input pair's offset
+is divided by only about 3 to 5. We shifted one device at a time by 10 mV in
+series with its gate, in scratch runs of the same decks on the schematic
+comparator at ff_hot (drive script not kept), and read the move of the trip
+point:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Second stage and tails (um)
+     - Second-stage input (mV)
+     - First-stage latch (mV)
+     - Input device (mV)
+   * - 3 and 5 (the start)
+     - 2.2
+     - 5.2
+     - 10.0
+   * - 3 and 12
+     - 5.7
+     - 4.2
+     - not run
+   * - 6 and 5 (attempt 1, as built)
+     - 3.1
+     - 3.8
+     - not run
+   * - 6 and 6 (attempt 2)
+     - 3.7
+     - not run
+     - not run
+
+A second-stage input of 0.13 um length has a threshold spread of 6.2 mV at
+3 um and 4.4 mV at 6 um, and a length spread that does not shrink with
+width, so the second stage is the largest term, and a wider tail raises it
+faster than it lowers the latch's.
+
+Attempt 3 came with the output gate NOR(hold_n, reset), which first moved
+the offset of comparator A by about -1.4 mV at every corner (tt -1.79 mV,
+ff_hot -2.82 mV, threshold 20.38 mV at ff_hot). The extraction showed why:
+first_n, which runs beside the N side's NMOS gates, coupled 0.82 fF to reset
+against 0.49 fF from first_p to set, and first_n carried 0.70 fF more than
+first_p in all (``signoff extract signoff/core.toml core`` and the sums of
+layout/wiring.py). Two layout changes aimed at the drawn offset followed:
+
+- A spare NOR gate of hold and set, mirrored on the P side, gives first_p
+  the same gate lines as first_n and set the same load as reset. This
+  brought the offset to -1.07 mV at tt and -2.17 mV at ff_hot.
+- The VSS tap after each comparator stood right beside the first_n feed,
+  whose riser grew with the 12 um reset fingers. A 2 um space brought
+  first_n within 0.04 fF of first_p, and the offset to -0.07 mV at tt and
+  -1.04 mV at ff_hot.
+
+Set and reset pull-downs of 3 um (XMQ3, XMQ7) gave 1.579 ns at 5 mV at
+ss_hot_low, but let DA reach 57 to 100 % of the supply in the power-up
+bench with CMP following it (ss_cold_high, ss_cold_bcs, sf_cold, fs_cold,
+fs_hot), ended one run at fs_hot with DA high, and failed two runs with a
+timestep too small (ss_cold with follow=1, sf_cold with follow=0, both at
+10 us). They went back to 1 um. All figures of attempt 3 below are from
+``signoff sim bench/comparator.toml comparator --corner
+tt,ss_cold,ff_hot,ss_hot_low --samples 0 -j 2`` on the extracted core as
+built, which is all that was run of it. The 30-sample run was not made.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Offset (mV)
+     - Threshold (mV)
+     - 1 mV (ns)
+     - 5 mV (ns)
+   * - tt
+     - -0.07
+     - 23.13
+     - 1.24
+     - 1.11
+   * - ss_cold
+     - 0.01
+     - 23.53
+     - 1.61
+     - 1.47
+   * - ff_hot
+     - -1.04
+     - 22.16
+     - 0.95
+     - 0.88
+   * - ss_hot_low
+     - -0.01
+     - 23.35
+     - 1.94
+     - 1.68
+
+Against attempt 1 the drawn offset at ff_hot fell from -1.45 to -1.04 mV
+and the threshold rose from 21.72 to 22.16 mV, but the decision at 5 mV at
+ss_hot_low rose from 1.58 to 1.68 ns, the cost of the output gate's two
+PMOS in series and of the spare gate's load on set. ``signoff sim
+signoff/norcel.toml threshold --corner ff_hot`` with the 3 um pull-downs
+(the same offset in the records) gave trip points of 21.47 mV for DA and
+23.55 mV for DB, 10.5 % and 1.9 % below V_th. DA is 0.44 mV higher than
+with attempt 1 and still outside the 10 % budget. DB now trips 2.1 mV above
+DA, so comparator B's own drawn offset differs from A's by about 2 mV.
+
+All three budgets stay open. The decision misses only at ss_hot_low
+(1.68 ns) among the four corners run. The offset sigma was last measured at
+3.59 mV at ff_hot (attempt 1). DA's threshold at ff_hot is 10.5 % below V_th.
+
 Open points
 -----------
 
-* The threshold sits about 1.35 mV below V_th at equal common mode at every
-  corner. We attribute this to the reference pair, whose 1 pF nodes rise by
+* The decision takes 1.68 ns at 5 mV overdrive at ss_hot_low on the
+  extracted core, above the 1.5 ns budget and 0.1 ns more than before the
+  output gate (Budgets above). Stronger set and reset pull-downs won the
+  0.1 ns back but broke the power-up state. The first stage's outputs carry
+  about 24 fF of wiring each, which a shorter route would cut, but it was
+  not attempted.
+* The offset sigma was 3.59 mV at ff_hot on the extracted core (attempt 1),
+  above the 3 mV budget, and was not measured again after attempt 3. The
+  second stage's input pair is the largest term.
+* The threshold sits about 1.35 mV below V_th at equal common mode on the
+  schematic at every corner. On the extracted comparator at 36 mV it is
+  0.47 to 1.84 mV below V_th at the four corners run (22.16 mV at ff_hot).
+  We attribute the schematic part to the reference pair, whose nodes rise by
   20 to 30 mV in common mode during an evaluation and lower its
-  transconductance, but no run has isolated it. The model takes the measured
-  threshold, not V_th.
-* The threshold bench runs on the schematic. On the extracted core the
-  loads' common mode at the trip will follow the plate-A parasitic, and the
-  comparator bench covers up to 120 mV for that reason.
+  transconductance, but no run has isolated it. The model takes the
+  measured threshold, not V_th.
+* At ff_hot DA trips 10.5 % below V_th on the extracted core (21.47 mV),
+  outside the 10 % budget, and DB 1.9 % below it. The remaining drawn
+  offset of comparator A (-1.04 mV at ff_hot) and the 2.1 mV between DA and
+  DB are systematic and come from the layout. The coupling sums of
+  layout/wiring.py found two sources (Budgets), but not these.
+* The threshold over the common-mode range (bench/comparator.sp) runs on the
+  schematic comparator. On the extracted comparator only the 36 mV point
+  (records) and the core's trip points are measured.

@@ -52,8 +52,19 @@ latch. The load array lies above the strip.
    * - Second stage and latch
      - Every NMOS above its PMOS partner in one column, the P side left of
        the same axis and the N side mirrored right of it. XM2T is drawn as
-       two 1.5 um halves, one on each side, and the output driver sits
-       beside the latch.
+       two 3 um halves, one on each side. The NOR gates of the SR latch are
+       a deliberate departure from mirror symmetry: the P side draws the
+       hold_n gate (XMQ5, XMQ6 at 6 um, XMQ8 at 0.3 um) and the N side the
+       hold gate (XMQ1, XMQ2 at 0.5 um, XMQ4 at 3 um) in the same columns,
+       so that the latch powers up with Q low (doc/comparator.rst). The
+       output gate, NOR(hold_n, reset), takes the two outer columns of the
+       N side and its spare mirror, NOR(hold, set), the same columns of the
+       P side.
+   * - Reset switches
+     - XRPN and XRNN with 6 fingers of 12 um each (72 um), beside the front
+       end, with XRPP and XRNP above them. Magic extracts every finger as a
+       device of its own, so the extracted core holds 12 of them rather
+       than 48. They set the depth of the NMOS row.
 
 Plate A runs up the axis of the front end as the middle diffusion column of
 the four stacked devices, so the PIP and PIN sides (and PIPB and PINB) are
@@ -76,9 +87,14 @@ same neighbours over the same length.
 The second stage and latch are not routed through the channel. A gate or
 drain shared by an NMOS and the PMOS under it is one Metal1 column across a
 gap of 2.6 um, neighbours in a row that share a node (second_p,
-second_tail, hold_top, hold_n_top) are joined by a Metal1 jumper across
-their diffusions, and the remaining nets run on Metal2 beside the pins or on
-three lines in the gap. set_n and reset_n swap levels at the axis. The inputs
+second_tail, hold_top, hold_n_top, output_top, spare_top) are joined by a
+Metal1 jumper across their diffusions, and the remaining nets run on Metal2
+beside the pins or on three lines in the gap. set_n and reset_n swap levels
+at the axis, and Q and spare join their NMOS drains on the lowest gap line
+outside them. first_p and first_n run beside the NMOS gates of their own
+side, so every gate line on one side needs its mirror on the other (the
+spare gate is there for that), and the VSS tap after each comparator stands
+2 um off the first_n feed, which otherwise ran beside its riser. The inputs
 first_p and first_n come down from the main channel on Metal2 through the
 VSS rail.
 
@@ -102,10 +118,39 @@ Results
 -------
 
 Figures come from the extracted layout unless a column says schematic.
-``signoff run signoff/core.toml`` passed (SIGNOFF PASS) with no DRC error, an
-LVS match of all devices and ports, and the layout fault caught by LVS. It
-gave the area of 56,986 um2 (285.8 by 199.4 um). LVS needed no change to the
-schematic.
+``signoff run signoff/core.toml --only drc,lvs,pex`` passed with no DRC
+error and an LVS match of all devices and ports, and gave the area of
+60,701 um2 (285.8 by 212.4 um). With tests/faults/load_column_on_outn.patch
+applied to a copy of the project, ``make layout`` and ``signoff run
+signoff/core.toml --only lvs`` failed as they must (12 units of C_L+ against
+20 of C_L-), last checked on this layout. The whole ``signoff run
+signoff/core.toml`` was last run before the reset switches were widened and
+the comparator changed, so its row was not repeated on this layout. LVS
+needed no change to the schematic.
+
+The extracted core (build/signoff/core/netlists/core.spice of the same run)
+holds 186 MOS devices. It held 178 before the reset switches were widened,
+210 with them in 24 fingers, and 178 again in 6 fingers, before the output
+gate (two devices a comparator) and its spare mirror (two more) were added.
+
+After the reset switches were widened, and again after the comparator was
+changed, ``signoff sim signoff/core.toml decision --corner ss_cold --at
+stimulus=1`` decided correctly, with DA high, DB low and OUTP - OUTN at
+62.28 mV both times (62.55 mV before), and 0.121 mW. The two runs took 326
+and 269 ngspice CPU seconds on a shared machine, above the 2.1 to 2.6 CPU
+minutes recorded for decision runs before. The extraction then held 32 more
+reset fingers, but no run has separated the cause.
+
+With the reset switches in 6 fingers, the output gate and the spare gate,
+``signoff sim signoff/norcel.toml decision --corner tt,ss_cold --at
+stimulus=1 --at mchips=64 --samples 0 -j 2`` (the whole circuit with the
+phase generator) decided correctly with both_high = 0, OUTP - OUTN at
+61.97 and 62.23 mV and 0.167 and 0.123 mW at tt and ss_cold. The two runs
+took 308 and 293 ngspice CPU seconds. The same command at tt and ss_cold
+took 251 and 248 CPU seconds on the 178-device core without the spare gate
+and 338 and 340 with the spare gate and 3 um set and reset pull-downs, on a
+machine whose load changed from run to run, so these times do not separate
+the cost of the 8 added devices.
 
 Wiring capacitance was read with ``signoff extract signoff/core.toml core``
 and ``python3 layout/wiring.py``, which sums every extracted capacitor on a
@@ -120,10 +165,10 @@ from circuit/correlator.sp when the core was drawn.
      - Extracted (fF)
    * - OUTP
      - 40
-     - 163.9
+     - 168.8
    * - OUTN
      - 40
-     - 146.0
+     - 150.8
    * - PA (plate A)
      - 5
      - 3.50
@@ -139,7 +184,8 @@ from circuit/correlator.sp when the core was drawn.
 
 About two thirds of the load wiring goes to VSS, most of it the fringe of
 each unit's top plate to its own bottom plate. The wiring adds about 1.5 % to
-each 10 pF load, and the two loads differ by 18 fF, or 0.2 %.
+each 10 pF load, and the two loads differ by 18 fF, or 0.2 %. The reset
+switches at 72 um add about 4.6 fF to each load in 6 fingers (8 fF in 24).
 
 .. list-table:: Coupling of plate A to the steering lines
    :header-rows: 1
@@ -236,6 +282,67 @@ at ss_cold, so a decision that close to the threshold may not latch there.
 Its offset read -0.09 mV against 0.13 mV on the schematic, and its threshold
 agreed within 0.05 mV. This scratch run is not a project command, and the
 budget miss stands in signoff/pending.
+
+Shares through PIP and PIN
+--------------------------
+
+The model's shares run (model/shares.sp through model/blocks.py) gave
+transfers of 1.108 for the share through PIP and 1.056 through PIN on the
+extracted core at tt (``signoff sim signoff/norcel.toml model --corner tt
+--samples 0``). We reran the same shares deck from Python with the
+statics of that run held fixed, on the schematic core and on edited copies of
+the extracted netlist, all at tt:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Netlist
+     - Through PIP
+     - Through PIN
+   * - Extracted
+     - 1.1083
+     - 1.0561
+   * - Schematic
+     - 0.9987
+     - 1.0018
+   * - Extracted, no capacitor between two signal nets
+     - 0.9739
+     - 0.9781
+   * - Extracted, no capacitor on plate A or plate B
+     - 0.9592
+     - 0.9665
+   * - Extracted, no capacitor on OUTP or OUTN
+     - 1.1239
+     - 1.1245
+   * - Extracted, no capacitor from OUTP or OUTN to plate A, plate B or SFP
+     - 1.1113
+     - 1.1199
+   * - Extracted, those couplings made equal on both loads
+     - 1.1082
+     - 1.0509
+   * - Extracted, one more ordinary chip before the frame chip
+     - 1.1079
+     - 1.1041
+   * - Schematic, one more ordinary chip before the frame chip
+     - 0.9987
+     - 0.9912
+
+The two halves of the front end are not the cause. With the loads'
+couplings to the plates made exactly equal the difference stays, and with one
+more ordinary chip in the stimulus it falls to 0.4 %. The shares run reads
+the last load just ahead of CMP in the frame chip, while every other reading
+is taken where PC rises. At those two points plates A and B sit at different
+levels, and they reach the loads through about 0.27 fF (plate A) and 0.22 to
+0.30 fF (plate B) of coupling, which the read of the share through PIN, and
+not the one through PIP, picks up. The measurement in model/blocks.py must
+read every share at the same phase, for example with one more ordinary chip
+before the frame chip. The remaining excess of both transfers over 1 comes
+from the plates' couplings to the follower nodes (the second and third rows
+above), which the model takes as measured.
+
+The one coupling that differs between the halves is that of plate B, 0.300 fF
+to OUTP against 0.224 fF to OUTN, with 0.150 against 0.051 fF from SFP. Made
+equal, they move the difference by 0.005, so we did not redraw them.
 
 Design failures
 ---------------

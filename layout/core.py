@@ -594,7 +594,10 @@ def comparator(canvas, main, prefix, inp, inn, q):
     main.lower.mirror(axis, latch[:-1])
     for feed, side in ((latch[-1][0], -1), (latch[-1][1], 1)):
         main.lower.place(feed, axis + side * logic.feed - 0.2)
+    # The VSS tap's riser is kept 2 um off the first_n feed. Right beside it,
+    # it gave first_n 0.4 fF more than first_p and about 1 mV of offset.
     main.upper.put(RailTap("VDD"))
+    main.lower.put(Spacer(2.0))
     main.lower.put(RailTap("VSS"))
 
     # The first stage's pair is twisted at the axis so that both nets see
@@ -617,20 +620,27 @@ class Logic:
     pitch = 1.2
     columns = [  # NMOS (drain, gate, source, w), PMOS (drain, gate, source, w), shared
         (("set_n", "reset_n", "second_p", 0.5), ("set_n", "reset_n", "VDD", 0.5), "gd"),
-        (("second_p", "first_p", "second_tail", 3), ("second_p", "CMP", "VDD", 0.3), "d"),
-        (("second_tail", "CMP", "VSS", 1.5), ("set_n", "CMP", "VDD", 0.3), "g"),
+        (("second_p", "first_p", "second_tail", 6), ("second_p", "CMP", "VDD", 0.3), "d"),
+        (("second_tail", "CMP", "VSS", 3), ("set_n", "CMP", "VDD", 0.3), "g"),
         (("set", "set_n", "VSS", 1), ("set", "set_n", "VDD", 2), "gd"),
-        (("hold_n", "hold", "VSS", 1), ("hold_n", "hold", "hold_n_top", 2), "gd"),
-        (("hold_n", "set", "VSS", 1), ("hold_n_top", "set", "VDD", 2), "g"),
-        (("Q", "hold_n", "VSS", 2), ("Q", "hold_n", "VDD", 4), "gd"),
+        (("hold_n", "hold", "VSS", (0.3, 3)), ("hold_n", "hold", "hold_n_top", (6, 0.5)), "gd"),
+        (("hold_n", "set", "VSS", 1), ("hold_n_top", "set", "VDD", (6, 0.5)), "g"),
+        (("spare", "hold", "VSS", 2), ("spare", "hold", "spare_top", 6), "gd"),
+        (("spare", "set", "VSS", 2), ("spare_top", "set", "VDD", 4), "g"),
     ]
     names = [("XM3P", "XM4P", "XM3N", "XM4N"), ("XM2P", "XM5P", "XM2N", "XM5N"),
              ("XM2T", "XM6P", "XM2T", "XM6N"), ("XMSJ", "XMSI", "XMRJ", "XMRI"),
              ("XMQ8", "XMQ6", "XMQ4", "XMQ2"), ("XMQ7", "XMQ5", "XMQ3", "XMQ1"),
-             ("XMON", "XMOP", None, None)]
+             ("XMYN", "XMYP", "XMON", "XMOP"), ("XMYS", "XMYR", "XMOS", "XMOR")]
     partner = {"set_n": "reset_n", "reset_n": "set_n", "second_p": "second_n", "first_p": "first_n",
-               "set": "reset", "hold": "hold_n", "hold_n": "hold", "hold_n_top": "hold_top"}
+               "set": "reset", "hold": "hold_n", "hold_n": "hold", "hold_n_top": "hold_top",
+               "spare": "Q", "spare_top": "output_top"}
     gap = ["hold_n", "hold", "twist"]   # gap lines from the NMOS side down
+    # A pair of widths is (P side, N side): the NOR gates of the latch are
+    # skewed so that it powers up with Q low. The output gate NOR(hold_n,
+    # reset) is on the N side, and its mirror on the P side, NOR(hold, set)
+    # on the spare net, gives first_p, set and hold the same neighbours and
+    # loads as first_n, reset and hold_n.
 
     def __init__(self, canvas, prefix, q):
         self.canvas, self.prefix, self.q = canvas, prefix, q
@@ -644,9 +654,13 @@ class Logic:
             return name
         return self.q if name == "Q" else self.prefix + name
 
+    @staticmethod
+    def widest(w):
+        return max(w) if isinstance(w, tuple) else w
+
     def levels(self):
-        fingers_n = max(n[3] for n, _, _ in self.columns)
-        fingers_p = max(p[3] for _, p, _ in self.columns)
+        fingers_n = max(self.widest(n[3]) for n, _, _ in self.columns)
+        fingers_p = max(self.widest(p[3]) for _, p, _ in self.columns)
         self.front_n = -0.5 - 1.52 - fingers_n
         self.lines = [self.front_n - 0.7 - TRACK * index for index in range(len(self.gap))]
         self.front_p = self.lines[-1] - 0.7
@@ -665,16 +679,16 @@ class Logic:
         for index, (spec_n, spec_p, shared) in enumerate(self.columns):
             names = self.names[index]
             for side in (-1, 1):
-                if side > 0 and names[2] is None:
-                    continue
                 left = axis - AXIS / 2 - index * pitch - 0.81
                 gate = left + 0.15 if side < 0 else 2 * axis - left - 0.15
                 drain = left + 0.66 if side < 0 else 2 * axis - left - 0.66
                 for row, spec, name in ((0, spec_n, names[0 if side < 0 else 2]),
                                         (1, spec_p, names[1 if side < 0 else 3])):
-                    d, g, s, w = (self.net(n, side) if isinstance(n, str) else n for n in spec)
+                    d, g, s = (self.net(n, side) for n in spec[:3])
+                    w = spec[3][0 if side < 0 else 1] if isinstance(spec[3], tuple) else spec[3]
                     model = "nmos" if row == 0 else "pmos"
-                    mos = Mos(canvas, model, w, 0.13, 1, d, g, s)
+                    length = spec[4] if len(spec) > 4 else 0.13
+                    mos = Mos(canvas, model, w, length, 1, d, g, s)
                     if row == 0:
                         origin = self.front_n + w + 1.01
                         turn = db.DTrans.R180 if side > 0 else db.DTrans.M0
@@ -719,7 +733,8 @@ class Logic:
         # LEVELS
         # Beside the rows: first_p and first_n at the NMOS gates, second_tail,
         # set and reset at the NMOS drains, set_n and reset_n at the PMOS
-        # drains, CMP at the PMOS gates.
+        # drains, CMP at the PMOS gates. Q and spare join their two NMOS on
+        # the lowest gap line, which is free outside the twist.
         def n(name):
             return self.prefix + name
 
@@ -733,12 +748,14 @@ class Logic:
         for net, y in placed.items():
             self.wire(net, y, points[net])
         self.twist(points[n("set_n")], points[n("reset_n")])
+        self.wire(self.q, self.lines[-1], points[self.q])
+        self.wire(n("spare"), self.lines[-1], points[n("spare")])
         self.cmp = [x for x, _ in points["CMP"]]
         self.wells()
 
     def wells(self):
         canvas, axis, half = self.canvas, self.axis, self.half
-        fingers = max(p[3] for _, p, _ in self.columns)
+        fingers = max(self.widest(p[3]) for _, p, _ in self.columns)
         canvas.box("NWell", axis - half - 0.3, self.front_p - 0.6, axis + half + 0.3, self.rail - 1.5)
         canvas.box("pSD", axis - half, self.front_p - 0.71, axis + half, self.front_p - 1.31 - fingers)
         tap = canvas.pcell("ntap1", {"w": "1u", "l": "1u"})
@@ -820,12 +837,12 @@ def followers(canvas, strip):
 def steering(canvas, strip):
     # RESET SWITCHES BESIDE THE FRONT END
     section(strip, [pmos(canvas, "XRPP", "OUTP", "PRB", "VSS", 4, 0.13, 2)],
-            [nmos(canvas, "XRPN", "OUTP", "PR", "VSS", 24, 0.13, 8)])
+            [nmos(canvas, "XRPN", "OUTP", "PR", "VSS", 72, 0.13, 6)])
     strip.upper.put(Spacer(1.0))
     front = strip.upper.put(FrontEnd(canvas))
     strip.upper.put(Spacer(1.0))
     section(strip, [pmos(canvas, "XRNP", "OUTN", "PRB", "VSS", 4, 0.13, 2)],
-            [nmos(canvas, "XRNN", "OUTN", "PR", "VSS", 24, 0.13, 8)])
+            [nmos(canvas, "XRNN", "OUTN", "PR", "VSS", 72, 0.13, 6)])
     return front
 
 
