@@ -238,3 +238,144 @@ simulated. The review of the first cut's runs added the first four rows.
      - The levels table gives 0.3 V. The NMOS side of each steering gate
        still conducts there, and the PMOS side takes over above it.
      - linearity row at 150 mV at every corner
+
+Review of the frame timing
+--------------------------
+
+The specification stood on the extracted core, with the frame chip timed by
+long-channel delay stages. Before the frame timing was changed, one reviewer
+who had no part in the plan read the specification, the plan's operation and
+frame chip sections, the circuit as built and the project's crossing, phase,
+layout and cost notes, and worked cases through them by hand. Nothing was
+simulated. The last four rows come from runs of the landed work on the
+extracted core, outside CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 30 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Timing the frame chip from the clock does not cut the cost. A decision
+       run holds about 128 ordinary chips and 3 or 4 frame chips, and the
+       frame chips carry under 2 % of the timepoints. An ordinary chip takes
+       about 120 accepted timepoints at ss_cold in ten bursts, two of them
+       from long-channel dead-time cells, and the budget needs a cut of 43 to
+       54 %.
+     - serious
+     - The frame chip is timed from the clock, which left an ordinary chip
+       at 121 to 129 accepted timepoints against 122 to 125 before. Dead-time
+       cells that return at once and short-channel cells loaded with
+       cap_cmim were tried and could not hold 0.3 ns of non-overlap or
+       spread too far over the corners. Moving logic into the sequencer
+       would take at most 24 of about 320 transistors, and the code latch
+       among them guards the CODE race. The budget stays open
+       (cpu-decision-run).
+     - ten-chip timepoint counts in doc/simulation.rst, the CPU table that
+       .ci/run prints
+   * - At 128 Mchip/s with PR in the CLK-low half, about 1 ns is left for PR
+       at ss, 1.08 V, 85 C. The reset NMOS has R_on C_L of about 0.44 ns
+       there, so the residual would be about 0.1 (about 4 mV carried over
+       from an in-phase period). Only the NMOS half conducts near VSS, and
+       six time constants leave 2.5e-3.
+     - serious
+     - The reset NMOS is three times wider (72u, drawn in 6 fingers, about
+       12.5 ohm at ss, 1.08 V, 85 C) with a tapered driver, and PR is timed
+       by short-channel gates loaded by cap_cmim. The residual is at most
+       6.8e-4 at every corner and crossing where PR runs. At 128 Mchip/s the
+       gate chain slows 3.3 times from the fast cold crossing to the slow
+       ones while R_on changes 1.5 to 1.7 times, so PI of chip 0 is lost at
+       ss_cold and short elsewhere. A PR timed by a kit RC was tried and not
+       kept. Open (phases-128-hot-crossings).
+     - the phases bench's residual and PI of chip 0 at every corner and
+       crossing at both rates (doc/phases.rst, doc/crossings.rst)
+   * - At 128 Mchip/s the CLK-high half lasts about 3.25 ns at ss, 1.08 V,
+       85 C, against an estimated extracted decision of 1.85 ns at 5 mV and
+       more at 1 mV, so twice the decision time does not fit. The decision
+       bench read DA and DB only about 0.15 ns after Q crossed.
+     - moderate
+     - CMP is the CLK-high half of chip 0, at least 6.14 ns at 64 Mchip/s at
+       every crossing, against twice the extracted decision at 1 mV
+       (3.88 ns at ss, 1.08 V, 85 C). At 128 Mchip/s it is 2.63 ns there with
+       a 45 % clock, against 2.94 ns (open). The decision bench reads DA and
+       DB 1 ns after CMP has fallen, at both rates.
+     - the phases bench, ``make comparator-records``, the decision bench's
+       compare_end_ns figure
+   * - If PR and its dead times push PI of chip 0 past the next rising edge,
+       PI never rises in that chip. The FRAME latch is transparent only
+       while PI is high, so the window stays open, CMP and PR fire in every
+       later chip and no share reaches the loads again.
+     - moderate
+     - A flip-flop takes FRAME on the rising clock edge, so the frame lasts
+       exactly one chip, and the rising edge also ends a PR that has overrun
+       it. The next chip is an ordinary one.
+     - the phases bench's case with PR stretched past the chip, which
+       recovers within one chip at every corner and crossing at both rates
+       (doc/phases.rst)
+   * - CMP takes the CLK-high half and PR with PI of chip 0 the low half. A
+       45/55 clock moves 0.39 ns between them at 128 Mchip/s, which cuts PR
+       to about 0.6 ns at the slow hot crossing. The clock had no duty-cycle
+       range.
+     - minor
+     - CLK has a duty-cycle range of 45 to 55 % in the datasheet's ports
+       table and tester procedure, and the phases bench runs a generator at
+       each end of it.
+     - the phases bench at every corner and crossing at both rates
+       (doc/crossings.rst)
+   * - At ss_cold both SR latches came up high with the supply and stayed so
+       until the first compare, which needs a running clock, while DA and DB
+       must never both be high. The decision bench judged only from chip 0
+       of the judged period.
+     - minor
+     - The SR latch's NOR gates are skewed so that it powers up with Q low,
+       and Q is NOR(hold_n, reset), so an evaluation with set and reset both
+       high, as when CMP follows the supply during a fast ramp, cannot raise
+       it. The decision bench fails a run in which DA and DB are both high
+       at any time from the supply ramp on.
+     - the decision rows at every corner (figure both_high), the power-up
+       runs of ``make comparator-records`` (10 us and 1 ns ramps, CMP low or
+       following the supply)
+   * - At zero input the extracted circuit ends a period at +0.30 mV (tt)
+       where the model gives -0.32 to -0.36 mV, and at code offsets 27 and
+       110 the circuit gives +0.08 and +0.18 mV against -0.58 and -0.46 mV.
+       The in-phase agreement row cannot see a constant error this size.
+     - minor
+     - The loads keep settling for about 20 chips after PR, and the shares
+       run read chips 2 to 5, so that settling went into the pedestals and a
+       per-chip coupling. The model now reads each share with its load's
+       settling taken out and carries the settling and the loads' leakage as
+       terms of their own. The largest difference left is 0.081 mV.
+     - ``make model-check``, whose table stands in doc/model.rst
+   * - Linearity rose from 0.04 to 0.37 % on the schematic to 0.8 to 1.1 %
+       with the drawn core and the new phase generator, while the model holds
+       only the followers' 0.03 %. The extracted shares through PIP and PIN
+       carry 1.108 and 1.056 times G x, a 5 % difference between the halves
+       of a mirror-symmetric front end.
+     - minor
+     - One linearity run each with the extracted core and the first phase
+       generator (0.28 %) and with the schematic core and the present one
+       (0.09 %) showed that neither alone gives the bend. The model takes the
+       share's bend from shares at plus and minus 100 and 150 mV and the
+       leakage as a cubic of the load level. The PIP and PIN difference was
+       the settling above in the share reading, and reads 1.086 and 1.088
+       measured properly.
+     - doc/model.rst (model linearity 0.63, 1.28 and 0.40 % against the
+       row's figures at tt, ss_cold and ff_hot), doc/layout.rst
+   * - IB falls under 8 uA in 7 of 30 mismatch samples at ss_cold, outside
+       the bias budget of 10 uA within 20 %, and the miss was not listed.
+     - minor
+     - XM1, XM2 and XM5 of the bias at four times the area with the same
+       W/L, and the loop resistor recentred. IB stays within 8.03 to
+       11.95 uA over 30 samples at each corner.
+     - the margins bias runs (doc/margins.rst), the startup row, the bias
+       crossings (doc/crossings.rst)
+   * - The phases bench found no 90 % point of a rising PIPB or PINB edge at
+       ff, 1.32 V, -40 C and voided at both rates, so non-overlap and edges
+       were not measured there.
+     - minor
+     - The measurement moved into bench/phases.py, which interpolates every
+       crossing from the traces. ff, 1.32 V, -40 C now reads 0.348 ns of
+       non-overlap and a residual of 3.2e-4.
+     - the phases bench at every crossing at both rates, tests/test_phases.py
