@@ -264,8 +264,13 @@ def shares_stimulus(vdd):
         (chip0 + PERIOD / 2 + BRIDGE + EDGE, 0.0),
         (chip0 + (last - 1) * PERIOD + PERIOD / 2 + BRIDGE, 0.0),
         (chip0 + (last - 1) * PERIOD + PERIOD / 2 + BRIDGE + EDGE, vdd),
+        (chip0 + last * PERIOD + PERIOD / 2 + BRIDGE, vdd),
+        (chip0 + last * PERIOD + PERIOD / 2 + BRIDGE + EDGE, 0.0),
     ]
-    stop = chip0 + last * PERIOD + 0.7 * PERIOD
+    # PR of the frame chip runs in its CLK-low half and may end just before
+    # the next rising edge (12 ns into the chip at ss_cold), so the run stops
+    # short of that edge rather than at 0.7 of the chip.
+    stop = chip0 + last * PERIOD + 0.95 * PERIOD
     return (
         f"VCODE code_s 0 {pwl(code)}\n"
         f"VFRAME frame_s 0 {pwl(frame)}\n"

@@ -15,6 +15,13 @@ loads and cancels in their difference. At the start of each period the
 comparators judge the difference against +V_th and -V_th (24 mV) and the loads
 are cleared.
 
+The frame chip (chip 0 of each period) is timed from the clock edges. The
+comparators evaluate through the CLK-high half of chip 0 (CMP), a chain of
+short-channel gates then times the reset of both loads (PR) in the CLK-low
+half, and the share of chip 0 follows it. The frame always ends at the next
+rising edge. CLK may have a duty cycle of 45 to 55 %. DA and DB are low from
+power-up until the first compare (doc/phases.rst, doc/comparator.rst).
+
 ```
                                                           VTHP VTHN
  VDD                                                        |    |
@@ -82,14 +89,17 @@ make flow           # the sequencer through OpenROAD-flow-scripts, timed at 128 
 make model-records  # the model at each corner: every offset, every Gold code, linearity (doc/records/)
 make offsets        # the decision bench's three worst offsets from the model at tt
 make plots          # the datasheet's plots
+make model-check    # the model against the circuit at zero input and the three worst offsets (doc/model.rst)
+make comparator-records  # comparator A cut from the extracted core at every corner and crossing (doc/records/)
 make test           # pytest, then signoff run on signoff/core.toml and signoff/norcel.toml, then the open items
 ```
 
 `make test` is the test command, and `.ci/run` installs what it needs and
 calls it. It ends by printing the CPU minutes of each bench and of the whole
 run. `make records` reruns the block benches and the review runs that
-doc/ quotes, `make records-128` the whole circuit at 128 Mchip/s at ss_cold
-and ff_hot, `make crossings` the block benches at the process, supply and
+doc/ quotes, `make records-128` the whole circuit at 128 Mchip/s at ss_cold,
+ff_hot and the slow hot corners at low supply (bench/hot_low.toml),
+`make crossings` the block benches at the process, supply and
 temperature crossings (doc/crossings.rst), and `make margins` the mismatch
 runs behind doc/margins.rst.
 
