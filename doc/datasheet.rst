@@ -126,25 +126,28 @@ Offsets
 
 Nothing is trimmed. The comparator figures are trip points at the core less
 V_th, from the model bench's trip search without mismatch on the extracted
-core (``make model-records``). Sigma comes from 30 mismatch samples of the
-schematic blocks (doc/margins.rst), and the model bounds it at 3.25 mV from
-the kit's matching data.
+core (``make model-records``). The comparator's sigma comes from 30
+mismatch samples of comparator A cut from the extracted core
+(``make comparator-records``, before its output gate was added) and the
+follower's from 30 samples of the schematic (doc/margins.rst). The model
+bounds the comparator's sigma at 3.25 mV from the kit's matching data.
 
 =========================================== ======== ======== ========
 Offset (mV)                                 tt       ss_cold  ff_hot
 =========================================== ======== ======== ========
-Comparator A, systematic at the core        -1.78    -1.78    -2.34
-Comparator B, systematic at the core        -1.96    -2.03    -1.28
-Comparator, sigma (30 samples, schematic)   2.38     1.91     3.02
+Comparator A, systematic at the core        -1.93    -1.56    -2.81
+Comparator B, systematic at the core        -1.18    -1.81    -0.56
+Comparator, sigma (30 samples, extracted)   2.12     1.86     3.59
 Follower pair, mean (30 samples)            0.27     0.24     0.29
 Follower pair, sigma (30 samples)           2.19     2.04     2.34
-System offset at the output, zero input     -0.36    -0.53    -0.23
+System offset at the output, zero input     +0.32    +0.28    +0.74
 (model)
 =========================================== ======== ======== ========
 
 The system offset is the load difference after a period with no input. It
-is the pedestal difference of the two steering sides and the reset levels of
-the loads. The follower offset reaches the output only as a^63 (1 - a) of
+is the pedestal difference of the two steering sides, the loads' settling
+after PR and, at ff_hot, their leakage through the reset switches. The
+model agrees with the circuit on it within 0.1 mV (doc/model.rst). The follower offset reaches the output only as a^63 (1 - a) of
 itself, 8 uV for a 2.2 mV sigma.
 
 Decision margins
@@ -158,9 +161,9 @@ for neither at 3 sigma, which every case meets.
 ================================= ======== ======== ========
 Margin (sigma)                    tt       ss_cold  ff_hot
 ================================= ======== ======== ========
-In phase, 100 mV, above A         12.1     11.8     12.2
-Worst offset (1), below B         6.0      6.0      5.9
-Worst Gold interferer, below B    3.6      3.6      3.5
+In phase, 100 mV, above A         12.3     12.2     9.8
+Worst offset (1), below B         6.2      6.2      5.8
+Worst Gold interferer, below B    3.6      3.7      3.3
 ================================= ======== ======== ========
 
 Curves
@@ -186,8 +189,9 @@ Curves
 .. figure:: plot_linearity.png
 
    Model output against in-phase amplitude to 150 mV at each corner. The
-   model holds only the followers' bend (0.03 % at most); the transistor
-   figure is the linearity row's.
+   model takes the share's bend from shares at plus and minus 100 and
+   150 mV and reads 0.85, 1.05 and 0.24 % at tt, ss_cold and ff_hot; the
+   transistor figure is the linearity row's.
 
 .. figure:: plot_startup.png
 
@@ -196,7 +200,7 @@ Curves
 
 .. figure:: layout.png
 
-   The drawn core, 56,986 um2.
+   The drawn core, 60,701 um2.
 
 Tester procedure
 ----------------

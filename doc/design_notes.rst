@@ -85,3 +85,35 @@ the extracted core with the bias and the phase generator on the schematic.
   signoff links the file into each run folder under a lowercase name; the
   agreement bench now does the same and names it by that link, and a test
   checks that its deck names no path of the checkout.
+
+Frame chip timed from the clock
+-------------------------------
+
+These failures were met while the frame chip was moved onto the clock edges,
+the reset switch widened and the comparators' power-up state fixed. Figures
+come from the extracted core with the bias and phase generator on the
+schematic.
+
+- DA and DB were both high for up to 0.7 ns during the 1 ns supply ramp of
+  the whole-circuit benches, at tt and at ss_cold, although each latch
+  alone powered up low. CMP from the phase generator follows the supply to
+  about 0.45 V before its own gates settle, both second stages evaluate, set
+  and reset are both high and both hold nodes sit low, so Q = NOT hold_n
+  rose. Q is now NOR(hold_n, reset), with a matching spare gate on the other
+  side of each comparator's axis to keep its couplings symmetric, and
+  bench/powerup.sp has a case in which CMP follows the supply. The decision
+  bench fails a run in which DA and DB are both high at any time.
+- The 72u reset NMOS was first drawn in 24 fingers. Magic extracts every
+  finger as a device, so the extracted core grew from 178 to 210 MOS
+  devices, and every Newton iteration of every whole-circuit run evaluates
+  them all. The switch is now drawn in 6 fingers of 12 um.
+- The model's shares run stopped at 0.7 of the frame chip. The new PR runs
+  in the CLK-low half and at ss_cold ends about 12 ns into the chip, so the
+  model bench found no whole PR pulse and failed at ss_cold. The run now
+  stops at 0.95 of the frame chip.
+- At ff_hot the in-phase output fell from 60.0 mV (24u reset NMOS) to
+  53.8 mV. Both loads leak through the three times wider reset switches at
+  85 C (the model reads a drift of about -80 uV a chip at a 30 mV load), and
+  the charge of the wider switch at the end of PR leaves both loads 6 to
+  8 mV below VSS at the start of the period. The decision margins at ff_hot
+  fell accordingly (doc/datasheet.rst). No fix has been tried.
