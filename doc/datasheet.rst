@@ -91,20 +91,20 @@ clean clone, named in doc/verification.rst, which holds the whole table.
 =========================== ======================== ============================== ========= ===============================
 Row                         Limit                    Figure                         Source    Run
 =========================== ======================== ============================== ========= ===============================
-tt_decision                 no wrong decision        none wrong: DA at +62.2 mV,    extracted decision bench, tt, stimulus 1
-                                                     DB at -61.6 mV, neither at                to 5
+tt_decision                 no wrong decision        none wrong: DA at +62.0 mV,    extracted decision bench, tt, stimulus 1
+                                                     DB at -61.3 mV, neither at                to 5
                                                      offsets 1, 56 and 126
 corner_decision             no wrong decision        none wrong in 27 runs          extracted decision bench, tt, ss_cold, ff_hot,
                                                                                               stimulus 1 to 3, 3 samples
 core_decision (core.toml)   no wrong decision        none wrong                     extracted core.toml decision bench, ss_cold
                                                                                               and ff_hot, stimulus 1 and 3
-linearity                   at most 5 %              1.14 % (ss_cold)               extracted linearity bench, each corner
-power                       at most 0.8 mW           0.163 mW                       extracted decision bench, tt, in phase
-startup                     at most 10 %             7e-8 %                         extracted startup bench, -40 and 85 C
+linearity                   at most 5 %              1.52 % (ff_hot)                extracted linearity bench, each corner
+power                       at most 0.8 mW           0.166 mW                       extracted decision bench, tt, in phase
+startup                     at most 10 %             5.5e-8 %                       extracted startup bench, -40 and 85 C
 model_offsets               0 wrong offsets          0                              model     model bench, 3 corners, 5 samples
-model_interferer            at most 35 %             17.2 %                         model     model bench, 3 corners, 5 samples
+model_interferer            at most 35 %             20.2 %                         model     model bench, 3 corners, 5 samples
 model_interferer_decision   0 wrong cases            0                              model     model bench, 3 corners, 5 samples
-model_agreement             at most 10 %             0.89 %                         model and agreement bench, tt
+model_agreement             at most 10 %             0.04 %                         model and agreement bench, tt
                                                                                     extracted
 logic_bench                 0 failures               0                              RTL       logic bench (Icarus)
 logic_reset                 0 unknown outputs        0                              RTL       logic bench (Icarus)
@@ -116,10 +116,18 @@ decision_128 (stretch)      no wrong decision        none wrong at tt           
 core DRC and LVS            0 errors, match          0 errors, match                layout    core.toml
 =========================== ======================== ============================== ========= ===============================
 
-Power is 0.163 mW for the transistors at 1.2 V, 27 C and 64 Mchip/s. The
+Power is 0.166 mW for the transistors at 1.2 V, 27 C and 64 Mchip/s. The
 routed sequencer adds 0.073 mW at 64 MHz (0.140 mW at 128 MHz) at the
 typical corner, from the flow's power report with OpenSTA's default
-activity, so the IP takes 0.236 mW in all against 0.8 mW.
+activity, so the IP takes 0.239 mW in all against 0.8 mW.
+
+The frame chip is timed from the clock edges: the comparators evaluate
+through the CLK-high half of chip 0, and the loads are reset in its
+CLK-low half. DA and DB change about 0.3 to 0.6 ns after the falling edge of
+chip 0 (decision bench, every corner) and are low from power-up until the
+first compare. The stretch row at 128 Mchip/s is met at tt, but at the slow
+corners and 1.08 V the share of chip 0 is lost or shortened there
+(doc/phases.rst).
 
 Offsets
 -------

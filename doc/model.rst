@@ -212,7 +212,12 @@ Every difference must stay within 0.1 mV. The table below comes from the
 target's two decision commands, run one simulation at a time on the present
 bias, with the model's parameters from the runs of ``make model-records``,
 which run the same model command. The largest difference is 0.081 mV, at
-zero input at ff_hot.
+zero input at ff_hot. These runs were made with the long-channel frame
+chain, the 24u reset switch and the comparator before its output gate, and
+have not been repeated since those changed. On the present circuit the
+model reads +0.32, +0.28 and +0.74 mV at zero input at tt, ss_cold and
+ff_hot (``make model-records``), against +0.32, +0.28 and +0.41 mV before,
+and the circuit's side was not rerun.
 
 .. model-check table start
 
@@ -288,6 +293,15 @@ leakage line through 0 and 30 mV the model gave 0.17 % at ff_hot, and with a
 cubic through 0 to 150 mV (no negative level) 0.28 %. The ff_hot figure lies
 just within a factor of 2 of the row's. The row's figures are those of the
 CI run on the first cut of the bias, and were not rerun on the present one.
+
+On the present circuit (frame chip from the clock edges, 72u reset switch)
+``make model-records`` gives 0.85, 1.05 and 0.24 % at tt, ss_cold and
+ff_hot, against 0.88, 1.07 and 1.52 % from the linearity row in the CI run
+of commit 6a0f230. tt and ss_cold agree, but at ff_hot the model's
+linearity is more than a factor of 2 below the row's. The wider reset
+switch leaks more at 85 C and leaves the loads below VSS after PR, and the
+model's leakage cubic, fitted from 0 to 150 mV, does not hold that part of
+the bend.
 
 Agreement
 ---------

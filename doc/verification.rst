@@ -4,14 +4,11 @@ Verification records
 The core (correlator and both comparators) is drawn and extracted, and every
 row runs the extracted core with the bias and phase generator on the
 schematic. The figures below come from one CI run of ``.ci/run`` on a clean
-clone of commit 7a043ad, which ended SIGNOFF PASS for signoff/core.toml and
-for signoff/norcel.toml. The CI run of commit a91b306, which changed only
-the agreement bench, also ended SIGNOFF PASS for both; its row figures, and
-the decision outputs at tt read again from its traces, are the same, and
-its agreement and run time figures are given below. The
-benches run through ``signoff``, which supplies the kit's models at the
-corner, the temperature and the seeds, and the solver options
-``reltol=1e-3 method=gear trtol=2`` (doc/simulation.rst).
+clone of commit 6a0f230, with the frame chip timed from the clock edges, the
+72u reset switch and the comparators' NOR output gate. Its verdicts and run
+time are under Run time below. The benches run through ``signoff``, which
+supplies the kit's models at the corner, the temperature and the seeds, and
+the solver options ``reltol=1e-3 method=gear trtol=2`` (doc/simulation.rst).
 
 Whole circuit
 -------------
@@ -20,9 +17,11 @@ The decision bench runs the whole IP as transistors, with the sequencer and
 the pattern source in Icarus under d_cosim. The bench gives one clock pulse,
 rests the clock for 392 ns while the bias starts, clocks one reset chip at
 the chip rate, releases RST_N, runs one 127-chip period and reads DA and DB
-after the compare in chip 0 of the next period. ``vout_mv`` is the load difference just before
-that compare. The reference is VTHP = 43 mV and VTHN = 19 mV, centred on the
-extracted core's typical end-of-period common mode.
+1 ns after CMP of chip 0 of the next period has fallen. CMP fell 8.14 to
+8.45 ns after that chip's rising edge, about 0.3 to 0.6 ns after the falling
+edge. ``vout_mv`` is the load difference just before that chip. A run also
+fails when DA and DB are both high at any time from the supply ramp on, and
+none was. The reference is VTHP = 43 mV and VTHN = 19 mV.
 
 .. list-table::
    :header-rows: 1
@@ -33,31 +32,33 @@ extracted core's typical end-of-period common mode.
      - Offset 1 (stimulus 3)
      - Power
    * - tt, nominal
-     - 62.23 mV, DA
-     - -61.64 mV, DB
-     - -1.85 mV, neither
-     - 0.163 mW
+     - 61.98 mV, DA
+     - -61.33 mV, DB
+     - -1.83 mV, neither
+     - 0.166 mW
    * - tt, samples 1 to 3
-     - 62.24 to 62.70 mV, DA
-     - -61.61 to -62.03 mV, DB
-     - -1.81 to -1.85 mV, neither
-     - 0.160 to 0.165 mW
+     - 62.06 to 62.38 mV, DA
+     - -61.38 to -61.65 mV, DB
+     - -1.82 to -1.89 mV, neither
+     - 0.165 mW
    * - ss_cold, samples 1 to 3
-     - 62.43 to 62.88 mV, DA
-     - -61.72 to -62.19 mV, DB
-     - -1.79 to -1.83 mV, neither
-     - 0.117 to 0.122 mW
+     - 62.26 to 62.59 mV, DA
+     - -61.72 to -61.91 mV, DB
+     - -1.80 to -1.89 mV, neither
+     - 0.122 mW
    * - ff_hot, samples 1 to 3
-     - 59.85 to 60.48 mV, DA
-     - -59.25 to -59.79 mV, DB
-     - -1.94 to -2.04 mV, neither
-     - 0.216 to 0.220 mW
+     - 53.70 to 54.14 mV, DA
+     - -52.60 to -53.04 mV, DB
+     - -2.56 to -2.57 mV, neither
+     - 0.224 mW
 
-At tt the offsets 56 and 126 (stimulus 4 and 5) gave -1.61 and -1.53 mV,
-neither. At 128 Mchip/s and tt the five stimuli gave 62.04, -61.45, -1.87,
--1.63 and -1.55 mV, all decided correctly. signoff/core.toml ran the core
-alone at ss_cold and ff_hot: 62.41 and 60.05 mV in phase (DA), -1.83 and
--2.03 mV at offset 1 (neither).
+At tt the offsets 56 and 126 (stimulus 4 and 5) gave -1.59 and -1.51 mV,
+neither. At 128 Mchip/s and tt (the stretch row) the five stimuli gave 61.76,
+-61.13, -1.81, -1.58 and -1.50 mV, all decided correctly, with CMP falling
+4.34 ns after the rising edge. signoff/core.toml ran the core alone at ss_cold and
+ff_hot: 62.24 and 53.79 mV in phase (DA), -1.81 and -2.52 mV at offset 1
+(neither). The in-phase output at ff_hot is about 6 mV below the 60.0 mV of
+the core with the 24u reset switch (doc/design_notes.rst).
 
 Linearity (``signoff sim signoff/norcel.toml linearity --corner CORNER`` runs
 the same deck):
@@ -72,31 +73,31 @@ the same deck):
      - 150 mV
      - Deviation from the fit
    * - tt
-     - 12.72 mV
-     - 37.54 mV
-     - 62.23 mV
-     - 92.80 mV
-     - 0.80 %
+     - 12.70 mV
+     - 37.41 mV
+     - 61.97 mV
+     - 92.36 mV
+     - 0.88 %
    * - ss_cold
-     - 12.79 mV
-     - 37.68 mV
-     - 62.41 mV
-     - 92.91 mV
-     - 1.08 %
+     - 12.75 mV
+     - 37.58 mV
+     - 62.23 mV
+     - 92.65 mV
+     - 1.07 %
    * - ff_hot
-     - 12.31 mV
-     - 36.24 mV
-     - 60.05 mV
-     - 89.50 mV
-     - 0.82 %
+     - 11.36 mV
+     - 32.69 mV
+     - 53.79 mV
+     - 79.68 mV
+     - 1.52 %
 
 The deviation grew from 0.04 to 0.37 % on the schematic with its wire-load
-estimates to 0.8 to 1.1 % on the extracted core, still well inside 5 %. No
-run has yet separated the share of the layout from that of the new phase
-generator.
+estimates to 0.8 to 1.1 % on the extracted core with the first frame
+timing, and to 0.88, 1.07 and 1.52 % with the present one. doc/model.rst has the runs that separate the
+layout from the phase generator.
 
 Start-up, with the bias loaded by the extracted core: IB settles to within
-7e-8 % at every corner at -40 and 85 C.
+5.5e-8 % at every corner at -40 and 85 C, at 8.21 to 11.75 uA.
 
 Model
 -----
@@ -104,28 +105,26 @@ Model
 The model bench (doc/model.rst) ran at tt, ss_cold and ff_hot with 5
 mismatch samples each on the extracted core, and every case gave neither:
 
-======== ================== ================ ============== ================ =================
-Corner   In phase (model)   Offset 1         Worst Gold     Interferer share Drawn trip points
-======== ================== ================ ============== ================ =================
-tt       61.55 to 61.90 mV  -2.36 to -2.49   -10.25 to      16.64 to 16.84 % 16.70 to 23.20 mV
-                            mV               -10.42 mV
-ss_cold  60.44 to 61.04 mV  -2.53 to -2.61   -10.31 to      17.02 to 17.21 % 17.82 to 23.32 mV
-                            mV               -10.50 mV
-ff_hot   61.33 to 61.74 mV  -2.33 to -2.45   -10.14 to      16.44 to 16.84 % 15.10 to 23.22 mV
-                            mV               -10.40 mV
-======== ================== ================ ============== ================ =================
+======== ================== ================ ============== ================
+Corner   In phase (model)   Worst offset     Worst Gold     Interferer share
+======== ================== ================ ============== ================
+tt       61.81 to 62.41 mV  -1.74 to -1.98   10.15 to       16.34 to 16.60 %
+                            mV               10.35 mV
+ss_cold  62.18 to 62.66 mV  -1.77 to -1.98   10.10 to       16.22 to 16.46 %
+                            mV               10.31 mV
+ff_hot   52.63 to 53.82 mV  -2.39 to -2.65   10.57 to       19.94 to 20.21 %
+                            mV               10.73 mV
+======== ================== ================ ============== ================
 
 model_offsets and model_interferer_decision read 0 in all 15 runs, and
-model_interferer 17.21 % at most. The drawn trip points span both
-comparators. The largest drawn offset was -8.93 mV (comparator A, ff_hot,
-sample 3), near the largest of the 30 samples of doc/margins.rst.
+model_interferer 20.21 % at most, against 35 %. The interferer share rose at
+ff_hot with the in-phase output's fall there.
 
-The agreement bench read 61.591 mV from the model and 62.256 mV from the
-whole circuit at tt, -1.07 % against 10 %. With its whole-circuit period on
-the trapezoidal rule at xtrtol 5 (doc/simulation.rst), the CI run of commit
-a91b306 read 62.142 mV from the circuit, -0.89 %. The model places offset 1 at
--2.49 mV at tt where the decision bench reads -1.85 mV, 0.64 mV further
-from zero, so its off-peak cases err to the side of a wrong decision.
+The agreement bench read 62.118 mV from the model and 62.145 mV from the
+whole circuit at tt, 0.04 % against 10 %. The model's zero-input and
+worst-offset outputs agree with the circuit within 0.1 mV on the circuit
+before the frame chip, the reset switch and the comparator changed
+(doc/model.rst); that comparison was not repeated on the present circuit.
 
 Logic and flow
 --------------
@@ -209,34 +208,16 @@ Drawn core (findings 11 to 17)
   comparators on the references, doc/crossings.rst the crossings and
   doc/margins.rst the mismatch margins.
 
-Run time (findings 6 and 10)
-  The CI run of commit 7a043ad took 127.7 CPU minutes (user and system time
-  of every process, printed by .ci/run) and about 22 minutes of wall time on
-  8 cores. Its 37 decision runs of norcel.toml took 78.8 CPU minutes, the
-  three linearity runs 24.0, the four decision runs of core.toml 8.6, the 15
-  model runs 8.6, the two agreement runs (row and fault) 4.7 and the start-up
-  runs 0.6.
-
-  The CI run of commit a91b306 took 135.0 CPU minutes and about 25 minutes of
-  wall time. Its 37 decision runs took 84.5 CPU minutes with the same decks,
-  so the CPU time of one run moves by several per cent with the machine's
-  load; the three linearity runs 25.5, the four decision runs of core.toml
-  9.4, the 15 model runs 9.3, the two agreement runs 2.9 (1.43 for the row,
-  1.48 for the fault's patched copy, within the 2-minute budget) and the
-  start-up runs 0.9.
-
-  The CI run of commit 5d058ce, which changed only README.md, doc/ and
-  signoff/pending, ended SIGNOFF PASS for both configurations with the same
-  row figures and printed 152.5 CPU minutes, above the 150-minute cap: its
-  37 decision runs took 97.2 CPU minutes, the linearity runs 28.0, the model
-  runs 10.4, the core's decision runs 9.5, the agreement runs 3.7 (1.82 for
-  the row) and the start-up runs 0.7. The same work thus printed 135.0 and
-  152.5 CPU minutes. The CI run of commit 16ab5fe (doc/ and signoff/pending
-  only) ended SIGNOFF PASS for both with the same row figures and printed
-  140.3 CPU minutes: decision runs 88.4, linearity 26.1, model 9.9, the
-  core's decision runs 9.6, agreement 3.0 (1.57 for the row) and start-up
-  0.8. One decision run takes about 2.1 to 2.6 CPU minutes
-  against a budget of 1.2. Both misses stand in signoff/pending, with the
-  attempts in doc/simulation.rst. doc/simulation.rst has the attempts. The first cut took
-  about 3.8 CPU minutes a run and 146 CPU minutes for a CI run with fewer
-  checks.
+Run time (findings 6, 10 and 21)
+  The CI run of commit 6a0f230 ended SIGNOFF PASS for signoff/core.toml and
+  signoff/norcel.toml, with every fault caught and pytest 217 passed. It
+  printed 343.2 CPU minutes (user and system time of every process) and took
+  56 minutes of wall time on 8 cores. Its 37 decision runs of norcel.toml
+  took 212.6 CPU minutes (about 5.7 a run), the three linearity runs 63.5,
+  the 15 model runs 33.0, the four decision runs of core.toml 20.0, the two
+  agreement runs 6.7 and the start-up runs 1.6. The same decks took about
+  twice the CPU time on this machine as in the CI runs of earlier commits,
+  which printed 127.7 to 152.5 CPU minutes (a decision run of the design
+  before this round took 290 to 300 CPU seconds here under load), so the
+  figures of different machines do not compare. The decision and CI budgets
+  stay open in signoff/pending, with the attempts in doc/simulation.rst.

@@ -57,27 +57,34 @@ doc/verification.rst the CI run that the figures come from.
 
 | Row | Limit | Figure | Source | Run |
 |---|---|---|---|---|
-| tt_decision | no wrong decision at typical | DA at +62.2 mV in phase, DB at -61.6 mV in anti-phase, neither at -1.85, -1.61 and -1.53 mV for code offsets 1, 56 and 126 | extracted | decision bench, tt, stimulus 1 to 5 |
-| corner_decision | no wrong decision at any corner, with mismatch | none wrong in 27 runs; in phase 59.9 to 62.9 mV, anti-phase -59.3 to -62.2 mV, offset 1 at -1.79 to -2.04 mV | extracted | decision bench, 3 corners, stimulus 1 to 3, 3 samples each |
-| core_decision | no wrong decision, core alone | none wrong; in phase 62.4 mV (ss_cold) and 60.0 mV (ff_hot) | extracted | signoff/core.toml, ss_cold and ff_hot, stimulus 1 and 3 |
-| linearity | at most 5 % | 0.83 % tt, 1.14 % ss_cold, 0.80 % ff_hot | extracted | linearity bench, each corner |
-| power | at most 0.8 mW | 0.163 mW, and 0.236 mW with the routed sequencer at 64 MHz | extracted and flow | decision bench, tt, stimulus 1; flow bench |
-| startup | at most 10 % | 7e-8 % or less | extracted | startup bench, 3 corners, -40 and 85 C |
+| tt_decision | no wrong decision at typical | DA at +61.98 mV in phase, DB at -61.33 mV in anti-phase, neither at -1.83, -1.59 and -1.51 mV for code offsets 1, 56 and 126 | extracted | decision bench, tt, stimulus 1 to 5 |
+| corner_decision | no wrong decision at any corner, with mismatch | none wrong in 27 runs; in phase 53.70 to 62.59 mV, anti-phase -52.60 to -61.91 mV, offset 1 at -1.80 to -2.57 mV | extracted | decision bench, 3 corners, stimulus 1 to 3, 3 samples each |
+| core_decision | no wrong decision, core alone | none wrong; in phase 62.24 mV (ss_cold) and 53.79 mV (ff_hot) | extracted | signoff/core.toml, ss_cold and ff_hot, stimulus 1 and 3 |
+| linearity | at most 5 % | 0.88 % tt, 1.07 % ss_cold, 1.52 % ff_hot | extracted | linearity bench, each corner |
+| power | at most 0.8 mW | 0.166 mW, and 0.239 mW with the routed sequencer at 64 MHz | extracted and flow | decision bench, tt, stimulus 1; flow bench |
+| startup | at most 10 % | 5.5e-8 % or less | extracted | startup bench, 3 corners, -40 and 85 C |
 | model_offsets | no offset fails | 0 in 15 runs | model | model bench, 3 corners, 5 samples each |
-| model_interferer | at most 35 % | 17.2 % | model | model bench |
+| model_interferer | at most 35 % | 20.2 % | model | model bench |
 | model_interferer_decision | no case fails | 0 in 15 runs | model | model bench |
-| model_agreement | at most 10 % | 0.89 % (61.59 mV model, 62.14 mV transistors) | model and extracted | agreement bench, tt |
-| logic_bench | no failure | 0 in 16,564 checks | RTL | logic bench |
+| model_agreement | at most 10 % | 0.04 % (62.12 mV model, 62.14 mV transistors) | model and extracted | agreement bench, tt |
+| logic_bench | no failure | 0 | RTL | logic bench |
 | logic_reset | no unknown output | 0 | RTL | logic bench |
 | flow_setup_slack | at least 0 ns | 0.931 ns | routed | flow bench, slow and fast, 5 % derate |
 | flow_hold_slack | at least 0 ns | 0.151 ns | routed | flow bench |
 | flow_violations | none | 0 | routed | flow bench |
-| decision_128 (stretch) | no wrong decision | none wrong at tt, in phase +62.0 mV | extracted | decision bench, 128 Mchip/s, tt |
+| decision_128 (stretch) | no wrong decision | none wrong at tt, in phase +61.76 mV | extracted | decision bench, 128 Mchip/s, tt |
 
 The drawn core passes DRC with no error and matches in LVS, and covers
-56,986 um2 (doc/layout.rst). All four planted faults are caught (the start-up
+60,701 um2 (doc/layout.rst). All four planted faults are caught (the start-up
 injector cut off, a load column on OUTN in the layout, PIN fed by the sample
-strobe, a wrong LFSR tap). The CI runs of commits a91b306, 5d058ce and 16ab5fe (`.ci/run` on a clean clone) ended SIGNOFF PASS for both configurations. For the same decks they printed 135.0, 152.5 and 140.3 CPU minutes in all, so the whole run does not always fit its 150-minute cap; the agreement run took 1.43, 1.82 and 1.57 CPU minutes against its 2, and one decision run takes about 2.1 to 2.6 CPU minutes against its 1.2-minute budget. The decision budget and the cap stay open in signoff/pending.
+strobe, a wrong LFSR tap). The CI run of commit 6a0f230 (`.ci/run` on a clean
+clone) ended SIGNOFF PASS for both configurations, with pytest 217 passed.
+It printed 343.2 CPU minutes for the whole run and took 56 minutes on
+8 cores, far above the 150-minute cap, and one decision run took about
+5.7 CPU minutes against its 1.2-minute budget. The cost budgets, the
+comparator's delay, offset and threshold budgets, the frame chip at
+128 Mchip/s at the slow corners and the PR edge stay open in
+signoff/pending, each with its attempts in doc/.
 
 ## Use
 
