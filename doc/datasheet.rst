@@ -180,7 +180,7 @@ Curves
 .. figure:: plot_window.png
 
    Weight of each chip's share in the output, the ideal window
-   (a = 200/201) and the model at tt (a = 0.99455). The oldest chip keeps
+   (a = 200/201) and the model at tt (a = 0.99457). The oldest chip keeps
    0.71 of the newest in the model.
 
 .. figure:: plot_offsets.png
@@ -192,7 +192,7 @@ Curves
 
    Largest output of each Gold code over its chip offsets and both
    polarities, as a share of the in-phase output (model at tt). The largest
-   is 16.8 %.
+   is 16.5 % (code 3).
 
 .. figure:: plot_linearity.png
 
