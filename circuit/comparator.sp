@@ -11,10 +11,10 @@ XMTR tail_reference CMPB VDD VDD sg13_lv_pmos w=5u l=0.5u ng=1        ; as signa
 * INPUT PAIRS
 * The gates sit near VSS, so the pairs stay saturated only while their
 * drains are below about 0.47 V. The NMOS latch below fires under that level.
-XMSP first_n INP tail_signal VDD sg13_lv_pmos w=24u l=0.75u ng=6      ; offset, strong inversion
-XMSN first_p INN tail_signal VDD sg13_lv_pmos w=24u l=0.75u ng=6      ; offset, strong inversion
-XMRP first_p REFP tail_reference VDD sg13_lv_pmos w=24u l=0.75u ng=6  ; as signal pair
-XMRN first_n REFN tail_reference VDD sg13_lv_pmos w=24u l=0.75u ng=6  ; as signal pair
+XMSP first_n INP tail_signal VDD sg13_lv_pmos w=24u l=0.75u ng=2      ; offset, strong inversion
+XMSN first_p INN tail_signal VDD sg13_lv_pmos w=24u l=0.75u ng=2      ; offset, strong inversion
+XMRP first_p REFP tail_reference VDD sg13_lv_pmos w=24u l=0.75u ng=2  ; as signal pair
+XMRN first_n REFN tail_reference VDD sg13_lv_pmos w=24u l=0.75u ng=2  ; as signal pair
 
 * FIRST-STAGE LATCH
 XMNP first_n first_p VSS VSS sg13_lv_nmos w=8u l=0.4u ng=2            ; offset over first-stage gain

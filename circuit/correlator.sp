@@ -7,14 +7,14 @@ XMD2 IB IB VDD VDD sg13_lv_pmos w=10u l=1u
 * FOLLOWER CURRENT SOURCES
 * Ten diode units per follower, 50 uA; L = 1u keeps the output resistance well
 * above the follower's 1/gm.
-XMCP SFP IB VDD VDD sg13_lv_pmos w=100u l=1u ng=10
-XMCN SFN IB VDD VDD sg13_lv_pmos w=100u l=1u ng=10
+XMCP SFP IB VDD VDD sg13_lv_pmos w=100u l=1u ng=2     $ one finger each side of the diodes
+XMCN SFN IB VDD VDD sg13_lv_pmos w=100u l=1u ng=2
 
 * SOURCE FOLLOWERS
 * Each sits in its own n-well tied to its source, so the body effect leaves the
 * gain near 0.95.
-XMFP VSS INP SFP SFP sg13_lv_pmos w=20u l=0.25u ng=4
-XMFN VSS INN SFN SFN sg13_lv_pmos w=20u l=0.25u ng=4
+XMFP VSS INP SFP SFP sg13_lv_pmos w=20u l=0.25u ng=2   $ two fingers, placed ABBA
+XMFN VSS INN SFN SFN sg13_lv_pmos w=20u l=0.25u ng=2
 
 * SAMPLE SWITCHES
 XSAN SFP PS PA VSS sg13_lv_nmos w=1u l=0.13u
@@ -75,9 +75,14 @@ XCLN16 OUTN VSS cap_cmim w=20.3u l=20.3u
 * RESET SWITCHES
 * Only the NMOS half conducts near VSS. About 14 ohm at ss, 1.08 V, 85 C, so
 * a PR of 1 ns (7 R_on C_L) leaves r below 1e-3 at 128 Mchip/s.
-XRPN OUTP PR VSS VSS sg13_lv_nmos w=72u l=0.13u ng=6     ; few fingers, each is one extracted device
-XRPP OUTP PRB VSS VDD sg13_lv_pmos w=4u l=0.13u ng=2
-XRNN OUTN PR VSS VSS sg13_lv_nmos w=72u l=0.13u ng=6     ; as XRPN
-XRNP OUTN PRB VSS VDD sg13_lv_pmos w=4u l=0.13u ng=2
+* The NMOS fingers are as long as their poly allows. A 24 um finger, contacted
+* at one end, is 185 squares of 7 ohm (1.3 kOhm) over 46 fF of gate at ss,
+* 85 C, so its far end lags by about RC/2 = 30 ps behind a PR edge of 150 to
+* 180 ps. Two 36 um fingers would lag by 66 ps. Extraction keeps no poly
+* resistance, so the benches do not see this lag.
+XRPN OUTP PR VSS VSS sg13_lv_nmos w=72u l=0.13u ng=3     ; 24 um fingers, gate RC 30 ps
+XRPP OUTP PRB VSS VDD sg13_lv_pmos w=4u l=0.13u ng=1
+XRNN OUTN PR VSS VSS sg13_lv_nmos w=72u l=0.13u ng=3     ; as XRPN
+XRNP OUTN PRB VSS VDD sg13_lv_pmos w=4u l=0.13u ng=1
 
 .ends correlator

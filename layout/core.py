@@ -522,6 +522,35 @@ class Spacer(Item):
         self.width = width
 
 
+class Tie(Item):
+    """A tap strip beside devices whose fingers are too long for the rail taps
+    alone to reach (LU.a, LU.b: 20 um). The NMOS row takes a ptap1, the PMOS
+    row an ntap1 that stops 2 um short of the rail taps (NBL.b)."""
+    right = 1.0
+    width = right + GAP
+
+    def __init__(self, canvas, net):
+        self.canvas, self.net = canvas, net
+        self.well = "VDD" if net == "VDD" else None
+
+    def mirrored(self):
+        return self
+
+    def draw(self, x, front, upper, rail_y):
+        canvas = self.canvas
+        if upper:
+            low, high = front + 1.01, rail_y - 2.0
+            canvas.place(canvas.pcell("ntap1", {"w": "1u", "l": f"{snap(high - low):.3f}u"}),
+                         shift(x, low))
+            canvas.box("Metal1", x + 0.08, high - 0.5, x + 0.92, rail_y + 0.5)
+        else:
+            low, high = rail_y + 0.5, front - 1.01
+            canvas.place(canvas.pcell("ptap1", {"w": "1u", "l": f"{snap(high - low):.3f}u"}),
+                         shift(x, low))
+            canvas.box("Metal1", x + 0.08, rail_y - 0.5, x + 0.92, low + 0.5)
+        return []
+
+
 # BLOCKS
 def pmos(canvas, name, drain, gate, source, w, l, ng=1, well="VDD"):
     mos = Mos(canvas, "pmos", w, l, ng, drain, gate, source)
@@ -559,29 +588,34 @@ def comparator(canvas, main, prefix, inp, inn, q):
     def n(name, d, g, s, w, l, ng=1):
         return nmos(canvas, prefix + name, net(d), net(g), net(s), w, l, ng)
 
-    def signal(name, d, g):
-        return p(name, d, g, "tail_signal", 12, 0.75, 3)
+    def signal(name, d, g, fingers=1):
+        return p(name, d, g, "tail_signal", 12 * fingers, 0.75, fingers)
 
-    def reference(name, d, g):
-        return p(name, d, g, "tail_reference", 12, 0.75, 3)
+    def reference(name, d, g, fingers=1):
+        return p(name, d, g, "tail_reference", 12 * fingers, 0.75, fingers)
 
     # INPUT STAGE
-    # Each pair is split in halves placed ABBA, the signal pair left of the
-    # axis and the reference pair mirrored right of it, so first_n and
-    # first_p meet the same neighbours.
+    # Each pair is placed ABBA in 12 um fingers: the outer device as two
+    # single fingers, the inner one as a two-finger device between them. The
+    # signal pair lies left of the axis and the reference pair mirrored right
+    # of it, so first_n and first_p meet the same neighbours. The outer
+    # device drives first_n on the signal side and first_p on the reference
+    # side, so each of first_n and first_p carries three drain columns. Two
+    # single fingers on each side gave four and slowed the decision by 2 %.
     inputs = [
         (signal("XMSP", "first_n", "INP"), reference("XMRP", "first_p", "REFP")),
-        (signal("XMSN", "first_p", "INN"), reference("XMRN", "first_n", "REFN")),
-        (signal("XMSN", "first_p", "INN"), reference("XMRN", "first_n", "REFN")),
+        (signal("XMSN", "first_p", "INN", 2), reference("XMRN", "first_n", "REFN", 2)),
         (signal("XMSP", "first_n", "INP"), reference("XMRP", "first_p", "REFP")),
         (p("XMTS", "tail_signal", "CMPB", "VDD", 5, 0.5),
          p("XMTR", "tail_reference", "CMPB", "VDD", 5, 0.5)),
+        (Tie(canvas, "VDD"), Tie(canvas, "VDD")),
     ]
     latch = [
         (n("XMNP", "first_n", "first_p", "VSS", 8, 0.4, 2),
          n("XMNN", "first_p", "first_n", "VSS", 8, 0.4, 2)),
         (n("XMDP", "first_p", "CMPB", "VSS", 0.5, 0.13),
          n("XMDN", "first_n", "CMPB", "VSS", 0.5, 0.13)),
+        (Tie(canvas, "VSS"), Tie(canvas, "VSS")),
         (Feed(net("first_p")), Feed(net("first_n"))),
     ]
 
@@ -810,39 +844,41 @@ def followers(canvas, strip):
     top, bottom = strip.upper, strip.lower
 
     # FOLLOWERS, ABBA, each half in a well tied to its own source
-    top.put(pmos(canvas, "XMFP", "VSS", "INP", "SFP", 10, 0.25, 2, well="SFP"))
+    top.put(pmos(canvas, "XMFP", "VSS", "INP", "SFP", 10, 0.25, well="SFP"))
     top.put(Spacer(2.0))
-    top.put(pmos(canvas, "XMFN", "VSS", "INN", "SFN", 10, 0.25, 2, well="SFN"))
-    top.put(pmos(canvas, "XMFN", "VSS", "INN", "SFN", 10, 0.25, 2, well="SFN"))
+    top.put(pmos(canvas, "XMFN", "VSS", "INN", "SFN", 10, 0.25, well="SFN"))
+    top.put(pmos(canvas, "XMFN", "VSS", "INN", "SFN", 10, 0.25, well="SFN"))
     top.put(Spacer(2.0))
-    top.put(pmos(canvas, "XMFP", "VSS", "INP", "SFP", 10, 0.25, 2, well="SFP"))
+    top.put(pmos(canvas, "XMFP", "VSS", "INP", "SFP", 10, 0.25, well="SFP"))
     top.put(Spacer(2.0))
 
     # CURRENT SOURCES AROUND THE MIRROR DIODE
     top.put(RailTap("VDD"))
+    top.put(Tie(canvas, "VDD"))
     for name, drain in (("XMCP", "SFP"), ("XMCN", "SFN")):
-        top.put(pmos(canvas, name, drain, "IB", "VDD", 50, 1, 5))
+        top.put(pmos(canvas, name, drain, "IB", "VDD", 50, 1))
     top.put(pmos(canvas, "XMD1", "IB", "IB", "VDD", 10, 1))
     top.put(pmos(canvas, "XMD2", "IB", "IB", "VDD", 10, 1))
     for name, drain in (("XMCN", "SFN"), ("XMCP", "SFP")):
-        top.put(pmos(canvas, name, drain, "IB", "VDD", 50, 1, 5))
+        top.put(pmos(canvas, name, drain, "IB", "VDD", 50, 1))
+    top.put(Tie(canvas, "VDD"))
 
     # PLATE B SWITCHES
     section(strip, [pmos(canvas, "XSBP", "SFN", "PSB", "PB", 2, 0.13),
-                    pmos(canvas, "XCP", "PB", "PCB", "VSS", 1, 0.13), RailTap("VDD")],
+                    pmos(canvas, "XCP", "PB", "PCB", "VSS", 1, 0.13), Tie(canvas, "VDD"), RailTap("VDD")],
             [nmos(canvas, "XSBN", "SFN", "PS", "PB", 1, 0.13),
-             nmos(canvas, "XCN", "PB", "PC", "VSS", 1, 0.13), RailTap("VSS")])
+             nmos(canvas, "XCN", "PB", "PC", "VSS", 1, 0.13), Tie(canvas, "VSS"), RailTap("VSS")])
 
 
 def steering(canvas, strip):
     # RESET SWITCHES BESIDE THE FRONT END
-    section(strip, [pmos(canvas, "XRPP", "OUTP", "PRB", "VSS", 4, 0.13, 2)],
-            [nmos(canvas, "XRPN", "OUTP", "PR", "VSS", 72, 0.13, 6)])
+    section(strip, [Tie(canvas, "VDD"), pmos(canvas, "XRPP", "OUTP", "PRB", "VSS", 4, 0.13)],
+            [Tie(canvas, "VSS"), nmos(canvas, "XRPN", "OUTP", "PR", "VSS", 72, 0.13, 3)])
     strip.upper.put(Spacer(1.0))
     front = strip.upper.put(FrontEnd(canvas))
     strip.upper.put(Spacer(1.0))
-    section(strip, [pmos(canvas, "XRNP", "OUTN", "PRB", "VSS", 4, 0.13, 2)],
-            [nmos(canvas, "XRNN", "OUTN", "PR", "VSS", 72, 0.13, 6)])
+    section(strip, [pmos(canvas, "XRNP", "OUTN", "PRB", "VSS", 4, 0.13), Tie(canvas, "VDD")],
+            [nmos(canvas, "XRNN", "OUTN", "PR", "VSS", 72, 0.13, 3), Tie(canvas, "VSS")])
     return front
 
 
@@ -987,8 +1023,10 @@ def wells(canvas, row, front, rail):
             mos = item.mos
             sources = mos.columns[0::2]
             bar = mos.at(0, -0.51)[1]
-            canvas.place(tap, shift(x + mos.columns[1] - 0.5, bar + 0.5))
-            canvas.box("Metal1", x + sources[0] - 0.08, bar - 0.1, x + sources[-1] + 0.08, bar + 0.6)
+            middle = x + (mos.columns[0] + mos.columns[-1]) / 2
+            canvas.place(tap, shift(middle - 0.5, bar + 0.5))
+            canvas.box("Metal1", min(x + sources[0] - 0.08, middle - 0.3), bar - 0.1,
+                       max(x + sources[-1] + 0.08, middle + 0.3), bar + 0.6)
             canvas.box("NWell", left - 0.6, front + 0.5, right + 0.6, bar + 2.1)
 
 
