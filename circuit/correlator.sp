@@ -7,8 +7,11 @@ XMD2 IB IB VDD VDD sg13_lv_pmos w=10u l=1u
 * FOLLOWER CURRENT SOURCES
 * Ten diode units per follower, 50 uA; L = 1u keeps the output resistance well
 * above the follower's 1/gm.
-XMCP SFP IB VDD VDD sg13_lv_pmos w=100u l=1u ng=2     $ one finger each side of the diodes
-XMCN SFN IB VDD VDD sg13_lv_pmos w=100u l=1u ng=2
+* The fingers stay at the diodes' 10 um. The kit's PMOS model loses current
+* density past about 13 um a finger, and one 50 um finger carried a sixth of
+* the current of five 10 um ones at tt.
+XMCP SFP IB VDD VDD sg13_lv_pmos w=100u l=1u ng=10
+XMCN SFN IB VDD VDD sg13_lv_pmos w=100u l=1u ng=10
 
 * SOURCE FOLLOWERS
 * Each sits in its own n-well tied to its source, so the body effect leaves the

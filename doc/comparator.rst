@@ -64,8 +64,10 @@ Tails (2, PMOS)               5 / 0.5              Weak enough that the tail nod
                                                    fires. A narrower tail left almost no delay margin
                                                    at ss_cold, and a wider one raised the offset
                                                    (6 um gave 4.23 mV sigma at ff_hot, see Budgets).
-Input pairs (4, PMOS)         24 / 0.75            Offset. Six fingers. Roughly 0.15 V of overdrive at
-                                                   tt, so both pairs are in strong inversion.
+Input pairs (4, PMOS)         24 / 0.75            Offset. Two fingers of 12 um, since every drawn
+                                                   finger is one more device in the simulations.
+                                                   Roughly 0.15 V of overdrive at tt, so both pairs
+                                                   are in strong inversion.
 First-stage latch (2, NMOS)   8 / 0.4              Offset over the first-stage gain, against speed. Two
                                                    fingers.
 Reset switches (2, NMOS)      0.5 / 0.13           Minimum.

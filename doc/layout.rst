@@ -23,6 +23,13 @@ decoupling (two 25.8 um cap_cmim units on each of VTHP and VTHN). Below the
 VSS rail, under each input stage, sits that comparator's second stage and SR
 latch. The load array lies above the strip.
 
+The 24 um fingers of the reset switches set the depth of the NMOS row, and
+the 12 um fingers of the comparators' input pairs that of the PMOS row. With
+the NMOS row that deep the VSS rail taps leave the far ends of its devices
+more than 20 um from a tie (LU.b), so a ptap1 strip 1 um wide runs up beside
+the plate-B switches, each reset switch and each comparator's first-stage
+latch, joined to the rail on Metal1.
+
 .. list-table::
    :header-rows: 1
 
@@ -38,17 +45,19 @@ latch. The load array lies above the strip.
        (XIPN, XINN), XSAN and C_C (cap_cmim 5.7 um) stacked on one axis,
        mirror-symmetric about plate A
    * - Followers
-     - Each of XMFP and XMFN split in two halves of two fingers, placed ABBA.
-       The XMFP halves have a well each, the two XMFN halves share one, and
+     - Each of XMFP and XMFN as two single 10 um fingers, placed ABBA.
+       The XMFP fingers have a well each, the two XMFN fingers share one, and
        every well is tied to the source of its follower by one ntap1.
    * - Current sources
-     - XMCP and XMCN in halves of five fingers, placed ABBA around XMD1 and
-       XMD2
+     - XMCP and XMCN in halves of five 10 um fingers, placed ABBA around
+       XMD1 and XMD2
    * - Comparator input stage
-     - XMSP and XMSN in halves of three fingers placed ABBA left of the
-       axis of the comparator, with XMRP and XMRN placed the same way
-       mirrored right of it. The tails sit at both ends and the first-stage latch and
-       reset below the pairs.
+     - 12 um fingers. XMSP as two single fingers either side of XMSN, a
+       two-finger device, left of the axis of the comparator, and XMRP
+       around XMRN mirrored right of it (ABBA in each pair). first_n and
+       first_p each carry one outer and one inner device, so each has three
+       drain columns. The tails sit at both ends and the first-stage latch
+       and reset below the pairs.
    * - Second stage and latch
      - Every NMOS above its PMOS partner in one column, the P side left of
        the same axis and the N side mirrored right of it. XM2T is drawn as
@@ -61,10 +70,9 @@ latch. The load array lies above the strip.
        N side and its spare mirror, NOR(hold, set), the same columns of the
        P side.
    * - Reset switches
-     - XRPN and XRNN with 6 fingers of 12 um each (72 um), beside the front
-       end, with XRPP and XRNP above them. Magic extracts every finger as a
-       device of its own, so the extracted core holds 12 of them rather
-       than 48. They set the depth of the NMOS row.
+     - XRPN and XRNN with 3 fingers of 24 um each (72 um), beside the front
+       end, with XRPP and XRNP (one 4 um finger each) above them. The finger
+       length is set by the gate resistance (below).
 
 Plate A runs up the axis of the front end as the middle diffusion column of
 the four stacked devices, so the PIP and PIN sides (and PIPB and PINB) are

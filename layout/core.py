@@ -523,31 +523,22 @@ class Spacer(Item):
 
 
 class Tie(Item):
-    """A tap strip beside devices whose fingers are too long for the rail taps
-    alone to reach (LU.a, LU.b: 20 um). The NMOS row takes a ptap1, the PMOS
-    row an ntap1 that stops 2 um short of the rail taps (NBL.b)."""
+    """A ptap1 strip up the side of NMOS whose far ends the rail taps alone
+    leave more than 20 um from a tie (LU.b), joined to the VSS rail."""
     right = 1.0
     width = right + GAP
 
-    def __init__(self, canvas, net):
-        self.canvas, self.net = canvas, net
-        self.well = "VDD" if net == "VDD" else None
+    def __init__(self, canvas):
+        self.canvas = canvas
 
     def mirrored(self):
         return self
 
     def draw(self, x, front, upper, rail_y):
-        canvas = self.canvas
-        if upper:
-            low, high = front + 1.01, rail_y - 2.0
-            canvas.place(canvas.pcell("ntap1", {"w": "1u", "l": f"{snap(high - low):.3f}u"}),
-                         shift(x, low))
-            canvas.box("Metal1", x + 0.08, high - 0.5, x + 0.92, rail_y + 0.5)
-        else:
-            low, high = rail_y + 0.5, front - 1.01
-            canvas.place(canvas.pcell("ptap1", {"w": "1u", "l": f"{snap(high - low):.3f}u"}),
-                         shift(x, low))
-            canvas.box("Metal1", x + 0.08, rail_y - 0.5, x + 0.92, low + 0.5)
+        low, high = rail_y + 0.5, front - 1.01
+        strip = self.canvas.pcell("ptap1", {"w": "1u", "l": f"{snap(high - low):.3f}u"})
+        self.canvas.place(strip, shift(x, low))
+        self.canvas.box("Metal1", x + 0.08, rail_y - 0.5, x + 0.92, low + 0.5)
         return []
 
 
@@ -599,23 +590,24 @@ def comparator(canvas, main, prefix, inp, inn, q):
     # single fingers, the inner one as a two-finger device between them. The
     # signal pair lies left of the axis and the reference pair mirrored right
     # of it, so first_n and first_p meet the same neighbours. The outer
-    # device drives first_n on the signal side and first_p on the reference
-    # side, so each of first_n and first_p carries three drain columns. Two
-    # single fingers on each side gave four and slowed the decision by 2 %.
+    # device drives first_p on the signal side and first_n on the reference
+    # side, so each of first_n and first_p carries three drain columns. Four
+    # single fingers in each pair gave four columns and slowed the decision
+    # by 2 %, and the outer device on first_n moved the offset by -0.16 mV at
+    # ff_hot.
     inputs = [
-        (signal("XMSP", "first_n", "INP"), reference("XMRP", "first_p", "REFP")),
-        (signal("XMSN", "first_p", "INN", 2), reference("XMRN", "first_n", "REFN", 2)),
-        (signal("XMSP", "first_n", "INP"), reference("XMRP", "first_p", "REFP")),
+        (signal("XMSN", "first_p", "INN"), reference("XMRN", "first_n", "REFN")),
+        (signal("XMSP", "first_n", "INP", 2), reference("XMRP", "first_p", "REFP", 2)),
+        (signal("XMSN", "first_p", "INN"), reference("XMRN", "first_n", "REFN")),
         (p("XMTS", "tail_signal", "CMPB", "VDD", 5, 0.5),
          p("XMTR", "tail_reference", "CMPB", "VDD", 5, 0.5)),
-        (Tie(canvas, "VDD"), Tie(canvas, "VDD")),
     ]
     latch = [
         (n("XMNP", "first_n", "first_p", "VSS", 8, 0.4, 2),
          n("XMNN", "first_p", "first_n", "VSS", 8, 0.4, 2)),
         (n("XMDP", "first_p", "CMPB", "VSS", 0.5, 0.13),
          n("XMDN", "first_n", "CMPB", "VSS", 0.5, 0.13)),
-        (Tie(canvas, "VSS"), Tie(canvas, "VSS")),
+        (Tie(canvas), Tie(canvas)),
         (Feed(net("first_p")), Feed(net("first_n"))),
     ]
 
@@ -854,31 +846,29 @@ def followers(canvas, strip):
 
     # CURRENT SOURCES AROUND THE MIRROR DIODE
     top.put(RailTap("VDD"))
-    top.put(Tie(canvas, "VDD"))
     for name, drain in (("XMCP", "SFP"), ("XMCN", "SFN")):
-        top.put(pmos(canvas, name, drain, "IB", "VDD", 50, 1))
+        top.put(pmos(canvas, name, drain, "IB", "VDD", 50, 1, 5))
     top.put(pmos(canvas, "XMD1", "IB", "IB", "VDD", 10, 1))
     top.put(pmos(canvas, "XMD2", "IB", "IB", "VDD", 10, 1))
     for name, drain in (("XMCN", "SFN"), ("XMCP", "SFP")):
-        top.put(pmos(canvas, name, drain, "IB", "VDD", 50, 1))
-    top.put(Tie(canvas, "VDD"))
+        top.put(pmos(canvas, name, drain, "IB", "VDD", 50, 1, 5))
 
     # PLATE B SWITCHES
     section(strip, [pmos(canvas, "XSBP", "SFN", "PSB", "PB", 2, 0.13),
-                    pmos(canvas, "XCP", "PB", "PCB", "VSS", 1, 0.13), Tie(canvas, "VDD"), RailTap("VDD")],
+                    pmos(canvas, "XCP", "PB", "PCB", "VSS", 1, 0.13), RailTap("VDD")],
             [nmos(canvas, "XSBN", "SFN", "PS", "PB", 1, 0.13),
-             nmos(canvas, "XCN", "PB", "PC", "VSS", 1, 0.13), Tie(canvas, "VSS"), RailTap("VSS")])
+             nmos(canvas, "XCN", "PB", "PC", "VSS", 1, 0.13), Tie(canvas), RailTap("VSS")])
 
 
 def steering(canvas, strip):
     # RESET SWITCHES BESIDE THE FRONT END
-    section(strip, [Tie(canvas, "VDD"), pmos(canvas, "XRPP", "OUTP", "PRB", "VSS", 4, 0.13)],
-            [Tie(canvas, "VSS"), nmos(canvas, "XRPN", "OUTP", "PR", "VSS", 72, 0.13, 3)])
+    section(strip, [pmos(canvas, "XRPP", "OUTP", "PRB", "VSS", 4, 0.13)],
+            [Tie(canvas), nmos(canvas, "XRPN", "OUTP", "PR", "VSS", 72, 0.13, 3)])
     strip.upper.put(Spacer(1.0))
     front = strip.upper.put(FrontEnd(canvas))
     strip.upper.put(Spacer(1.0))
-    section(strip, [pmos(canvas, "XRNP", "OUTN", "PRB", "VSS", 4, 0.13), Tie(canvas, "VDD")],
-            [nmos(canvas, "XRNN", "OUTN", "PR", "VSS", 72, 0.13, 3), Tie(canvas, "VSS")])
+    section(strip, [pmos(canvas, "XRNP", "OUTN", "PRB", "VSS", 4, 0.13)],
+            [nmos(canvas, "XRNN", "OUTN", "PR", "VSS", 72, 0.13, 3), Tie(canvas)])
     return front
 
 
