@@ -460,6 +460,67 @@ is 3.9 ns at ss_hot_low, against about 7 ns. At 128 Mchip/s it must last at
 least that decision time plus 1 ns, 2.9 ns, against about 3.2 ns at the slow
 hot crossing.
 
+Fewer fingers
+-------------
+
+The input pairs are now drawn in two 12 um fingers each (doc/layout.rst),
+which takes 32 devices out of the extracted core, and the followers and
+reset switches lost 12 more. Comparator A was measured again with
+``signoff sim bench/comparator.toml comparator --corner tt,ss_cold,ff_hot
+--samples 0`` and ``... --samples 30 -j 1`` on this layout and, in a scratch
+copy, on the previous one (commit 7fc048b, six fingers). The crossings were
+not rerun, so the worst decision (at ss_hot_low) is not known for this
+layout.
+
+========  ================  ================  ==============  ==============  ==============
+Corner    Offset (mV)       Threshold (mV)    1 mV (ns)       5 mV (ns)       Sigma, 30 (mV)
+========  ================  ================  ==============  ==============  ==============
+tt        -0.07 to -0.32    23.13 to 22.88    1.237 to 1.229  1.107 to 1.103  2.20 to 1.78
+ss_cold   0.01 to -0.01     23.53 to 23.01    1.613 to 1.629  1.470 to 1.465  1.81 to 1.59
+ff_hot    -1.04 to -1.29    22.16 to 21.91    0.949 to 0.949  0.883 to 0.884  3.74 to 2.86
+========  ================  ================  ==============  ==============  ==============
+
+Each cell gives the previous layout first. The offset, threshold and
+decision times are those of the nominal run, and sigma is that of the 30
+fixed-seed samples. Over the 30 samples this layout gave offsets of -3.79 to
+2.89 mV at tt, -3.01 to 2.48 mV at ss_cold and -7.20 to 3.95 mV at ff_hot,
+thresholds of 15.9 to 27.3 mV at ff_hot, and a worst decision at 5 mV of
+1.120, 1.485 and 0.895 ns. The samples are drawn device by device, so with
+fewer extracted devices each seed falls on different fingers and the two
+sets of samples are not the same draws. Sigma fell at all three corners, by
+12 to 24 %, but a sigma from 30 samples carries a standard error of about
+13 %, so we do not claim the drop as a gain of the redraw. The previous
+layout gave 3.74 mV at ff_hot here, against the 3.59 mV of attempt 1, which
+was measured before the output gate.
+
+The decision times moved by at most 1 % (1.613 to 1.629 ns at 1 mV at
+ss_cold). The comparator's own offset moved by -0.25 mV at tt and ff_hot,
+and its threshold by -0.25 to -0.52 mV, which takes the threshold at ff_hot
+8.7 % below V_th (7.7 % before). In scratch variants the outer device on
+first_n in the signal pair gave -1.45 mV at ff_hot, and four single fingers
+in each pair (in a variant that also differed elsewhere) were 2 % slower and
+gave -1.32 mV. The cause of the shift was not found.
+
+On the whole core, ``signoff sim signoff/norcel.toml threshold --corner
+tt,ss_cold,ff_hot --samples 0 -j 1`` gave on this layout and on the previous one:
+
+=========================  ================  ================  ================
+Figure, extracted core     tt                ss_cold           ff_hot
+=========================  ================  ================  ================
+Trip point of DA (mV)      22.40 to 22.42    23.14 to 22.71    21.47 to 21.68
+Trip point of DB (mV)      22.79 to 22.42    22.69 to 22.32    23.55 to 23.24
+Common mode at trip (mV)   38.8 to 38.9      39.6 to 39.5      31.6 to 29.7
+Reference kickback (mV)    58 to 59          42 to 42          78 to 78
+Stray decisions            0                 0                 0
+=========================  ================  ================  ================
+
+DA now trips 9.7 % below V_th at ff_hot (10.5 % before), inside the 10 %
+budget at the three corners run, and the gap between DA and DB there fell
+from 2.07 to 1.56 mV. Its common mode at the trip fell by 1.9 mV at ff_hot,
+and the comparator's own threshold moved the other way (table above), so
+the change comes from the core around the comparators, not from them. No
+run has separated it further.
+
 Budgets
 -------
 

@@ -122,48 +122,141 @@ The ports, OUTP, OUTN and PA are labelled in the top cell:
    * - PA
      - TopMetal1
 
+Finger count
+------------
+
+Magic extracts every drawn finger as a device of its own, and each whole
+circuit run evaluates every one of them at every Newton iteration. The large
+devices are therefore drawn in as few fingers as their matching, their gate
+resistance and the kit's model allow.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices
+     - W / L (um)
+     - Fingers, before
+     - Fingers, now
+     - Extracted devices
+   * - XMSP, XMSN, XMRP, XMRN, both comparators
+     - 24 / 0.75
+     - 6
+     - 2
+     - 48 to 16
+   * - XMFP, XMFN
+     - 20 / 0.25
+     - 4
+     - 2
+     - 8 to 4
+   * - XRPN, XRNN
+     - 72 / 0.13
+     - 6
+     - 3
+     - 12 to 6
+   * - XRPP, XRNP
+     - 4 / 0.13
+     - 2
+     - 1
+     - 4 to 2
+   * - XMCP, XMCN
+     - 100 / 1
+     - 10
+     - 10
+     - 20
+
+The extracted core (``signoff extract signoff/core.toml core``) holds 142
+MOS devices, against 186 before.
+
+The gate of each reset finger is contacted at one end only. At the kit's
+GatPoly sheet resistance of 7 ohm (libs.tech/parasitics/itf/sg13g2_typ.itf),
+a 24 um finger of 0.13 um is 185 squares, or 1.3 kOhm. A scratch ngspice AC
+run of one 12 um finger at ss, 85 C with its gate at 1.08 V gave 22.9 fF, so
+a 24 um finger has about 46 fF, and its far end lags by about RC/2 = 30 ps.
+That is a fifth of the 150 to 180 ps rising PR edge (doc/phases.rst). Two
+36 um fingers would lag by 66 ps, which we did not accept. The extraction
+holds capacitance only, so no bench sees this lag.
+
+The follower current sources were first drawn as two 50 um fingers. In
+``signoff sim signoff/norcel.toml decision --corner tt --at stimulus=1 --at
+mchips=64 --samples 0`` DA then stayed low with OUTP - OUTN at 17.19 mV, and
+the supply power fell from 0.166 to 0.051 mW. The kit's PMOS model loses
+current density past about 13 um a finger. In scratch operating-point runs
+at tt, against 10 um fingers, 14 um gave 1.0 to 1.4 % less current a micron
+at L = 0.25 to 1 um, 20 um gave 12 to 28 % less, and one 50 um finger at
+L = 1 um gave 83 % less. The current sources therefore keep the diodes'
+10 um fingers, and the input pairs' 12 um fingers stay inside the range
+(0.4 % below 10 um at L = 0.75 um). The NMOS model shows no such drop up to
+50 um. It gives 16 % more current a micron in a 24 um finger than in a 12 um
+one (tt, L = 0.13 um), so the reset switches simulate stronger than in six
+fingers. The phases bench's reset residual was not rerun on this layout.
+
+Each input pair is still placed ABBA, but its outer device is now two single
+fingers and its inner device one two-finger device, and the input stage is
+narrower than the first_p and first_n feeds from the second stage. The
+redraw moved comparator A's own offset by -0.25 mV at tt and ff_hot
+(doc/comparator.rst). In scratch variants the order of the outer and inner
+devices moved it by up to 0.16 mV and a 12 um deep NMOS row by at most
+0.06 mV. The cause was not found.
+
+The cost was measured on a ten-chip cut of the tt decision run: a copy of
+the run folder of ``signoff sim signoff/norcel.toml decision --corner tt
+--at stimulus=1 --at mchips=64 --samples 0``, stopped 0.3 ns into chip 12,
+run on one thread with the extracted core swapped in. This harness is a
+scratch tool, not a project command. Base and new runs alternated on a
+machine running other simulations beside them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Core
+     - MOS devices
+     - Newton iterations, ordinary chip
+     - Time points, ordinary chip
+     - ngspice CPU seconds, 12 chips
+   * - Previous (six-finger pairs)
+     - 186
+     - 696
+     - 175.1
+     - 45.3, 45.7
+   * - This layout
+     - 142
+     - 692
+     - 174.0
+     - 35.1, 31.4
+
+The iterations and time points hardly move, so the saving is in the cost of
+each iteration. The two pairs gave 22 and 31 % less CPU time, more than the
+13 % of the whole circuit's 334 PSP devices that were removed (44). The new
+runs differ from each other by 11 % under this load, so we take the saving
+as about a quarter, to be confirmed by the CPU table of a CI run.
+
 Results
 -------
 
 Figures come from the extracted layout unless a column says schematic.
 ``signoff run signoff/core.toml --only drc,lvs,pex`` passed with no DRC
 error and an LVS match of all devices and ports, and gave the area of
-60,701 um2 (285.8 by 212.4 um). With tests/faults/load_column_on_outn.patch
-applied to a copy of the project, ``make layout`` and ``signoff run
-signoff/core.toml --only lvs`` failed as they must (12 units of C_L+ against
-20 of C_L-), last checked on this layout. The whole ``signoff run
-signoff/core.toml`` was last run before the reset switches were widened and
-the comparator changed, so its row was not repeated on this layout. LVS
-needed no change to the schematic.
+64,131 um2 (285.8 by 224.4 um, 60,701 um2 before). The NMOS row is 12 um
+deeper. With tests/faults/load_column_on_outn.patch applied to a copy of the
+project, ``make layout`` and ``signoff run signoff/core.toml --only lvs``
+failed as they must (XCLP1 at 4945 um2 of MIM against 6593 um2, 12 units of
+C_L+ against 20 of C_L-), last checked on this layout. The whole ``signoff
+run signoff/core.toml`` was not run on this layout. LVS needed no change to
+the schematic.
 
-The extracted core (build/signoff/core/netlists/core.spice of the same run)
-holds 186 MOS devices. It held 178 before the reset switches were widened,
-210 with them in 24 fingers, and 178 again in 6 fingers, before the output
-gate (two devices a comparator) and its spare mirror (two more) were added.
-
-After the reset switches were widened, and again after the comparator was
-changed, ``signoff sim signoff/core.toml decision --corner ss_cold --at
-stimulus=1`` decided correctly, with DA high, DB low and OUTP - OUTN at
-62.28 mV both times (62.55 mV before), and 0.121 mW. The two runs took 326
-and 269 ngspice CPU seconds on a shared machine, above the 2.1 to 2.6 CPU
-minutes recorded for decision runs before. The extraction then held 32 more
-reset fingers, but no run has separated the cause.
-
-With the reset switches in 6 fingers, the output gate and the spare gate,
-``signoff sim signoff/norcel.toml decision --corner tt,ss_cold --at
-stimulus=1 --at mchips=64 --samples 0 -j 2`` (the whole circuit with the
-phase generator) decided correctly with both_high = 0, OUTP - OUTN at
-61.97 and 62.23 mV and 0.167 and 0.123 mW at tt and ss_cold. The two runs
-took 308 and 293 ngspice CPU seconds. The same command at tt and ss_cold
-took 251 and 248 CPU seconds on the 178-device core without the spare gate
-and 338 and 340 with the spare gate and 3 um set and reset pull-downs, on a
-machine whose load changed from run to run, so these times do not separate
-the cost of the 8 added devices.
+``signoff sim signoff/norcel.toml decision --corner tt --at stimulus=1 --at
+mchips=64 --samples 0`` (the whole circuit, with the bias and the phase
+generator on the schematic) decided correctly on this layout, with DA high,
+DB low, both_high = 0, OUTP - OUTN at 61.95 mV (61.98 mV on the previous
+core) and 0.166 mW. It took 280 ngspice CPU seconds while a second simulation
+ran beside it. The previous core took 293 on an idle machine, so the two
+times do not measure the saving, which the ten-chip runs above do.
 
 Wiring capacitance was read with ``signoff extract signoff/core.toml core``
 and ``python3 layout/wiring.py``, which sums every extracted capacitor on a
-net, to ground and to other nets alike. The schematic estimates were removed
-from circuit/correlator.sp when the core was drawn.
+net, to ground and to other nets alike, here on the layout with the
+fingers above. The schematic estimates were removed from
+circuit/correlator.sp when the core was drawn.
 
 .. list-table::
    :header-rows: 1
@@ -173,27 +266,28 @@ from circuit/correlator.sp when the core was drawn.
      - Extracted (fF)
    * - OUTP
      - 40
-     - 168.8
+     - 167.7
    * - OUTN
      - 40
-     - 150.8
+     - 145.8
    * - PA (plate A)
      - 5
-     - 3.50
+     - 3.49
    * - PB (plate B)
      - 8
-     - 13.9
+     - 14.0
    * - SFP
      - 3
-     - 35.8
+     - 37.0
    * - SFN
      - 3
-     - 25.0
+     - 25.8
 
 About two thirds of the load wiring goes to VSS, most of it the fringe of
 each unit's top plate to its own bottom plate. The wiring adds about 1.5 % to
-each 10 pF load, and the two loads differ by 18 fF, or 0.2 %. The reset
-switches at 72 um add about 4.6 fF to each load in 6 fingers (8 fF in 24).
+each 10 pF load, and the two loads differ by 22 fF, or 0.2 % (18 fF before
+the fingers were cut). In 3 fingers the drains of the reset switches put
+19.0 pm2 of junction on each load, against 14.8 pm2 in 6.
 
 .. list-table:: Coupling of plate A to the steering lines
    :header-rows: 1
@@ -225,7 +319,8 @@ moves is the loads' common mode. ``python3 layout/common_mode.py`` reads both
 loads just before the decision from the run folders of the signoff run and
 of ``signoff sim signoff/norcel.toml decision --corner ss_cold,ff_hot --at
 stimulus=1 --at mchips=64 --samples 0``, which runs the schematic core. Both
-used the solver options of norcel.toml (reltol=1e-3 method=gear trtol=3).
+used the solver options of norcel.toml (reltol=1e-3 method=gear trtol=3),
+and neither was repeated after the fingers were cut.
 
 .. list-table::
    :header-rows: 1
@@ -276,8 +371,9 @@ anti-phase stream on the extracted core with ``signoff sim signoff/core.toml
 decision --corner ss_cold,tt --at stimulus=2``. DB rose with OUTP - OUTN at
 -61.86 mV (ss_cold) and -61.66 mV (tt), and DA stayed low.
 
-The whole ``signoff run signoff/core.toml``, with its four decision runs,
-DRC, LVS, extraction and the fault, took 8.8 CPU minutes (user and system
+Before the fingers were cut, the whole ``signoff run signoff/core.toml``,
+with its four decision runs, DRC, LVS, extraction and the fault, took 8.8 CPU
+minutes (user and system
 time), about 2.1 CPU minutes a decision run. The two schematic runs above
 took 3.3 CPU minutes, 1.7 a run. Both are over the 1.2 CPU minutes that the
 budget allows a decision run.
