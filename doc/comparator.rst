@@ -460,67 +460,6 @@ is 3.9 ns at ss_hot_low, against about 7 ns. At 128 Mchip/s it must last at
 least that decision time plus 1 ns, 2.9 ns, against about 3.2 ns at the slow
 hot crossing.
 
-Fewer fingers
--------------
-
-The input pairs are now drawn in two 12 um fingers each (doc/layout.rst),
-which takes 32 devices out of the extracted core, and the followers and
-reset switches lost 12 more. Comparator A was measured again with
-``signoff sim bench/comparator.toml comparator --corner tt,ss_cold,ff_hot
---samples 0`` and ``... --samples 30 -j 1`` on this layout and, in a scratch
-copy, on the previous one (commit 7fc048b, six fingers). The crossings were
-not rerun, so the worst decision (at ss_hot_low) is not known for this
-layout.
-
-========  ================  ================  ==============  ==============  ==============
-Corner    Offset (mV)       Threshold (mV)    1 mV (ns)       5 mV (ns)       Sigma, 30 (mV)
-========  ================  ================  ==============  ==============  ==============
-tt        -0.07 to -0.32    23.13 to 22.88    1.237 to 1.229  1.107 to 1.103  2.20 to 1.78
-ss_cold   0.01 to -0.01     23.53 to 23.01    1.613 to 1.629  1.470 to 1.465  1.81 to 1.59
-ff_hot    -1.04 to -1.29    22.16 to 21.91    0.949 to 0.949  0.883 to 0.884  3.74 to 2.86
-========  ================  ================  ==============  ==============  ==============
-
-Each cell gives the previous layout first. The offset, threshold and
-decision times are those of the nominal run, and sigma is that of the 30
-fixed-seed samples. Over the 30 samples this layout gave offsets of -3.79 to
-2.89 mV at tt, -3.01 to 2.48 mV at ss_cold and -7.20 to 3.95 mV at ff_hot,
-thresholds of 15.9 to 27.3 mV at ff_hot, and a worst decision at 5 mV of
-1.120, 1.485 and 0.895 ns. The samples are drawn device by device, so with
-fewer extracted devices each seed falls on different fingers and the two
-sets of samples are not the same draws. Sigma fell at all three corners, by
-12 to 24 %, but a sigma from 30 samples carries a standard error of about
-13 %, so we do not claim the drop as a gain of the redraw. The previous
-layout gave 3.74 mV at ff_hot here, against the 3.59 mV of attempt 1, which
-was measured before the output gate.
-
-The decision times moved by at most 1 % (1.613 to 1.629 ns at 1 mV at
-ss_cold). The comparator's own offset moved by -0.25 mV at tt and ff_hot,
-and its threshold by -0.25 to -0.52 mV, which takes the threshold at ff_hot
-8.7 % below V_th (7.7 % before). In scratch variants the outer device on
-first_n in the signal pair gave -1.45 mV at ff_hot, and four single fingers
-in each pair (in a variant that also differed elsewhere) were 2 % slower and
-gave -1.32 mV. The cause of the shift was not found.
-
-On the whole core, ``signoff sim signoff/norcel.toml threshold --corner
-tt,ss_cold,ff_hot --samples 0 -j 1`` gave on this layout and on the previous one:
-
-=========================  ================  ================  ================
-Figure, extracted core     tt                ss_cold           ff_hot
-=========================  ================  ================  ================
-Trip point of DA (mV)      22.40 to 22.42    23.14 to 22.71    21.47 to 21.68
-Trip point of DB (mV)      22.79 to 22.42    22.69 to 22.32    23.55 to 23.24
-Common mode at trip (mV)   38.8 to 38.9      39.6 to 39.5      31.6 to 29.7
-Reference kickback (mV)    58 to 59          42 to 42          78 to 78
-Stray decisions            0                 0                 0
-=========================  ================  ================  ================
-
-DA now trips 9.7 % below V_th at ff_hot (10.5 % before), inside the 10 %
-budget at the three corners run, and the gap between DA and DB there fell
-from 2.07 to 1.56 mV. Its common mode at the trip fell by 1.9 mV at ff_hot,
-and the comparator's own threshold moved the other way (table above), so
-the change comes from the core around the comparators, not from them. No
-run has separated it further.
-
 Budgets
 -------
 
@@ -658,9 +597,71 @@ signoff/norcel.toml threshold --corner ff_hot`` with the 3 um pull-downs
 with attempt 1 and still outside the 10 % budget. DB now trips 2.1 mV above
 DA, so comparator B's own drawn offset differs from A's by about 2 mV.
 
-All three budgets stay open. The decision misses only at ss_hot_low
-(1.68 ns) among the four corners run. The offset sigma was last measured at
-3.59 mV at ff_hot (attempt 1). DA's threshold at ff_hot is 10.5 % below V_th.
+The decision budget stays open. It misses only at ss_hot_low (1.68 ns)
+among the four corners run. After the redraw with fewer fingers (below) the
+offset sigma and DA's threshold at the core meet their budgets at tt,
+ss_cold and ff_hot.
+
+Fewer fingers
+-------------
+
+The input pairs are now drawn in two 12 um fingers each (doc/layout.rst),
+which takes 32 devices out of the extracted core, and the followers and
+reset switches lost 12 more. Comparator A was measured again with
+``signoff sim bench/comparator.toml comparator --corner tt,ss_cold,ff_hot
+--samples 0`` and ``... --samples 30 -j 1`` on this layout and, in a scratch
+copy, on the previous one (commit 7fc048b, six fingers). The crossings were
+not rerun, so the worst decision (at ss_hot_low) is not known for this
+layout.
+
+========  ================  ================  ==============  ==============  ==============
+Corner    Offset (mV)       Threshold (mV)    1 mV (ns)       5 mV (ns)       Sigma, 30 (mV)
+========  ================  ================  ==============  ==============  ==============
+tt        -0.07 to -0.32    23.13 to 22.88    1.237 to 1.229  1.107 to 1.103  2.20 to 1.78
+ss_cold   0.01 to -0.01     23.53 to 23.01    1.613 to 1.629  1.470 to 1.465  1.81 to 1.59
+ff_hot    -1.04 to -1.29    22.16 to 21.91    0.949 to 0.949  0.883 to 0.884  3.74 to 2.86
+========  ================  ================  ==============  ==============  ==============
+
+Each cell gives the previous layout first. The offset, threshold and
+decision times are those of the nominal run, and sigma is that of the 30
+fixed-seed samples. Over the 30 samples this layout gave offsets of -3.79 to
+2.89 mV at tt, -3.01 to 2.48 mV at ss_cold and -7.20 to 3.95 mV at ff_hot,
+thresholds of 15.9 to 27.3 mV at ff_hot, and a worst decision at 5 mV of
+1.120, 1.485 and 0.895 ns. The samples are drawn device by device, so with
+fewer extracted devices each seed falls on different fingers and the two
+sets of samples are not the same draws. Sigma fell at all three corners, by
+12 to 24 %, but a sigma from 30 samples carries a standard error of about
+13 %, so we do not claim the drop as a gain of the redraw. The previous
+layout gave 3.74 mV at ff_hot here, against the 3.59 mV of attempt 1, which
+was measured before the output gate.
+
+The decision times moved by at most 1 % (1.613 to 1.629 ns at 1 mV at
+ss_cold). The comparator's own offset moved by -0.25 mV at tt and ff_hot,
+and its threshold by -0.25 to -0.52 mV, which takes the threshold at ff_hot
+8.7 % below V_th (7.7 % before). In scratch variants the outer device on
+first_n in the signal pair gave -1.45 mV at ff_hot, and four single fingers
+in each pair (in a variant that also differed elsewhere) were 2 % slower and
+gave -1.32 mV. The cause of the shift was not found.
+
+On the whole core, ``signoff sim signoff/norcel.toml threshold --corner
+tt,ss_cold,ff_hot --samples 0 -j 1`` gave on this layout and on the previous one:
+
+=========================  ================  ================  ================
+Figure, extracted core     tt                ss_cold           ff_hot
+=========================  ================  ================  ================
+Trip point of DA (mV)      22.40 to 22.42    23.14 to 22.71    21.47 to 21.68
+Trip point of DB (mV)      22.79 to 22.42    22.69 to 22.32    23.55 to 23.24
+Common mode at trip (mV)   38.8 to 38.9      39.6 to 39.5      31.6 to 29.7
+Reference kickback (mV)    58 to 59          42 to 42          78 to 78
+Stray decisions            0                 0                 0
+=========================  ================  ================  ================
+
+DA now trips 9.7 % below V_th at ff_hot (10.5 % before), inside the 10 %
+budget at the three corners run, and the gap between DA and DB there fell
+from 2.07 to 1.56 mV. Its common mode at the trip fell by 1.9 mV at ff_hot,
+and the comparator's own threshold moved the other way (table above), so
+the change comes from the core around the comparators, not from them. No
+run has separated it further.
 
 Open points
 -----------
@@ -671,9 +672,11 @@ Open points
   0.1 ns back but broke the power-up state. The first stage's outputs carry
   about 24 fF of wiring each, which a shorter route would cut, but it was
   not attempted.
-* The offset sigma was 3.59 mV at ff_hot on the extracted core (attempt 1),
-  above the 3 mV budget, and was not measured again after attempt 3. The
-  second stage's input pair is the largest term.
+* The offset sigma is 2.86 mV at ff_hot on the extracted core with two
+  finger input pairs, inside the 3 mV budget, against 3.74 mV on the
+  six-finger layout (30 samples each, Fewer fingers above). The margin is
+  within the spread of a 30-sample estimate. The second stage's input pair
+  is the largest term.
 * The threshold sits about 1.35 mV below V_th at equal common mode on the
   schematic at every corner. On the extracted comparator at 36 mV it is
   0.47 to 1.84 mV below V_th at the four corners run (22.16 mV at ff_hot).
@@ -681,11 +684,13 @@ Open points
   20 to 30 mV in common mode during an evaluation and lower its
   transconductance, but no run has isolated it. The model takes the
   measured threshold, not V_th.
-* At ff_hot DA trips 10.5 % below V_th on the extracted core (21.47 mV),
-  outside the 10 % budget, and DB 1.9 % below it. The remaining drawn
-  offset of comparator A (-1.04 mV at ff_hot) and the 2.1 mV between DA and
-  DB are systematic and come from the layout. The coupling sums of
-  layout/wiring.py found two sources (Budgets), but not these.
+* At ff_hot DA trips 9.7 % below V_th on the extracted core (21.68 mV),
+  just inside the 10 % budget, and DB 3.2 % below it (23.24 mV). It tripped
+  10.5 % below on the six-finger layout. The remaining drawn offset of
+  comparator A (-1.29 mV at ff_hot) and the 1.56 mV between DA and DB are
+  systematic and come from the layout. The coupling sums of
+  layout/wiring.py found two sources (Budgets), but not these. The crossings
+  were not run on the core's trip points.
 * The threshold over the common-mode range (bench/comparator.sp) runs on the
   schematic comparator. On the extracted comparator only the 36 mV point
   (records) and the core's trip points are measured.
