@@ -663,6 +663,18 @@ and the comparator's own threshold moved the other way (table above), so
 the change comes from the core around the comparators, not from them. No
 run has separated it further.
 
+The schematic comparator now has ng=2 on the input pairs, and the same
+device junctions as the kit's subcircuit computes for two fingers.
+``signoff sim signoff/norcel.toml comparator --corner tt,ss_cold,ff_hot
+--samples 0 -j 1`` gave rising delays of 1.010, 1.323 and 0.816 ns at tt,
+ss_cold and ff_hot, 1.8 to 2.1 % slower than the same command on commit
+7fc048b (0.991, 1.300 and 0.799 ns), and falling delays 2 % slower in the
+same way. The offsets (-0.13, 0.13 and -0.12 mV) and the thresholds at 0 and
+36 mV moved by at most 0.01 mV, and the worst threshold error stayed at
+6.7, 5.6 and 7.7 %. At 120 mV the threshold at ff_hot rose from 22.15 to
+22.48 mV. The recorded-runs table above predates the output gate and was not
+replaced.
+
 Open points
 -----------
 
