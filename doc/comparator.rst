@@ -672,8 +672,9 @@ ss_cold and ff_hot, 1.8 to 2.1 % slower than the same command on commit
 same way. The offsets (-0.13, 0.13 and -0.12 mV) and the thresholds at 0 and
 36 mV moved by at most 0.01 mV, and the worst threshold error stayed at
 6.7, 5.6 and 7.7 %. At 120 mV the threshold at ff_hot rose from 22.15 to
-22.48 mV. The recorded-runs table above predates the output gate and was not
-replaced.
+22.48 mV. The rising delays of the recorded-runs table above are 0.04 to
+0.10 ns shorter than those of commit 7fc048b, so that table comes from an
+earlier comparator, and it was not replaced.
 
 Open points
 -----------
