@@ -4,11 +4,11 @@ XMN out in VSS VSS sg13_lv_nmos w={wn} l=0.13u ng=1      ; sized per instance
 XMP out in VDD VDD sg13_lv_pmos w={wp} l=0.13u ng=1      ; twice wn for equal edges
 .ends phases_inv
 
-.subckt phases_nand2 a b out VDD VSS
-XMNA out a mid VSS sg13_lv_nmos w=1u l=0.13u ng=1        ; series pair, twice the inverter
-XMNB mid b VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1        ; series pair
-XMPA out a VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-XMPB out b VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+.subckt phases_nand2 a b out VDD VSS wn=1u wp=1u
+XMNA out a mid VSS sg13_lv_nmos w={wn} l=0.13u ng=1      ; series pair, twice the inverter
+XMNB mid b VSS VSS sg13_lv_nmos w={wn} l=0.13u ng=1      ; series pair
+XMPA out a VDD VDD sg13_lv_pmos w={wp} l=0.13u ng=1
+XMPB out b VDD VDD sg13_lv_pmos w={wp} l=0.13u ng=1
 .ends phases_nand2
 
 .subckt phases_nand3 a b c out VDD VSS
@@ -20,22 +20,22 @@ XMPB out b VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 XMPC out c VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 .ends phases_nand3
 
+* Three series PMOS, with the input that arrives last next to the output
+.subckt phases_nor3 a b c out VDD VSS
+XMNA out a VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMNB out b VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMNC out c VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMPA mid1 a VDD VDD sg13_lv_pmos w=3u l=0.13u ng=1      ; three in series
+XMPB mid2 b mid1 VDD sg13_lv_pmos w=3u l=0.13u ng=1     ; three in series
+XMPC out c mid2 VDD sg13_lv_pmos w=3u l=0.13u ng=1      ; three in series
+.ends phases_nor3
+
 .subckt phases_nor2 a b out VDD VSS wn=0.5u wp=2u
 XMNA out a VSS VSS sg13_lv_nmos w={wn} l=0.13u ng=1
 XMNB out b VSS VSS sg13_lv_nmos w={wn} l=0.13u ng=1
 XMPA mid a VDD VDD sg13_lv_pmos w={wp} l=0.13u ng=1      ; series pair
 XMPB out b mid VDD sg13_lv_pmos w={wp} l=0.13u ng=1      ; series pair
 .ends phases_nor2
-
-* out = not (a1 and a2 or b)
-.subckt phases_aoi21 a1 a2 b out VDD VSS
-XMNA1 out a1 mid VSS sg13_lv_nmos w=1u l=0.13u ng=1     ; series pair
-XMNA2 mid a2 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1     ; series pair
-XMNB out b VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMPB top b VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1       ; series with a1 or a2
-XMPA1 out a1 top VDD sg13_lv_pmos w=2u l=0.13u ng=1     ; series with b
-XMPA2 out a2 top VDD sg13_lv_pmos w=2u l=0.13u ng=1     ; series with b
-.ends phases_aoi21
 
 * Static latch, transparent while g is high, with q following d
 .subckt phases_latch d g gb q qb VDD VSS
@@ -55,12 +55,22 @@ XMN out in VSS VSS sg13_lv_nmos w=0.3u l={l} ng=1
 XMP out in VDD VDD sg13_lv_pmos w=0.6u l={l} ng=1
 .ends phases_slow
 
-* Two long-channel inverters. One cell sets each dead time, which is
-* shortest with the ff models at -40 C rather than at ff_hot.
+* Two long-channel inverters, the dead time from PR to PI of chip 0. Every
+* dead time is shortest with the ff models at -40 C rather than at ff_hot.
 .subckt phases_delay in out VDD VSS
 Xstage1 in mid VDD VSS phases_slow
 Xstage2 mid out VDD VSS phases_slow
 .ends phases_delay
+
+* Dead-time inverter. The long PMOS makes the rising output late, and the
+* short NMOS re-arms it at once. The hold PMOS pulls the output the rest of
+* the way up once the gate that it feeds has switched, which sharpens that
+* gate's edge and removes the slow tail of the long PMOS.
+.subckt phases_lag in out hold VDD VSS l=1u
+XMN out in VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMP out in VDD VDD sg13_lv_pmos w=0.3u l={l} ng=1        ; sets the dead time
+XMH out hold VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+.ends phases_lag
 
 * Inverter whose falling output is slowed by a kit capacitor. The NMOS sets
 * the delay, so a chain of these tracks the reset NMOS over the corners.
@@ -74,45 +84,42 @@ XC out VSS cap_cmim w={side} l={side}
 .subckt phases VDD VSS CLK CODE FRAME PS PSB PC PCB PIP PIPB PIN PINB PR PRB CMP CMPB
 + reset_side=6.6u
 
-* CLOCK BUFFER
-Xclock1 CLK clock_n VDD VSS phases_inv wn=0.8u wp=1.6u             ; fans out to four gates
+* CLOCK
+* The sample and steering gates take CLK itself, so the falling edge ends PS
+* and the rising edge ends PI one gate after the pin.
+Xclock1 CLK clock_n VDD VSS phases_inv wn=0.8u wp=1.6u
 Xclock2 clock_n clock_p VDD VSS phases_inv
 
 * SAMPLE
-* PS waits for PC, delayed, so it starts only once PC and PI are off. PSB
-* lags PS by two gates, so the NMOS half of each sample switch is off, its
-* channel charge taken up by the SF through the PMOS half, before the PMOS
-* opens. The PMOS half then sets the sampled charge alone at every corner.
-* PSB is driven hard, since its edge sets how much of that channel charge
-* lands on C_C.
-Xsample_gate clock_p cancel_off sample_n VDD VSS phases_nand2
-Xsample1 sample_n PS VDD VSS phases_inv wn=1.5u wp=3u               ; two 1u NMOS gates
-Xsample_lag1 PS sample_lag VDD VSS phases_inv
-Xsample_lag2 sample_lag sample_lag_b VDD VSS phases_inv wn=1u wp=2u
-Xsample2 sample_lag_b PSB VDD VSS phases_inv wn=1.5u wp=3u          ; two 2u PMOS gates
-Xsample_delay PSB sample_off VDD VSS phases_delay
+* PS starts a dead time after PC has fallen and ends one gate after the
+* falling clock edge. PSB is PS inverted, so at the end of the phase the NMOS
+* half of each sample switch is off before the PMOS half begins to open, and
+* the PMOS half sets the sampled charge.
+Xsample_gate CLK cancel_off sample_n VDD VSS phases_nand2
+Xsample1 sample_n PS VDD VSS phases_inv wn=2u wp=4u                 ; two 1u NMOS gates, PSB, the latch
+Xsample2 PS PSB VDD VSS phases_inv wn=1.5u wp=3u                    ; two 2u PMOS gates
+Xsample_lag PS sample_off cancel_n VDD VSS phases_lag l=0.75u
 
 * CANCEL
-* PC rises once PSB has risen and holds until the integrate phase has fallen,
-* whatever the clock does.
-Xcancel_gate clock_n sample_off integrate cancel_n VDD VSS phases_aoi21
-Xcancel1 cancel_n PC VDD VSS phases_inv wn=1u wp=2u                 ; a 1u gate, the PI gate
-Xcancel2 PC PCB VDD VSS phases_inv                                  ; one 1u gate, a delay cell
-Xcancel_delay PCB cancel_off VDD VSS phases_delay
+* PC rises a dead time after PS has fallen and falls two gates after the
+* rising clock edge, one gate behind PI.
+Xcancel_gate clock_n sample_off cancel_n VDD VSS phases_nand2 wn=2u wp=1u
+Xcancel1 cancel_n PC VDD VSS phases_inv wn=1.5u wp=3u               ; a 1u gate, PCB, the PI gate, a lag
+Xcancel2 PC PCB VDD VSS phases_inv                                  ; one 1u gate
+Xcancel_lag PC cancel_off sample_n VDD VSS phases_lag l=0.95u
 
 * INTEGRATE AND STEERING
 * PI follows PC within two gates. Plate B is still falling to VSS as the
 * share begins, which leaves the same charge on plate A and the load as with
-* PC first, and one burst of edges replaces two.
+* PC first. PI ends straight from CLK, so it is off before PC at every corner.
 * The code latch is transparent only during PS, so a CODE change on the
 * rising clock edge cannot reach PIP or PIN while PI is still high. In a
 * frame chip PI also waits until PR has been off for a dead time.
-Xintegrate_gate clock_n PC reset_done integrate_n VDD VSS phases_nand3
-Xintegrate1 integrate_n integrate VDD VSS phases_inv
+Xintegrate_gate PC reset_done integrate_n VDD VSS phases_nand2 wn=2u wp=2u   ; two NOR3
 Xcode_latch CODE PS PSB code_q code_qb VDD VSS phases_latch
-Xsteer_plus integrate_n code_qb PIP VDD VSS phases_nor2              ; one 0.5u gate and PIPB
+Xsteer_plus code_qb CLK integrate_n PIP VDD VSS phases_nor3         ; one 0.5u gate and PIPB
 Xsteer_plus_b PIP PIPB VDD VSS phases_inv                           ; one 0.5u gate
-Xsteer_minus integrate_n code_q PIN VDD VSS phases_nor2             ; one 0.5u gate and PINB
+Xsteer_minus code_q CLK integrate_n PIN VDD VSS phases_nor3         ; one 0.5u gate and PINB
 Xsteer_minus_b PIN PINB VDD VSS phases_inv                          ; one 0.5u gate
 
 * FRAME FLIP-FLOP

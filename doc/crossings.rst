@@ -151,61 +151,77 @@ Phase generator
 ---------------
 
 The phase generator of doc/phases.rst (frame chip from the clock edges, 72u
-reset NMOS in its bench) was run with
-``signoff sim bench/crossings.toml phases --corner CORNERS --at mchips=64,128 -j 2``,
+reset NMOS in its bench, phases ended by the clock and one long-PMOS
+inverter a dead time) was run with
+``signoff sim bench/crossings.toml phases --corner CORNERS,tt,ss_cold,ff_hot --at mchips=64,128 -j 2``,
 with the [spice] options of signoff/norcel.toml (reltol = 1e-3, gear,
 trtol = 2). bench/crossings.toml runs bench/phases.py after the deck. Each
 run covers both ends of the duty-cycle range (45 and 55 %) and a generator
 whose PR overruns its chip, and each figure is the worst of the two clocks.
 The columns are those of the results table of doc/phases.rst, which holds
-tt, ss_cold and ff_hot.
+tt, ss_cold and ff_hot from the same command.
 
 ============ ==== ====== ======= ====== ======== ===== ======= ====== ======= ======
 Corner       Rate Gap ns Edge ps CMP ns CMP fall PR ns r       PI0 ns Overrun Errors
 ============ ==== ====== ======= ====== ======== ===== ======= ====== ======= ======
-ss_cold_high 64   0.439  81      6.54   0.44     1.35  3.6e-06 4.21   0       0
-ss_cold_high 128  0.439  93      3.02   0.44     1.35  3.7e-06 0.70   0       0
-ff_hot_low   64   0.594  106     6.38   0.46     1.12  1.8e-04 4.04   0       0
-ff_hot_low   128  0.594  103     2.86   0.46     1.12  1.9e-04 0.52   0       0
-ss_cold_bcs  64   0.649  176     6.28   0.70     2.03  2.4e-04 2.71   0       0
+ss_cold_high 64   0.479  85      6.56   0.35     1.35  3.6e-06 4.24   0       0
+ss_cold_high 128  0.479  85      3.04   0.35     1.35  3.7e-06 0.73   0       0
+ff_hot_low   64   0.634  111     6.40   0.37     1.12  1.9e-04 4.10   0       0
+ff_hot_low   128  0.634  110     2.88   0.37     1.12  1.9e-04 0.58   0       0
+ss_cold_bcs  64   0.764  176     6.26   0.56     2.03  2.4e-04 2.69   0       0
 ss_cold_bcs  128  void                                                0       14
-ff_hot_wcs   64   0.460  91      6.53   0.34     0.93  6.5e-04 4.69   0       0
-ff_hot_wcs   128  0.460  78      3.02   0.34     0.93  7.6e-04 1.17   0       0
-ff_cold_high 64   0.349  79      6.64   0.31     0.73  2.2e-04 5.16   0       0
-ff_cold_high 128  0.348  76      3.13   0.31     0.73  3.2e-04 1.65   0       0
-ss_hot_low   64   0.798  157     6.14   0.71     2.26  1.6e-04 2.15   0       0
+ff_hot_wcs   64   0.459  78      6.57   0.27     0.93  6.5e-04 4.76   0       0
+ff_hot_wcs   128  0.464  77      3.06   0.27     0.93  7.7e-04 1.24   0       0
+ff_cold_high 64   0.381  67      6.65   0.25     0.73  2.3e-04 5.19   0       0
+ff_cold_high 128  0.384  65      3.13   0.25     0.73  3.2e-04 1.67   0       0
+ss_hot_low   64   0.906  157     6.13   0.56     2.26  1.5e-04 2.17   0       0
 ss_hot_low   128  void                                                0       14
-sf_cold      64   0.566  109     6.40   0.56     1.71  6.1e-05 3.41   0       0
+sf_cold      64   0.644  110     6.38   0.45     1.71  6.0e-05 3.45   0       0
 sf_cold      128  void                                                0       7
-sf_hot       64   0.695  124     6.27   0.56     1.65  3.5e-05 3.19   0       0
+sf_hot       64   0.746  124     6.29   0.45     1.65  3.4e-05 3.27   0       0
 sf_hot       128  void                                                0       7
-fs_cold      64   0.544  150     6.40   0.57     1.51  9.8e-05 3.58   0       0
+fs_cold      64   0.661  151     6.37   0.46     1.50  9.9e-05 3.56   0       0
 fs_cold      128  void                                                0       7
-fs_hot       64   0.679  137     6.27   0.58     1.49  5.9e-05 3.30   0       0
+fs_hot       64   0.774  137     6.26   0.46     1.49  5.9e-05 3.32   0       0
 fs_hot       128  void                                                0       7
 ============ ==== ====== ======= ====== ======== ===== ======= ====== ======= ======
 
-The earlier void at ff_cold_high is gone: the crossing is measured, with
-0.348 ns of non-overlap (the smallest of any run, PC to PS) and r of 3.2e-4.
+The smallest non-overlap of any run is 0.381 ns at ff_cold_high (PC to PS).
 No run had a steering, frame, sequence or overrun error at 64 Mchip/s, and
 the overrun generator recovered within one chip in every run at both rates.
+
+Against the earlier cut of the generator, recorded in this table before the
+change with the same command, CMP falls 0.06 to 0.15 ns earlier after the
+falling edge at every crossing and the non-overlap is wider at every
+crossing but ff_hot_wcs (0.459 against 0.460 ns). These figures are not
+better than before:
+
+- The slowest edge rose from 81 to 85 ps at ss_cold_high, from 106 to 111 ps
+  (64 Mchip/s) and 103 to 110 ps (128) at ff_hot_low and from 109 to 110 ps
+  at sf_cold. The slowest lines there are now PS and PC, whose NAND gates are
+  driven by the dead-time inverters.
+- CMP is 0.01 to 0.03 ns shorter at the slow crossings (6.13 ns at
+  ss_hot_low against 6.14 ns, 6.26 ns at ss_cold_bcs against 6.28 ns), and PI
+  of chip 0 is 0.02 ns shorter at ss_cold_bcs (2.69 ns) and fs_cold
+  (3.56 ns).
+- r rose by up to about 5 %, to at most 7.7e-4 (ff_hot_wcs, 128 Mchip/s).
 
 Misses:
 
 - The rising PR edge exceeds 150 ps at the cold corners with slow PMOS and
-  at ss_hot_low (176 ps at ss_cold_bcs, 157 ps at ss_hot_low, 150.3 ps at
-  fs_cold). Every other line stays within 137 ps. The attempts on its
-  driver are in doc/phases.rst.
+  at ss_hot_low (176 ps at ss_cold_bcs, 157 ps at ss_hot_low, 150.6 ps at
+  fs_cold, where it was 150.3 ps). Every other line stays within 137 ps. The
+  attempts on its driver are in doc/phases.rst.
 - At 128 Mchip/s PI of chip 0 is lost in the frame chips of ss_cold_bcs and
   ss_hot_low with both clocks and of sf_cold, sf_hot, fs_cold and fs_hot with
   the 55 % clock, so those runs report missing. With the 45 % clock it lasts
-  0.46 to 0.86 ns at sf and fs. It lasts 0.52 to 0.70 ns at ff_hot_low and
+  0.54 to 0.83 ns at sf and fs. It lasts 0.58 to 0.73 ns at ff_hot_low and
   ss_cold_high, against about 1 ns. In every case the frame ends at the next
   rising edge and the following chips are ordinary.
 - CMP at 128 Mchip/s, read from the traces where the run reports missing,
-  lasts at least 2.63 ns (ss_hot_low, 45 % clock), 2.78 ns at ss_cold_bcs and
-  2.88 ns at sf_cold and fs_cold, against the 1.85 ns decision estimate at
+  lasts at least 2.62 ns (ss_hot_low, 45 % clock), 2.75 ns at ss_cold_bcs and
+  2.77 to 2.87 ns at sf and fs, against the 1.85 ns decision estimate at
   5 mV plus 1 ns (2.85 ns) at ss, 1.08 V, 85 C. At 64 Mchip/s CMP lasts at
-  least 6.14 ns.
-- The latest end of CMP over every run is 0.71 ns after the falling clock
-  edge (ss_hot_low at both rates).
+  least 6.13 ns.
+- The latest end of CMP over every run is 0.56 ns after the falling clock
+  edge (ss_hot_low, ss_cold_bcs and ss_cold at both rates).

@@ -3,9 +3,10 @@ Phase generator
 
 The phase generator turns CLK into the switch phases of the correlator and the
 comparator clock. Every output comes with its complement, because every switch
-is a transmission gate. It is built from static gates, three long-channel
-dead-time cells and a short chain of short-channel gates loaded by kit
-capacitors, so every time it sets is a gate delay and scales with the corner.
+is a transmission gate. It is built from static gates, two dead-time inverters
+with a long-channel PMOS, one long-channel dead-time cell in the frame path
+and a short chain of short-channel gates loaded by kit capacitors, so every
+time it sets is a gate delay and scales with the corner.
 Every width of the frame chip (CMP, PR and PI of chip 0) starts from a clock
 edge, and no long-channel stage sets a width.
 
@@ -38,17 +39,19 @@ Design
 Ordinary chip
 ~~~~~~~~~~~~~
 
-Each phase is gated by the complement of the phase it must follow, taken at
-the driver output and delayed where a dead time is needed. The dead times are
-therefore set by the loop and not by a race:
+Each phase waits for the phase before it through a dead-time inverter (a
+long-channel PMOS that pulls up late and a short NMOS that re-arms at once),
+so the dead times are set by the loop and not by a race. The clock ends each
+phase as directly as it can:
 
-- PS is CLK high gated by PCB, delayed by one dead-time cell. It starts only
-  once PC is off, and PC in turn is only released after PI.
-- PC is set by CLK low gated by PSB, delayed by one dead-time cell, and held
-  by the internal integrate signal through an AOI gate. It rises after PS has
-  fallen and falls only after PI has fallen, whatever the clock does.
-- PI is CLK low gated by PC, two gates after PC. It falls directly from the
-  rising clock edge, about 0.2 ns after it.
+- PI ends one gate after the rising CLK edge, since the NOR gates that drive
+  PIP and PIN take CLK itself.
+- PC ends two gates after the rising edge (clock_n and the cancel NAND), one
+  gate after PI, so plate A is isolated before PC opens at every corner.
+- PS starts a dead time after PC has fallen (cancel_off) and ends one gate
+  after the falling edge, since the sample NAND also takes CLK.
+- PC starts a dead time after PS has fallen (sample_off), and PI follows PC
+  within two gates.
 
 PI follows PC without a dead time of its own. Plate B is then still falling to
 VSS while the share begins, but plate A, the load and C_C form one node group
@@ -56,10 +59,19 @@ whose charge is fixed, so the load ends the share at the same level as with PC
 first. The PC and PI edges fall into one burst, which the whole-circuit
 simulation resolves once instead of twice (doc/simulation.rst).
 
-PSB lags PS by two gates at both edges. The NMOS half of a sample switch turns
-off first, while the PMOS half still holds the plate to its follower, so the
-NMOS channel charge goes back to the follower. The PMOS half then sets the
-sampled charge alone.
+PSB is PS inverted, one gate later at both edges. At the end of the phase PS
+has fallen below the follower level plus a threshold, so the NMOS half of each
+sample switch is off, before PSB begins to rise. Its channel charge goes back
+to the follower through the PMOS half, which then sets the sampled charge
+alone.
+
+Each dead-time inverter has a hold PMOS whose gate is the output of the NAND
+that it feeds (sample_n for cancel_off and cancel_n for sample_off). Once that
+NAND switches, the hold PMOS pulls the dead-time node the rest of the way up.
+This sharpens the NAND edge and so the PS and PC edges, and the long PMOS no
+longer leaves a slow tail that holds the simulator's time step down. The hold
+PMOS is off whenever the NMOS pulls the node down, because the NAND output is
+high then.
 
 We measure every non-overlap on the pair, so a switch counts as on from the
 earlier 50 % crossing of its two gate lines until the later one.
@@ -67,10 +79,11 @@ earlier 50 % crossing of its two gate lines until the later one.
 Code latch
 ~~~~~~~~~~
 
-CODE changes about 0.4 ns after the rising edge, while PI of the previous chip
-may still be high. It is held in a static latch that is transparent only while
-PS is high, and the latch output steers PI onto PIP or PIN with two NOR gates.
-The steering settles early in PS and cannot move while PI is high.
+CODE changes about 0.4 ns after the rising edge, close to the end of PI of
+the previous chip at the slow corners. It is held in a static latch that is
+transparent only while PS is high, and the latch output steers PI onto PIP or
+PIN with two NOR gates. The steering settles early in PS and cannot move while
+PI is high.
 
 Frame chip
 ~~~~~~~~~~
@@ -106,11 +119,13 @@ Sizes
 =========== ===================== ==============================================
 Net         Driver (W_n / W_p)    Load and reason
 =========== ===================== ==============================================
-PS          1.5u / 3u             Two 1u NMOS gates, the PSB lag, the code latch
-PSB         1.5u / 3u             Two 2u PMOS gates, a delay cell, the latch
-PC          1u / 2u               One 1u gate, PCB, the PI gate
-PCB         0.5u / 1u             One 1u gate, a delay cell
-PIP, PIN    NOR, 0.5u / 2u        One 0.5u gate and the complement inverter
+PS          2u / 4u               Two 1u NMOS gates, PSB, the code latch, a
+                                  dead-time inverter
+PSB         1.5u / 3u, from PS    Two 2u PMOS gates, the latch
+PC          1.5u / 3u             One 1u gate, PCB, the PI gate, a dead-time
+                                  inverter
+PCB         0.5u / 1u             One 1u gate
+PIP, PIN    NOR3, 0.5u / 3u       One 0.5u gate and the complement inverter
 PIPB, PINB  0.5u / 1u             One 0.5u gate
 PR          24u / 80u             Two 72u NMOS gates (ng = 24), about 180 fF
 PRB         4u / 8u, from PR      Two 4u PMOS gates
@@ -124,7 +139,13 @@ and the residual is read before either switch edge. The PMOS of the PR driver
 is more than three times its NMOS, because the rising edge charges the reset
 NMOS gates in inversion (see the open points).
 
-A dead-time cell is two inverters of 0.3u / 0.6u at L = 0.7u. Each slow
+The dead-time inverters have a 0.3u PMOS at L = 0.95u (cancel_off, PC to PS)
+and L = 0.75u (sample_off, PS to PC), a 0.5u NMOS and a 0.5u hold PMOS. The
+PS to PC inverter is the shorter of the two because PR of the frame chip also
+waits for it. The cancel NAND has 2u NMOS, since its falling edge sets the
+rising PC edge, and the integrate NAND has 2u devices because it drives both
+NOR3 gates. The dead-time cell of the frame path (PR to PI of chip 0) is two
+inverters of 0.3u / 0.6u at L = 0.7u. Each slow
 inverter of the PR chain is a 0.3u NMOS and a 2u PMOS (for a quick return)
 loading a 6.6u by 6.6u cap_cmim (about 65 fF).
 
@@ -207,12 +228,12 @@ overrun_errors of generator s.
 ======= ==== ====== ======= ====== ======== ===== ======= ====== ======= ======
 Corner  Rate Gap ns Edge ps CMP ns CMP fall PR ns r       PI0 ns Overrun Errors
 ======= ==== ====== ======= ====== ======== ===== ======= ====== ======= ======
-ss_cold 64   0.649  176     6.28   0.70     2.34  2.1e-04 2.39   0       0
+ss_cold 64   0.764  176     6.26   0.56     2.35  2.1e-04 2.37   0       0
 ss_cold 128  void                                                0       14
-tt      64   0.517  101     6.45   0.46     1.23  1.9e-05 4.11   0       0
-tt      128  0.517  103     2.94   0.46     1.23  2.0e-05 0.59   0       0
-ff_hot  64   0.460  91      6.53   0.34     0.81  5.7e-04 4.82   0       0
-ff_hot  128  0.460  78      3.02   0.34     0.81  6.8e-04 1.30   0       0
+tt      64   0.579  98      6.46   0.37     1.23  1.8e-05 4.13   0       0
+tt      128  0.574  99      2.94   0.37     1.23  2.0e-05 0.62   0       0
+ff_hot  64   0.459  77      6.57   0.27     0.81  5.9e-04 4.88   0       0
+ff_hot  128  0.464  77      3.06   0.27     0.81  7.1e-04 1.37   0       0
 ======= ==== ====== ======= ====== ======== ===== ======= ====== ======= ======
 
 The budgets are a non-overlap of at least 0.3 ns, edges of at most 150 ps,
@@ -224,19 +245,35 @@ record. Against the 5 mV estimates (1.64 ns at ss_cold, 1.85 ns at ss,
 1.08 V, 85 C) CMP holds at 64 Mchip/s everywhere.
 
 At ss_cold and 128 Mchip/s the bench reports missing, because PI of chip 0
-never starts: PR runs from 1.83 ns after the falling edge for 2.34 ns and
-ends 0.12 ns before the next rising edge with the 45 % clock, and ends
-0.67 ns after that edge with the 55 % clock. The frame then ends at that edge
-as designed, chip 1 is ordinary (no overrun or sequence error in chips 9, 10, 14 and 15),
-and the period loses the share of chip 0. Read from the same traces with the
-functions of bench/phases.py, CMP lasts 2.78 ns (45 %) and 3.56 ns (55 %)
-there and ends 0.69 ns after the falling edge. The latest CMP fall of these
-runs is 0.70 ns after the falling clock edge (ss_cold), and over every
-crossing at both rates it is 0.71 ns (ss, 1.08 V, 85 C, doc/crossings.rst),
-so the decision bench must read DA and DB at least 1.71 ns after the falling
-clock edge of chip 0. The shortest CMP of any crossing at 128 Mchip/s is
-2.63 ns (ss, 1.08 V, 85 C, 45 % clock), against the 5 mV estimate plus 1 ns
-there (2.85 ns).
+never starts: PR runs from 1.66 ns after the falling edge for 2.34 ns and
+ends 0.29 ns before the next rising edge with the 45 % clock, and ends
+0.49 ns after that edge with the 55 % clock. The frame then ends at that edge
+as designed, chip 1 is ordinary (no overrun or sequence error in chips 9, 10,
+14 and 15), and the period loses the share of chip 0. Read from the same
+traces with the functions of bench/phases.py, CMP lasts 2.75 ns (45 %) and
+3.54 ns (55 %) there and ends 0.56 ns after the falling edge. The latest CMP
+fall over every crossing at both rates is 0.56 ns after the falling clock
+edge (ss, 1.08 V, 85 C and ss_cold, doc/crossings.rst), so a decision bench
+that reads DA and DB 1.71 ns after the falling clock edge of chip 0 still
+reads them more than 1 ns after CMP has fallen. The shortest CMP of any
+crossing at 128 Mchip/s is 2.62 ns (ss, 1.08 V, 85 C, 45 % clock), against
+the 5 mV estimate plus 1 ns there (2.85 ns).
+
+Against the earlier cut (the same command, recorded in this table before the
+change) PS and PI end closer to the clock edges, so CMP now falls 0.07 to
+0.14 ns earlier and PI of chip 0 lasts longer at tt and ff_hot. The
+non-overlap is wider at tt and ss_cold. Every budget that held before still
+holds, but some figures moved by a few per cent the wrong way, and they are
+listed here because they are not better than before:
+
+- CMP at ss_cold is 6.26 ns against 6.28 ns, because the long-PMOS dead time
+  from PC to PS slows more at the slow corners than the earlier two-stage
+  cell.
+- PI of chip 0 at ss_cold is 2.37 ns against 2.39 ns, for the same reason on
+  the PS to PC dead time.
+- The non-overlap at ff_hot and 64 Mchip/s is 0.459 ns against 0.460 ns.
+- r at ff_hot is 5.9e-4 against 5.7e-4 at 64 Mchip/s and 7.1e-4 against
+  6.8e-4 at 128, with the same PR width. We did not find the cause.
 
 The resistance of one 72u reset NMOS at V_DS = 10 mV (an operating point with
 its gate at VDD, ``ngspice -b`` on a one-transistor deck) is:
@@ -261,15 +298,76 @@ ss_cold, about twice what the reset NMOS needs there.
 The whole-circuit records at 128 Mchip/s (``make records-128``) were not rerun
 with this generator.
 
+Simulation cost
+---------------
+
+A whole-circuit run spends nearly all of its time points in the two bursts
+after each clock edge, and each gate edge that follows another in series
+costs about three time points whatever its speed, while edges that overlap
+share them. The generator therefore ends each phase as close to the clock as
+it can and lets the complement lines and re-arming dead-time nodes move in
+parallel with the next gate. Counting the gates from the CLK pin to the last
+edge of each burst:
+
+============================== ============ =============
+Burst                          Earlier cut  Present
+============================== ============ =============
+After the rising edge          15           7
+After the falling edge         14           8
+Transistors in the generator   132          124
+============================== ============ =============
+
+Each version was measured with a ten-chip copy of the decision run
+(stimulus 1, 64 Mchip/s, extracted core, signoff's solver options, one
+thread) that stops 0.3 ns into chip 12. The copy and the script that counts
+its points are scratch tools outside the project. The table gives the
+Newton iterations and accepted time points of an ordinary chip (the mean of
+chips 2 to 10) and the accepted time points of the frame chip at the start
+of the copy.
+
+=========================================== ============== ============== ============== =====
+Version                                     tt             ss_cold        ff_hot         Frame
+                                            iter / points  iter / points  iter / points  (tt)
+=========================================== ============== ============== ============== =====
+Earlier cut (two-cell dead times, PSB       696 / 127.6    683 / 128.1    707 / 126.4    268
+three gates after PS)
+A: clock straight into the PS and PI gates, 545 / 99.6     530 / 97.4     546 / 101.1    264
+one long-PMOS inverter a dead time (1u),
+PSB from PS
+B: A with a 0.5u hold PMOS on each dead-    607 / 101.2    571 / 98.6     568 / 101.8    263
+time node
+B2: hold PMOS of 1u, PS to PC inverter at   717 / 102.9    616 / 100.7    579 / 101.4    263
+0.8u
+A2: A with the PS to PC inverter at 0.8u    550 / 101.2    542 / 98.8     530 / 100.0    261
+Present: B with the sizes above             547 / 102.0    566 / 101.8    540 / 102.0    267
+=========================================== ============== ============== ============== =====
+
+The present generator takes 21 to 24 % fewer iterations an ordinary chip and
+about 20 % fewer accepted points, with 8 fewer transistors of about 334 in the
+whole-circuit simulation. The frame chip costs the same as before. A and A2
+are as cheap, but their PS and PC edges missed the earlier cut's figures at
+tt (112 to 115 ps against 101 ps) because the long PMOS drives the sample and
+cancel NANDs with a slow ramp. Wider PS and PC drivers alone gained only a
+few picoseconds, and the hold PMOS brings the edges back under 101 ps. A hold
+PMOS of 1u costs more iterations than it saves points.
+
+The aim of about 55 points a chip is not reached. In a traced copy of B at
+tt (chip 5, 103 points) each half chip still held 6 to 8 points on the
+100 ps clock ramp of the bench, 19 to 25 in the two bursts of fast edges
+before and after the dead time, 6 to 8 on the dead-time ramp, 5 to 7 while
+plates A and B settle after PS or PI starts and 7 to 8 while the step grows
+back to 2 ns. Only the bursts and the dead-time ramp belong to the
+generator, and each half chip needs one dead time.
+
 Open points
 -----------
 
-- At 128 Mchip/s PI of chip 0 is lost at ss_cold and lasts 0.53 ns at tt with
+- At 128 Mchip/s PI of chip 0 is lost at ss_cold and lasts 0.62 ns at tt with
   the 55 % clock, against about 1 ns. The short-channel NMOS that sets the
   PR chain slows by about 3.3 times from ff, 1.32 V, -40 C to ss_cold, while
   the reset NMOS's R_on changes by 1.5 to 1.7 times (table above), and the two
-  dead times after the falling edge (CMP to PR and PR to PI) take 1.13 and
-  0.84 ns at ss_cold. A PR chain that tracks R_on of the reset NMOS, or the clock at
+  dead times after the falling edge (CMP to PR and PR to PI) take 1.10 and
+  0.80 ns at ss_cold. A PR chain that tracks R_on of the reset NMOS, or the clock at
   twice the chip rate, is needed to hold the frame at 128 Mchip/s.
 
   A further attempt at 128 Mchip/s was run and not kept. PR ended when a
