@@ -63,13 +63,10 @@ Xstage2 mid out VDD VSS phases_slow
 .ends phases_delay
 
 * Dead-time inverter. The long PMOS makes the rising output late, and the
-* short NMOS re-arms it at once. The hold PMOS pulls the output the rest of
-* the way up once the gate that it feeds has switched, which sharpens that
-* gate's edge and removes the slow tail of the long PMOS.
-.subckt phases_lag in out hold VDD VSS l=1u
+* short NMOS re-arms it at once.
+.subckt phases_lag in out VDD VSS l=1u
 XMN out in VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMP out in VDD VDD sg13_lv_pmos w=0.3u l={l} ng=1        ; sets the dead time
-XMH out hold VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 .ends phases_lag
 
 * Inverter whose falling output is slowed by a kit capacitor. The NMOS sets
@@ -98,7 +95,7 @@ Xclock2 clock_n clock_p VDD VSS phases_inv
 Xsample_gate CLK cancel_off sample_n VDD VSS phases_nand2
 Xsample1 sample_n PS VDD VSS phases_inv wn=2u wp=4u                 ; two 1u NMOS gates, PSB, the latch
 Xsample2 PS PSB VDD VSS phases_inv wn=1.5u wp=3u                    ; two 2u PMOS gates
-Xsample_lag PS sample_off cancel_n VDD VSS phases_lag l=0.75u
+Xsample_lag PS sample_off VDD VSS phases_lag l=0.75u
 
 * CANCEL
 * PC rises a dead time after PS has fallen and falls two gates after the
@@ -106,7 +103,7 @@ Xsample_lag PS sample_off cancel_n VDD VSS phases_lag l=0.75u
 Xcancel_gate clock_n sample_off cancel_n VDD VSS phases_nand2 wn=2u wp=1u
 Xcancel1 cancel_n PC VDD VSS phases_inv wn=1.5u wp=3u               ; a 1u gate, PCB, the PI gate, a lag
 Xcancel2 PC PCB VDD VSS phases_inv                                  ; one 1u gate
-Xcancel_lag PC cancel_off sample_n VDD VSS phases_lag l=0.95u
+Xcancel_lag PC cancel_off VDD VSS phases_lag l=0.95u
 
 * INTEGRATE AND STEERING
 * PI follows PC within two gates. Plate B is still falling to VSS as the

@@ -59,19 +59,20 @@ whose charge is fixed, so the load ends the share at the same level as with PC
 first. The PC and PI edges fall into one burst, which the whole-circuit
 simulation resolves once instead of twice (doc/simulation.rst).
 
-PSB is PS inverted, one gate later at both edges. At the end of the phase PS
-has fallen below the follower level plus a threshold, so the NMOS half of each
-sample switch is off, before PSB begins to rise. Its channel charge goes back
-to the follower through the PMOS half, which then sets the sampled charge
-alone.
+PSB is PS inverted, one gate later at both edges. At the end of the phase
+PSB begins to rise only once PS has passed half supply, which is below the
+lowest follower level (about 0.45 V) plus an NMOS threshold, so the NMOS half
+of each sample switch is off first. Its channel charge goes back to the
+follower through the PMOS half, which then sets the sampled charge alone.
 
-Each dead-time inverter has a hold PMOS whose gate is the output of the NAND
-that it feeds (sample_n for cancel_off and cancel_n for sample_off). Once that
-NAND switches, the hold PMOS pulls the dead-time node the rest of the way up.
-This sharpens the NAND edge and so the PS and PC edges, and the long PMOS no
-longer leaves a slow tail that holds the simulator's time step down. The hold
-PMOS is off whenever the NMOS pulls the node down, because the NAND output is
-high then.
+The dead-time inverters have no hold device. A 0.5u PMOS that pulled each
+dead-time node the rest of the way up once the NAND that it feeds had
+switched (version B in the cost table) sharpened the PS and PC edges, but the
+agreement bench's whole-circuit period, which runs with trapezoidal
+integration and xtrtol = 5, stopped at tt in chip 94 with a time step too
+small, 0.8 ns after a falling clock edge where that feedback acts
+(``signoff sim signoff/norcel.toml agreement --corner tt``). The row must not
+void, so the hold PMOS was taken out.
 
 We measure every non-overlap on the pair, so a switch counts as on from the
 earlier 50 % crossing of its two gate lines until the later one.
@@ -140,7 +141,7 @@ is more than three times its NMOS, because the rising edge charges the reset
 NMOS gates in inversion (see the open points).
 
 The dead-time inverters have a 0.3u PMOS at L = 0.95u (cancel_off, PC to PS)
-and L = 0.75u (sample_off, PS to PC), a 0.5u NMOS and a 0.5u hold PMOS. The
+and L = 0.75u (sample_off, PS to PC) and a 0.5u NMOS. The
 PS to PC inverter is the shorter of the two because PR of the frame chip also
 waits for it. The cancel NAND has 2u NMOS, since its falling edge sets the
 rising PC edge, and the integrate NAND has 2u devices because it drives both
@@ -314,7 +315,7 @@ Burst                          Earlier cut  Present
 ============================== ============ =============
 After the rising edge          15           7
 After the falling edge         14           8
-Transistors in the generator   132          124
+Transistors in the generator   132          122
 ============================== ============ =============
 
 Each version was measured with a ten-chip copy of the decision run
@@ -339,17 +340,27 @@ time node
 B2: hold PMOS of 1u, PS to PC inverter at   717 / 102.9    616 / 100.7    579 / 101.4    263
 0.8u
 A2: A with the PS to PC inverter at 0.8u    550 / 101.2    542 / 98.8     530 / 100.0    261
-Present: B with the sizes above             547 / 102.0    566 / 101.8    540 / 102.0    267
+B3: B with the sizes above                  547 / 102.0    566 / 101.8    540 / 102.0    267
+C: B3 with PSB from an AOI gate of CLK,     613 / 108.4    593 / 107.9    643 / 113.0    284
+cancel_off and PS, so that it turns on
+with the sample NAND
+Present: A with the sizes above             513 / 100.1    535 / 100.1    513 / 101.8    264
 =========================================== ============== ============== ============== =====
 
-The present generator takes 21 to 24 % fewer iterations an ordinary chip and
-about 20 % fewer accepted points, with 8 fewer transistors of about 334 in the
-whole-circuit simulation. The frame chip costs the same as before. A and A2
-are as cheap, but their PS and PC edges missed the earlier cut's figures at
-tt (112 to 115 ps against 101 ps) because the long PMOS drives the sample and
-cancel NANDs with a slow ramp. Wider PS and PC drivers alone gained only a
-few picoseconds, and the hold PMOS brings the edges back under 101 ps. A hold
-PMOS of 1u costs more iterations than it saves points.
+The present generator takes 22 to 27 % fewer iterations an ordinary chip and
+20 to 22 % fewer accepted points, with 10 fewer transistors of about 334 in
+the whole-circuit simulation (122 in the generator). The frame chip costs the
+same as before. Without a hold device the PS and PC edges are slower than in
+the earlier cut at tt (113 ps against 101 ps), because the long PMOS drives
+the sample and cancel NANDs with a slow ramp. Wider PS and PC drivers alone
+gained only a few picoseconds. A 0.5u hold PMOS (B, B3) brings the edges back
+under 101 ps for about 6 % more iterations, and one of 1u (B2) costs more
+iterations than it saves points, but B3 made the agreement bench stop (see
+the design notes above), so the present generator has none. In C the PMOS
+half of each sample switch turns on with the NAND instead of one gate after
+PS, but the AOI gate loads cancel_off, PS and CLK with 9u to 10u of gate
+each, which slows the dead-time ramp and the PS edge, and the chip costs 6 to
+11 % more points than B3.
 
 The aim of about 55 points a chip is not reached. In a traced copy of B at
 tt (chip 5, 103 points) each half chip still held 6 to 8 points on the
