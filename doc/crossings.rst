@@ -152,7 +152,7 @@ Phase generator
 
 The phase generator of doc/phases.rst (frame chip from the clock edges, 72u
 reset NMOS in its bench, phases ended by the clock and one long-PMOS
-inverter a dead time) was run with
+inverter a dead time, no hold PMOS) was run with
 ``signoff sim bench/crossings.toml phases --corner CORNERS,tt,ss_cold,ff_hot --at mchips=64,128 -j 2``,
 with the [spice] options of signoff/norcel.toml (reltol = 1e-3, gear,
 trtol = 2). bench/crossings.toml runs bench/phases.py after the deck. Each
@@ -164,64 +164,65 @@ tt, ss_cold and ff_hot from the same command.
 ============ ==== ====== ======= ====== ======== ===== ======= ====== ======= ======
 Corner       Rate Gap ns Edge ps CMP ns CMP fall PR ns r       PI0 ns Overrun Errors
 ============ ==== ====== ======= ====== ======== ===== ======= ====== ======= ======
-ss_cold_high 64   0.479  85      6.56   0.35     1.35  3.6e-06 4.24   0       0
-ss_cold_high 128  0.479  85      3.04   0.35     1.35  3.7e-06 0.73   0       0
-ff_hot_low   64   0.634  111     6.40   0.37     1.12  1.9e-04 4.10   0       0
-ff_hot_low   128  0.634  110     2.88   0.37     1.12  1.9e-04 0.58   0       0
-ss_cold_bcs  64   0.764  176     6.26   0.56     2.03  2.4e-04 2.69   0       0
+ss_cold_high 64   0.450  96      6.58   0.35     1.35  3.7e-06 4.26   0       0
+ss_cold_high 128  0.450  89      3.07   0.35     1.35  3.5e-06 0.74   0       0
+ff_hot_low   64   0.606  120     6.42   0.36     1.12  1.8e-04 4.09   0       0
+ff_hot_low   128  0.608  124     2.91   0.36     1.12  1.9e-04 0.57   0       0
+ss_cold_bcs  64   0.715  176     6.31   0.55     2.03  2.3e-04 2.72   0       0
 ss_cold_bcs  128  void                                                0       14
-ff_hot_wcs   64   0.459  78      6.57   0.27     0.93  6.5e-04 4.76   0       0
-ff_hot_wcs   128  0.464  77      3.06   0.27     0.93  7.7e-04 1.24   0       0
-ff_cold_high 64   0.381  67      6.65   0.25     0.73  2.3e-04 5.19   0       0
-ff_cold_high 128  0.384  65      3.13   0.25     0.73  3.2e-04 1.67   0       0
-ss_hot_low   64   0.906  157     6.13   0.56     2.26  1.5e-04 2.17   0       0
+ff_hot_wcs   64   0.448  98      6.59   0.27     0.93  6.3e-04 4.73   0       0
+ff_hot_wcs   128  0.448  93      3.08   0.27     0.94  7.5e-04 1.21   0       0
+ff_cold_high 64   0.366  83      6.67   0.25     0.73  2.3e-04 5.18   0       0
+ff_cold_high 128  0.366  76      3.15   0.25     0.73  3.2e-04 1.67   0       0
+ss_hot_low   64   0.852  157     6.18   0.56     2.26  1.5e-04 2.20   0       0
 ss_hot_low   128  void                                                0       14
-sf_cold      64   0.644  110     6.38   0.45     1.71  6.0e-05 3.45   0       0
+sf_cold      64   0.606  112     6.42   0.44     1.71  6.1e-05 3.47   0       0
 sf_cold      128  void                                                0       7
-sf_hot       64   0.746  124     6.29   0.45     1.65  3.4e-05 3.27   0       0
+sf_hot       64   0.706  135     6.32   0.44     1.65  3.6e-05 3.28   0       0
 sf_hot       128  void                                                0       7
-fs_cold      64   0.661  151     6.37   0.46     1.50  9.9e-05 3.56   0       0
+fs_cold      64   0.619  151     6.41   0.45     1.51  9.9e-05 3.58   0       0
 fs_cold      128  void                                                0       7
-fs_hot       64   0.774  137     6.26   0.46     1.49  5.9e-05 3.32   0       0
+fs_hot       64   0.730  148     6.31   0.46     1.50  5.9e-05 3.32   0       0
 fs_hot       128  void                                                0       7
 ============ ==== ====== ======= ====== ======== ===== ======= ====== ======= ======
 
-The smallest non-overlap of any run is 0.381 ns at ff_cold_high (PC to PS).
+The smallest non-overlap of any run is 0.366 ns at ff_cold_high (PC to PS).
 No run had a steering, frame, sequence or overrun error at 64 Mchip/s, and
 the overrun generator recovered within one chip in every run at both rates.
 
 Against the earlier cut of the generator, recorded in this table before the
 change with the same command, CMP falls 0.06 to 0.15 ns earlier after the
-falling edge at every crossing and the non-overlap is wider at every
-crossing but ff_hot_wcs (0.459 against 0.460 ns). These figures are not
-better than before:
+falling edge and lasts longer at every crossing, PI of chip 0 is as long or
+longer, and the non-overlap is wider at every crossing but ff_hot_wcs. These
+figures are not better than before:
 
-- The slowest edge rose from 81 to 85 ps at ss_cold_high, from 106 to 111 ps
-  (64 Mchip/s) and 103 to 110 ps (128) at ff_hot_low and from 109 to 110 ps
-  at sf_cold. The slowest lines there are now PS and PC, whose NAND gates are
-  driven by the dead-time inverters.
-- CMP is 0.01 to 0.03 ns shorter at the slow crossings (6.13 ns at
-  ss_hot_low against 6.14 ns, 6.26 ns at ss_cold_bcs against 6.28 ns), and PI
-  of chip 0 is 0.02 ns shorter at ss_cold_bcs (2.69 ns) and fs_cold
-  (3.56 ns).
-- r rose by up to about 5 %, to at most 7.7e-4 (ff_hot_wcs, 128 Mchip/s).
+- The slowest edge, now the rising PC or PS edge where PR does not set it,
+  rose from 81 to 96 ps at ss_cold_high, from 106 and 103 ps to 120 and
+  124 ps at ff_hot_low, from 91 and 78 ps to 98 and 93 ps at ff_hot_wcs, from
+  79 to 83 ps at ff_cold_high, from 124 to 135 ps at sf_hot, from 137 to
+  148 ps at fs_hot and from 109 to 112 ps at sf_cold. Every one stays within
+  150 ps. The cancel and sample NANDs are driven by the slow ramp of the
+  dead-time inverters (doc/phases.rst, cost section).
+- The non-overlap at ff_hot_wcs is 0.448 ns against 0.460 ns.
+- r rose by a few per cent at ss_cold_high, ff_cold_high, sf_hot and
+  fs_cold, to at most 2.3e-4 there.
 
 Misses:
 
 - The rising PR edge exceeds 150 ps at the cold corners with slow PMOS and
   at ss_hot_low (176 ps at ss_cold_bcs, 157 ps at ss_hot_low, 150.6 ps at
-  fs_cold, where it was 150.3 ps). Every other line stays within 137 ps. The
+  fs_cold, where it was 150.3 ps). Every other line stays within 148 ps. The
   attempts on its driver are in doc/phases.rst.
 - At 128 Mchip/s PI of chip 0 is lost in the frame chips of ss_cold_bcs and
   ss_hot_low with both clocks and of sf_cold, sf_hot, fs_cold and fs_hot with
   the 55 % clock, so those runs report missing. With the 45 % clock it lasts
-  0.54 to 0.83 ns at sf and fs. It lasts 0.58 to 0.73 ns at ff_hot_low and
+  0.55 to 0.85 ns at sf and fs. It lasts 0.57 to 0.74 ns at ff_hot_low and
   ss_cold_high, against about 1 ns. In every case the frame ends at the next
   rising edge and the following chips are ordinary.
 - CMP at 128 Mchip/s, read from the traces where the run reports missing,
-  lasts at least 2.62 ns (ss_hot_low, 45 % clock), 2.75 ns at ss_cold_bcs and
-  2.77 to 2.87 ns at sf and fs, against the 1.85 ns decision estimate at
+  lasts at least 2.67 ns (ss_hot_low, 45 % clock), 2.79 ns at ss_cold_bcs and
+  2.79 to 2.90 ns at sf and fs, against the 1.85 ns decision estimate at
   5 mV plus 1 ns (2.85 ns) at ss, 1.08 V, 85 C. At 64 Mchip/s CMP lasts at
-  least 6.13 ns.
+  least 6.18 ns.
 - The latest end of CMP over every run is 0.56 ns after the falling clock
-  edge (ss_hot_low, ss_cold_bcs and ss_cold at both rates).
+  edge (ss_hot_low at both rates).

@@ -229,12 +229,12 @@ overrun_errors of generator s.
 ======= ==== ====== ======= ====== ======== ===== ======= ====== ======= ======
 Corner  Rate Gap ns Edge ps CMP ns CMP fall PR ns r       PI0 ns Overrun Errors
 ======= ==== ====== ======= ====== ======== ===== ======= ====== ======= ======
-ss_cold 64   0.764  176     6.26   0.56     2.35  2.1e-04 2.37   0       0
+ss_cold 64   0.715  176     6.31   0.55     2.35  2.1e-04 2.40   0       0
 ss_cold 128  void                                                0       14
-tt      64   0.579  98      6.46   0.37     1.23  1.8e-05 4.13   0       0
-tt      128  0.574  99      2.94   0.37     1.23  2.0e-05 0.62   0       0
-ff_hot  64   0.459  77      6.57   0.27     0.81  5.9e-04 4.88   0       0
-ff_hot  128  0.464  77      3.06   0.27     0.81  7.1e-04 1.37   0       0
+tt      64   0.545  113     6.49   0.36     1.23  1.9e-05 4.14   0       0
+tt      128  0.545  109     2.97   0.36     1.23  2.0e-05 0.63   0       0
+ff_hot  64   0.448  98      6.59   0.27     0.81  5.6e-04 4.86   0       0
+ff_hot  128  0.448  93      3.08   0.27     0.81  6.9e-04 1.34   0       0
 ======= ==== ====== ======= ====== ======== ===== ======= ====== ======= ======
 
 The budgets are a non-overlap of at least 0.3 ns, edges of at most 150 ps,
@@ -246,35 +246,64 @@ record. Against the 5 mV estimates (1.64 ns at ss_cold, 1.85 ns at ss,
 1.08 V, 85 C) CMP holds at 64 Mchip/s everywhere.
 
 At ss_cold and 128 Mchip/s the bench reports missing, because PI of chip 0
-never starts: PR runs from 1.66 ns after the falling edge for 2.34 ns and
-ends 0.29 ns before the next rising edge with the 45 % clock, and ends
-0.49 ns after that edge with the 55 % clock. The frame then ends at that edge
+never starts: PR runs from 1.63 ns after the falling edge for 2.34 ns and
+ends 0.32 ns before the next rising edge with the 45 % clock, and ends
+0.47 ns after that edge with the 55 % clock. The frame then ends at that edge
 as designed, chip 1 is ordinary (no overrun or sequence error in chips 9, 10,
 14 and 15), and the period loses the share of chip 0. Read from the same
-traces with the functions of bench/phases.py, CMP lasts 2.75 ns (45 %) and
-3.54 ns (55 %) there and ends 0.56 ns after the falling edge. The latest CMP
+traces with the functions of bench/phases.py, CMP lasts 2.80 ns (45 %) and
+3.58 ns (55 %) there and ends 0.55 ns after the falling edge. The latest CMP
 fall over every crossing at both rates is 0.56 ns after the falling clock
-edge (ss, 1.08 V, 85 C and ss_cold, doc/crossings.rst), so a decision bench
+edge (ss, 1.08 V, 85 C, doc/crossings.rst), so a decision bench
 that reads DA and DB 1.71 ns after the falling clock edge of chip 0 still
 reads them more than 1 ns after CMP has fallen. The shortest CMP of any
-crossing at 128 Mchip/s is 2.62 ns (ss, 1.08 V, 85 C, 45 % clock), against
+crossing at 128 Mchip/s is 2.67 ns (ss, 1.08 V, 85 C, 45 % clock), against
 the 5 mV estimate plus 1 ns there (2.85 ns).
 
 Against the earlier cut (the same command, recorded in this table before the
 change) PS and PI end closer to the clock edges, so CMP now falls 0.07 to
-0.14 ns earlier and PI of chip 0 lasts longer at tt and ff_hot. The
-non-overlap is wider at tt and ss_cold. Every budget that held before still
-holds, but some figures moved by a few per cent the wrong way, and they are
-listed here because they are not better than before:
+0.15 ns earlier and lasts longer, and PI of chip 0 lasts longer at every
+corner and rate that it was measured. Every budget that held before still
+holds, but these figures are not better than before:
 
-- CMP at ss_cold is 6.26 ns against 6.28 ns, because the long-PMOS dead time
-  from PC to PS slows more at the slow corners than the earlier two-stage
-  cell.
-- PI of chip 0 at ss_cold is 2.37 ns against 2.39 ns, for the same reason on
-  the PS to PC dead time.
-- The non-overlap at ff_hot and 64 Mchip/s is 0.459 ns against 0.460 ns.
-- r at ff_hot is 5.9e-4 against 5.7e-4 at 64 Mchip/s and 7.1e-4 against
-  6.8e-4 at 128, with the same PR width. We did not find the cause.
+- The slowest edge is now the rising PC edge at tt and ff_hot, 113 ps
+  against 101 ps at tt and 64 Mchip/s, 109 against 103 ps at 128, and 98
+  and 93 ps against 91 and 78 ps at ff_hot. The cancel NAND that drives it
+  takes the slow ramp of the dead-time inverter (see the cost section).
+- The non-overlap at ff_hot is 0.448 ns against 0.460 ns (PC to PS), and it
+  is wider at tt and ss_cold.
+- r at ff_hot and 128 Mchip/s is 6.9e-4 against 6.8e-4.
+
+Whole circuit
+~~~~~~~~~~~~~
+
+``signoff sim signoff/norcel.toml decision --corner tt,ss_cold,ff_hot --at stimulus=1 --at mchips=64 --samples 0``
+(extracted core, schematic bias and generator) decides the in-phase stream
+right at all three corners, with DA high, DB low and neither latch high at
+any time. The output after one period moved down by about 4.7 mV against
+the earlier cut:
+
+========= ================ ================ =================
+Corner    vout, earlier    vout, present    ngspice CPU time
+========= ================ ================ =================
+tt        61.975 mV        57.248 mV        280 s
+ss_cold   62.235 mV        57.987 mV        247 s
+ff_hot    53.792 mV        49.053 mV        236 s
+========= ================ ================ =================
+
+The CPU times were taken on a shared machine under a load of about seven
+busy cores and are not comparable with idle runs. The iteration counts of
+the cost section are the figure to compare.
+
+The in-phase output stays above the 44 mV budget of the decision window at
+every corner. We did not find which part of the timing moves it. The likely
+term is the sampled charge of the NMOS half of the sample switches, since
+PSB now lags PS by one gate instead of three, and the extracted shares
+carried 1.108 and 1.056 times G x before (design review finding 28). The
+model takes its share gain from block runs of this generator, and the
+agreement bench
+(``signoff sim signoff/norcel.toml agreement --corner tt``) read
+57.27 mV from the model against 56.33 mV from the whole circuit (1.7 %).
 
 The resistance of one 72u reset NMOS at V_DS = 10 mV (an operating point with
 its gate at VDD, ``ngspice -b`` on a one-transistor deck) is:
