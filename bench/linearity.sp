@@ -60,10 +60,10 @@ XLDB db 0 cap_cmim w=3.6u l=3.6u
 
 .control
 * XSPICE drops trtol to 1 whenever an A device is present, which triples the
-* run time. 2 matches the trtol option of the analog-only benches. At 7 the
-* output moved by up to 0.9 % against reltol = 1e-4, because the sampled
-* charge depends on how finely the simulator follows the PSB edge, and at 3
-* one mismatch run at ff_hot stopped with a time step too small.
+* run time. 2 matches the trtol option of the analog-only benches. At 3 and 4
+* the output at ff_hot moved by 0.49 % against reltol = 1e-4 and at 5 by
+* 1.2 %, because the sampled charge depends on how finely the simulator
+* follows the PSB edge.
 set xtrtol=2
 run
 * ngspice reports only wall time, so its own CPU time is read from /proc
