@@ -567,7 +567,138 @@ ss_cold 62.097         62.235       +0.22 %    767          348
 ff_hot  53.880         53.792       -0.16 %    676          349
 ======= ============== ============ ========== ============ ============
 
-Every decision was right with both settings and no run voided. Only
-stimulus 1 without mismatch was compared; stimulus 2 and 3 with a mismatch
-sample, a linearity run and the block benches were not, and that comparison
-stays open. The CPU times are from a machine shared with other simulations.
+Every decision was right with both settings and no run voided. The CPU
+times are from a machine shared with other simulations.
+
+Looser truncation tolerance
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A looser truncation tolerance is the cheapest cut, so xtrtol (with trtol set
+to the same value) was screened again on this circuit. The bar was fixed
+before any result was read: against reltol = 1e-4 with gear, vout_mv may move
+by at most 0.5 % (0.05 mV for the offset stimuli), every decision must stay
+right and no run may void. Each setting ran as
+``signoff sim build/solver/xN.toml decision --corner CORNER --at stimulus=1 --at mchips=64 --samples 0``,
+where build/solver/xN.toml is a copy of signoff/norcel.toml with ``trtol=N``
+in its options and decision and linearity decks that set xtrtol = N. The
+changes are against the reference of the table above, and every run decided
+DA alone.
+
+====== ================ ================ ================ =================
+xtrtol tt (mV)          ss_cold (mV)     ff_hot (mV)      CPU s
+====== ================ ================ ================ =================
+2      61.975 (-0.02 %) 62.235 (+0.22 %) 53.792 (-0.16 %) 293, 359, 365
+3      62.074 (+0.14 %) 62.287 (+0.31 %) 53.644 (-0.44 %) 284, 265, 293
+4      61.893 (-0.16 %) 62.249 (+0.24 %) 53.647 (-0.43 %) 251, 224, 258
+5      61.310 (-1.10 %) 62.292 (+0.31 %) 53.281 (-1.11 %) 266, 281, 228
+====== ================ ================ ================ =================
+
+The row at 2 is from the same command on signoff/norcel.toml. Setting 7 was
+not run on this circuit, since 5 already moved the output by 1.1 %. The CPU times
+come from two or three runs at once on a machine shared with other work, so
+they do not compare between rows. The iterations do: at ff_hot with stimulus 3
+and mismatch sample 1 (see below) a run took 133,063 iterations at the
+reference, 93,805 at 2 and 85,085 at 3, so 3 saves about 9 %. Our own
+reference run at ff_hot without mismatch read 53.909 mV, 0.05 % above the one
+in the table, which puts 3 and 4 at -0.49 % there.
+
+Neither 3 nor 4 meets the bar with room at ff_hot, and 5 misses it at tt and
+ff_hot, so the settings stay at trtol = 2 and xtrtol = 2. As before, the
+error does not shrink steadily with the tolerance (4 is closer than 3 at tt),
+since it comes from how finely the steps follow the PSB edge. Since the
+present setting had not been compared beyond stimulus 1, the full comparison
+below was made for it. One mismatch run at 3 and the block and start-up
+benches at trtol = 3 were made as well.
+
+Full comparison of the present settings
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The reference is reltol = 1e-4 with gear, trtol = 7 and decks that set
+xtrtol = 7, as in the comparison of the chosen settings further up. signoff
+runs no single mismatch sample, so the runs were made by hand from the run
+folder of the xtrtol = 3 screening at each corner, with the ``.option`` line,
+``set xtrtol`` and ``.param stimulus`` edited and ``rusage all`` written to a
+file after ``run``. A sample-1 copy takes the kit's mismatch sections for MOS,
+resistors, capacitors and HBTs with seed 1, which is the header that signoff
+writes for mismatch sample 1. Each copy ran with signoff's .spiceinit as
+``ngspice -b run.sp``, and bench/decision.py read its traces. The present
+settings' nominal stimulus-1 runs are those of the screening table, whose
+decks are the same apart from the options, and they were run without
+``rusage`` (a dash in the table). Anti-phase changes are of the magnitude.
+
+======= ======== ======= ========= ========= =========== ============= =================
+Corner  Stimulus Sample  Reference Present   Change      Decision      Iterations
+                         (mV)      (mV)                                (ref. / present)
+======= ======== ======= ========= ========= =========== ============= =================
+tt      1        nominal not run   61.975
+tt      1        1       not run   not run
+tt      2        nominal not run   not run
+tt      2        1       not run   not run
+tt      3        nominal not run   not run
+tt      3        1       not run   not run
+ss_cold 1        nominal 62.142    62.235    +0.15 %     DA, both      147,624 / -
+ss_cold 1        1       62.496    62.590    +0.15 %     DA, both      145,815 / 90,436
+ss_cold 2        nominal -61.496   -61.586   +0.15 %     DB, both      147,626 / 92,104
+ss_cold 2        1       -61.804   -61.906   +0.16 %     DB, both      146,594 / 91,106
+ss_cold 3        nominal -1.809    -1.812    -0.003 mV   neither, both 147,804 / 92,756
+ss_cold 3        1       -1.805    -1.814    -0.010 mV   neither, both 146,516 / 90,885
+ff_hot  1        nominal 53.909    53.792    -0.22 %     DA, both      136,679 / -
+ff_hot  1        1       54.220    54.138    -0.15 %     DA, both      132,971 / 94,241
+ff_hot  2        nominal -52.755   -52.635   -0.23 %     DB, both      135,361 / 95,729
+ff_hot  2        1       -53.129   -53.041   -0.17 %     DB, both      132,995 / 93,472
+ff_hot  3        nominal -2.524    -2.518    +0.006 mV   neither, both 136,029 / 95,886
+ff_hot  3        1       -2.567    -2.565    +0.002 mV   neither, both 133,063 / 93,805
+======= ======== ======= ========= ========= =========== ============= =================
+
+At ss_cold and ff_hot, over all 12 pairs, the in-phase and anti-phase
+outputs moved by at most 0.23 % and the offset outputs by at most 0.010 mV,
+every decision was right with both settings and no run voided. The reference
+took 133,000 to 148,000 iterations a run and the present settings 90,000 to
+96,000. The tt corner was not compared beyond the nominal stimulus-1 run of
+the first table, since the reference runs (about 8 CPU minutes each) did not
+fit in the time of this round. Stimulus 1 to 3 at tt with and without
+mismatch sample 1 stay open.
+
+Linearity at ss_cold, from
+``signoff sim build/solver/ref.toml linearity --corner ss_cold`` (the
+reference, a copy of signoff/norcel.toml with the reference options and
+decks) and the same command on signoff/norcel.toml:
+
+========== ========= ========= ========= ========= =========== ======
+Setting    20 mV     60 mV     100 mV    150 mV    Deviation   CPU s
+========== ========= ========= ========= ========= =========== ======
+Reference  12.739    37.530    62.140    92.499    1.105 %     1830
+Present    12.751    37.579    62.233    92.654    1.072 %     1190
+========== ========= ========= ========= ========= =========== ======
+
+The outputs moved by +0.09 to +0.17 % and the deviation by 0.03 points.
+
+The start-up bench (``signoff sim CONFIG startup``, six runs at the three
+corners and -40 and 85 C) gave the same final IB to five digits with the
+reference, the present settings and trtol = 3, and a settling error below
+1e-7 % (limit 10 %) with each.
+
+Block benches, ``signoff sim CONFIG bias comparator threshold phases followers --corner tt,ss_cold,ff_hot``
+with build/solver/ref.toml and signoff/norcel.toml (15 runs each, none
+voided):
+
+=========== ===================================================================
+Bench       Largest change of any printed figure
+=========== ===================================================================
+bias        none (all 36 figures equal to five digits)
+followers   none
+comparator  offset -2.6 % of 0.13 mV (3.5 uV), threshold 1.4 %, delay within
+            0.8 %
+threshold   trip point 1.7 % at tt (22.79 against 23.18 mV), 0.3 % at ss_cold
+            and ff_hot
+phases      edge +17 % at tt and +26 % at ff_hot, residual -4 to -12 % (of 2.5
+            to 76 uV), times within 0.8 %
+=========== ===================================================================
+
+The edge figure is the slowest 10 to 90 % edge of the generator. At ss_cold
+it moved by 0.1 % (175.4 against 175.7 ps), while at tt and ff_hot it read
+101.5 against 86.4 ps and 91.5 against 72.5 ps. Which edge sets the figure at
+those two corners was not checked, and both settings keep it under the
+150 ps budget there. The same benches with trtol = 3
+(``signoff sim build/solver/x3.toml ...``) moved by about as much (edge +23
+and +28 %, trip point 1.9 %).
