@@ -1,7 +1,7 @@
 * GATES
-.subckt phases_inv in out VDD VSS wn=0.5u wp=1u
-XMN out in VSS VSS sg13_lv_nmos w={wn} l=0.13u ng=1      ; sized per instance
-XMP out in VDD VDD sg13_lv_pmos w={wp} l=0.13u ng=1      ; twice wn for equal edges
+.subckt phases_inv in out VDD VSS wn=0.5u wp=1u ng=1
+XMN out in VSS VSS sg13_lv_nmos w={wn} l=0.13u ng={ng}   ; sized per instance
+XMP out in VDD VDD sg13_lv_pmos w={wp} l=0.13u ng={ng}   ; twice wn for equal edges
 .ends phases_inv
 
 .subckt phases_nand2 a b out VDD VSS wn=1u wp=1u
@@ -89,19 +89,24 @@ Xclock2 clock_n clock_p VDD VSS phases_inv
 
 * SAMPLE
 * PS starts a dead time after PC has fallen and ends one gate after the
-* falling clock edge. PSB is PS inverted, so at the end of the phase the NMOS
-* half of each sample switch is off before the PMOS half begins to open, and
-* the PMOS half sets the sampled charge.
+* falling clock edge. PSB lags PS by three gates, so the NMOS half of each
+* sample switch is off, its channel charge taken up by the follower through
+* the PMOS half, before the PMOS opens. The PMOS half then sets the sampled
+* charge alone. With PSB one gate behind PS the in-phase output fell by
+* about 8 %. The dead time to PC starts from the second lag gate, so it runs
+* beside the PSB edge rather than after it.
 Xsample_gate CLK cancel_off sample_n VDD VSS phases_nand2
-Xsample1 sample_n PS VDD VSS phases_inv wn=2u wp=4u                 ; two 1u NMOS gates, PSB, the latch
-Xsample2 PS PSB VDD VSS phases_inv wn=1.5u wp=3u                    ; two 2u PMOS gates
-Xsample_lag PS sample_off VDD VSS phases_lag l=0.75u
+Xsample1 sample_n PS VDD VSS phases_inv wn=2u wp=4u                 ; two 1u NMOS gates, the lag, the latch
+Xsample_lag1 PS sample_lag VDD VSS phases_inv
+Xsample_lag2 sample_lag sample_lag_b VDD VSS phases_inv wn=1u wp=2u
+Xsample2 sample_lag_b PSB VDD VSS phases_inv wn=1.5u wp=3u          ; two 2u PMOS gates
+Xsample_dead sample_lag_b sample_off VDD VSS phases_lag l=0.75u
 
 * CANCEL
 * PC rises a dead time after PS has fallen and falls two gates after the
 * rising clock edge, one gate behind PI.
 Xcancel_gate clock_n sample_off cancel_n VDD VSS phases_nand2 wn=2u wp=1u
-Xcancel1 cancel_n PC VDD VSS phases_inv wn=1.5u wp=3u               ; a 1u gate, PCB, the PI gate, a lag
+Xcancel1 cancel_n PC VDD VSS phases_inv wn=3u wp=6u                   ; a 1u gate, PCB, the PI gate, a lag
 Xcancel2 PC PCB VDD VSS phases_inv                                  ; one 1u gate
 Xcancel_lag PC cancel_off VDD VSS phases_lag l=0.95u
 
@@ -148,8 +153,11 @@ Xreset_gate start width3 reset_n VDD VSS phases_nand2
 Xreset1 reset_n reset1 VDD VSS phases_inv wn=1u wp=2u                ; taper of about 2.5 a stage
 Xreset2 reset1 reset2 VDD VSS phases_inv wn=2.5u wp=5u
 Xreset3 reset2 reset3 VDD VSS phases_inv wn=6u wp=12u
-Xreset4 reset3 reset4 VDD VSS phases_inv wn=14u wp=28u
-Xreset5 reset4 PR VDD VSS phases_inv wn=24u wp=80u                   ; two 72u NMOS gates, about 180 fF, more in inversion
+* The kit's PMOS model loses current density in fingers much wider than
+* 10 um, so the last two stages are split as a layout would draw them. In
+* single fingers the rising PR edge took 176 ps at ss_cold.
+Xreset4 reset3 reset4 VDD VSS phases_inv wn=14u wp=28u ng=3
+Xreset5 reset4 PR VDD VSS phases_inv wn=24u wp=80u ng=8              ; two 72u NMOS gates, about 180 fF, more in inversion
 Xreset6 PR PRB VDD VSS phases_inv wn=4u wp=8u                        ; two 4u PMOS gates
 Xafter1 width3 PR after1 VDD VSS phases_nor2
 Xafter2 after1 after2 VDD VSS phases_delay

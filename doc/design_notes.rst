@@ -42,7 +42,9 @@ The first whole-circuit period took about 13 CPU minutes, against a budget of
   benches now print every 0.2 ns and let the step control refine the edges.
 - XSPICE lowers trtol from 7 to 1 for the whole circuit as soon as an A device
   (the d_cosim instance and its bridges) is present. The whole-circuit benches
-  set xtrtol to 7 before the run, the value that every analog-only bench uses.
+  first set xtrtol to 7, the value of the analog-only benches at the time. Both
+  now run at 2, since looser values moved the output by up to 1.2 %
+  (doc/simulation.rst).
 
 Model block runs
 ----------------
@@ -117,3 +119,30 @@ schematic.
   the charge of the wider switch at the end of PR leaves both loads 6 to
   8 mV below VSS at the start of the period. The decision margins at ff_hot
   fell accordingly (doc/datasheet.rst). No fix has been tried.
+
+PSB one gate behind PS
+----------------------
+
+A cut of the phase generator that took two gates out of each burst drove PSB
+straight from PS, one gate behind it. The in-phase output of the decision
+bench then fell from 61.95 to 57.12 mV at tt and from 53.8 to 46.5 mV at
+ff_hot (extracted core, stimulus 1). With the NMOS and PMOS halves of each
+sample switch turning off nearly together, part of the NMOS channel charge
+stays on the plates instead of going back to the follower. PSB again lags PS
+by three gates, which gave 61.93 mV at tt in the same run folder, and the
+dead time to PC now starts from the second lag gate so that the non-overlap
+keeps its margin. The lag costs 12 to 15 % more Newton iterations an ordinary
+chip than the one-gate cut (doc/phases.rst).
+
+Wide single-finger PMOS
+-----------------------
+
+The kit's PMOS model loses current density in fingers much wider than about
+13 um: 12 to 28 % less current a micron at 20 um and 83 % less in one 50 um
+finger (doc/layout.rst). The follower current sources, first drawn as two
+50 um fingers, then starved the followers and the decision went wrong, so
+they keep their 10 um fingers. The last two stages of the PR driver were
+single 28u and 80u PMOS fingers in the schematic, which is why the rising PR
+edge took 176 ps at ss_cold however the driver was sized. They are now split
+into fingers of 10 um or less, as a layout would draw them.
+

@@ -319,8 +319,9 @@ moves is the loads' common mode. ``python3 layout/common_mode.py`` reads both
 loads just before the decision from the run folders of the signoff run and
 of ``signoff sim signoff/norcel.toml decision --corner ss_cold,ff_hot --at
 stimulus=1 --at mchips=64 --samples 0``, which runs the schematic core. Both
-used the solver options of norcel.toml (reltol=1e-3 method=gear trtol=3),
-and neither was repeated after the fingers were cut.
+used the solver options that norcel.toml held at the time (reltol=1e-3
+method=gear trtol=3, now trtol=2), and neither was repeated after the
+fingers were cut.
 
 .. list-table::
    :header-rows: 1

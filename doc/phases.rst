@@ -50,8 +50,8 @@ phase as directly as it can:
   gate after PI, so plate A is isolated before PC opens at every corner.
 - PS starts a dead time after PC has fallen (cancel_off) and ends one gate
   after the falling edge, since the sample NAND also takes CLK.
-- PC starts a dead time after PS has fallen (sample_off), and PI follows PC
-  within two gates.
+- PC starts a dead time after PS has fallen (sample_off, counted from the
+  second gate of the PSB lag), and PI follows PC within two gates.
 
 PI follows PC without a dead time of its own. Plate B is then still falling to
 VSS while the share begins, but plate A, the load and C_C form one node group
@@ -59,11 +59,14 @@ whose charge is fixed, so the load ends the share at the same level as with PC
 first. The PC and PI edges fall into one burst, which the whole-circuit
 simulation resolves once instead of twice (doc/simulation.rst).
 
-PSB is PS inverted, one gate later at both edges. At the end of the phase
-PSB begins to rise only once PS has passed half supply, which is below the
-lowest follower level (about 0.45 V) plus an NMOS threshold, so the NMOS half
-of each sample switch is off first. Its channel charge goes back to the
-follower through the PMOS half, which then sets the sampled charge alone.
+PSB lags PS by three gates at both edges. At the end of the phase the NMOS
+half of each sample switch is then off well before the PMOS half begins to
+open, its channel charge goes back to the follower through the PMOS half, and
+the PMOS half sets the sampled charge alone. A cut with PSB one gate behind
+PS (PS inverted) lost about 8 % of the in-phase output (Whole circuit, below),
+since the two halves then turn off nearly together and part of the NMOS
+channel charge lands on the plates. The dead time to PC starts from the
+second lag gate, so it runs beside the PSB edge instead of after it.
 
 The dead-time inverters have no hold device. A 0.5u PMOS that pulled each
 dead-time node the rest of the way up once the NAND that it feeds had
@@ -120,15 +123,17 @@ Sizes
 =========== ===================== ==============================================
 Net         Driver (W_n / W_p)    Load and reason
 =========== ===================== ==============================================
-PS          2u / 4u               Two 1u NMOS gates, PSB, the code latch, a
-                                  dead-time inverter
-PSB         1.5u / 3u, from PS    Two 2u PMOS gates, the latch
-PC          1.5u / 3u             One 1u gate, PCB, the PI gate, a dead-time
+PS          2u / 4u               Two 1u NMOS gates, the PSB lag, the code
+                                  latch
+PSB         1.5u / 3u, three      Two 2u PMOS gates, the latch
+            gates after PS
+PC          3u / 6u               One 1u gate, PCB, the PI gate, a dead-time
                                   inverter
 PCB         0.5u / 1u             One 1u gate
 PIP, PIN    NOR3, 0.5u / 3u       One 0.5u gate and the complement inverter
 PIPB, PINB  0.5u / 1u             One 0.5u gate
-PR          24u / 80u             Two 72u NMOS gates (ng = 24), about 180 fF
+PR          24u / 80u, PMOS in    Two 72u NMOS gates, about 180 fF
+            eight fingers
 PRB         4u / 8u, from PR      Two 4u PMOS gates
 CMP, CMPB   3u / 6u               Clock gates of two comparators, about 45 fF
 =========== ===================== ==============================================
@@ -138,7 +143,10 @@ and 14u / 28u) from the NAND that forms it, and PRB is the complement of PR
 itself, so the NMOS half of each reset switch turns off before its PMOS half
 and the residual is read before either switch edge. The PMOS of the PR driver
 is more than three times its NMOS, because the rising edge charges the reset
-NMOS gates in inversion (see the open points).
+NMOS gates in inversion. The PMOS of the last two stages is split into
+fingers of 10 um or less (ng = 3 and 8), as a layout would draw it. The kit's
+PMOS model loses current density in much wider fingers (doc/layout.rst), and
+as single 28u and 80u fingers the rising PR edge took 176 ps at ss_cold.
 
 The dead-time inverters have a 0.3u PMOS at L = 0.95u (cancel_off, PC to PS)
 and L = 0.75u (sample_off, PS to PC) and a 0.5u NMOS. The
@@ -280,30 +288,26 @@ Whole circuit
 ``signoff sim signoff/norcel.toml decision --corner tt,ss_cold,ff_hot --at stimulus=1 --at mchips=64 --samples 0``
 (extracted core, schematic bias and generator) decides the in-phase stream
 right at all three corners, with DA high, DB low and neither latch high at
-any time. The output after one period moved down by about 4.7 mV against
-the earlier cut:
+any time. The table gives the output after one period for the earlier cut
+(main before this round, six-finger core), for the cut with PSB one gate
+behind PS (on the two-finger core) and for the present generator with PSB
+three gates behind PS, the PR driver in fingers and the 3u / 6u PC driver
+(two-finger core):
 
-========= ================ ================ =================
-Corner    vout, earlier    vout, present    ngspice CPU time
-========= ================ ================ =================
-tt        61.975 mV        57.248 mV        280 s
-ss_cold   62.235 mV        57.987 mV        247 s
-ff_hot    53.792 mV        49.053 mV        236 s
-========= ================ ================ =================
+========= ================ ================ ================
+Corner    Earlier cut      PSB one gate     Present
+========= ================ ================ ================
+tt        61.975 mV        57.12 mV         62.139 mV
+ss_cold   62.235 mV        57.883 mV        62.365 mV
+ff_hot    53.792 mV        46.526 mV        51.444 mV
+========= ================ ================ ================
 
-The CPU times were taken on a shared machine under a load of about seven
-busy cores and are not comparable with idle runs. The iteration counts of
-the cost section are the figure to compare.
-
-The in-phase output stays above the 44 mV budget of the decision window at
-every corner. We did not find which part of the timing moves it. The likely
-term is the sampled charge of the NMOS half of the sample switches, since
-PSB now lags PS by one gate instead of three, and the extracted shares
-carried 1.108 and 1.056 times G x before (design review finding 28). The
-model takes its share gain from block runs of this generator, and the
-agreement bench
-(``signoff sim signoff/norcel.toml agreement --corner tt``) read
-57.27 mV from the model against 56.33 mV from the whole circuit (1.7 %).
+With PSB one gate behind PS the two halves of each sample switch turn off
+nearly together and the output fell by 4.7 to 7.3 mV. In a copy of the tt run
+folder of that cut, with only the PSB lag of three gates put back, the
+output returned to 61.93 mV. The remaining 2.3 mV at ff_hot against the
+earlier cut comes with the two-finger core, whose 24 um reset fingers the
+kit's NMOS model makes stronger and leakier at 85 C (doc/layout.rst).
 
 The resistance of one 72u reset NMOS at V_DS = 10 mV (an operating point with
 its gate at VDD, ``ngspice -b`` on a one-transistor deck) is:
@@ -339,13 +343,13 @@ it can and lets the complement lines and re-arming dead-time nodes move in
 parallel with the next gate. Counting the gates from the CLK pin to the last
 edge of each burst:
 
-============================== ============ =============
-Burst                          Earlier cut  Present
-============================== ============ =============
-After the rising edge          15           7
-After the falling edge         14           8
-Transistors in the generator   132          122
-============================== ============ =============
+============================== ============ ============ ============
+Burst                          Earlier cut  A3           Present
+============================== ============ ============ ============
+After the rising edge          15           7            9
+After the falling edge         14           8            10
+Transistors in the generator   132          122          126
+============================== ============ ============ ============
 
 Each version was measured with a ten-chip copy of the decision run
 (stimulus 1, 64 Mchip/s, extracted core, signoff's solver options, one
@@ -373,12 +377,20 @@ B3: B with the sizes above                  547 / 102.0    566 / 101.8    540 / 
 C: B3 with PSB from an AOI gate of CLK,     613 / 108.4    593 / 107.9    643 / 113.0    284
 cancel_off and PS, so that it turns on
 with the sample NAND
-Present: A with the sizes above             513 / 100.1    535 / 100.1    513 / 101.8    264
+A3: A with the sizes above                  513 / 100.1    535 / 100.1    513 / 101.8    264
+Present: A3 with PSB three gates after PS,  574 / 111.1    597 / 111.8    586 / 113.4    265
+PC driver 3u / 6u, PR driver in fingers
+(two-finger core)
+A3 on the same two-finger core              513 / 100.8    517 / 98.7     515 / 101.3    264
 =========================================== ============== ============== ============== =====
 
-The present generator takes 22 to 27 % fewer iterations an ordinary chip and
-20 to 22 % fewer accepted points, with 10 fewer transistors of about 334 in
-the whole-circuit simulation (122 in the generator). The frame chip costs the
+A3 takes 22 to 27 % fewer iterations an ordinary chip and
+20 to 22 % fewer accepted points than the earlier cut, with 10 fewer
+transistors (122 in the generator). Putting the PSB lag back costs 12 to
+15 % of that again (574 to 597 iterations, 111 to 113 points), so the present
+generator takes 16 % fewer iterations than the earlier cut at tt and 13 to
+17 % fewer over the three corners, with 126 transistors. The lag was kept
+because it holds the in-phase output (Whole circuit, above). The frame chip costs the
 same as before. Without a hold device the PS and PC edges are slower than in
 the earlier cut at tt (113 ps against 101 ps), because the long PMOS drives
 the sample and cancel NANDs with a slow ramp. Wider PS and PC drivers alone

@@ -702,3 +702,39 @@ those two corners was not checked, and both settings keep it under the
 150 ps budget there. The same benches with trtol = 3
 (``signoff sim build/solver/x3.toml ...``) moved by about as much (edge +23
 and +28 %, trip point 1.9 %).
+
+The comparison above ran on the circuit before the phase generator with
+fewer edges in series and the core with fewer fingers. On the merged circuit
+(the commit of this paragraph), stimulus 1 without mismatch was run again with
+``signoff sim signoff/norcel.toml decision --corner tt,ss_cold,ff_hot --at stimulus=1 --at mchips=64 --samples 0``
+and with a scratch copy of it that differs in its [spice] options and decks (reltol = 1e-4, gear, trtol and xtrtol 7):
+
+======= ============== ============ ========== ============ ============
+Corner  Reference (mV) Chosen (mV)  Change     Reference    Chosen
+                                               CPU s        CPU s
+======= ============== ============ ========== ============ ============
+tt      62.109         62.139       +0.05 %    348          246
+ss_cold 62.234         62.365       +0.21 %    362          250
+ff_hot  51.458         51.444       -0.03 %    329          237
+======= ============== ============ ========== ============ ============
+
+Every decision was right with both settings and no run voided. Stimulus 2
+and 3, the mismatch sample, the linearity run and the block benches were not
+repeated on the merged circuit.
+
+Cost of the merged circuit
+--------------------------
+
+The phase generator now puts 9 and 10 gates in series in its two bursts
+against 15 and 14 (doc/phases.rst), and the drawn core holds 142 MOS
+devices against 186 (doc/layout.rst). On the ten-chip cut of the decision
+run (a scratch harness: a copy of the signoff run folder stopped 0.3 ns into
+chip 12, one thread) an ordinary chip takes 574, 597 and 586 Newton
+iterations at tt, ss_cold and ff_hot against 696, 683 and 707, and the whole
+circuit evaluates about 284 PSP devices against 334. The three decision runs
+of the table above took 237 to 250 CPU seconds under a load of five to seven
+busy cores, against 345 to 365 in the CI run of commit 6a0f230 and 293 for
+the tt run alone on an idle machine before the change. The budget of
+1.2 CPU minutes a decision run is still missed by a factor of about three.
+The looser truncation tolerance that would save another 9 % (xtrtol 3) moves
+the ff_hot output by 0.49 %, at the bar.

@@ -155,16 +155,16 @@ startup_disconnected.patch       start-up injector's drain on a    startup row (
                                  net of its own                    ss_cold, -40 C)
 load_column_on_outn.patch        one column of C_L+ strapped to    LVS of core.toml
                                  OUTN in the layout script
-pin_on_sample_strobe.patch       PIN's NOR gate fed by the sample  model_agreement
-                                 strobe in place of the integrate
-                                 strobe
+pin_on_sample_strobe.patch       PIN's NOR gate fed by clock_n     model_agreement
+                                 and the sample strobe in place
+                                 of CLK and the integrate strobe
 lfsr_tap.patch                   LFSR feedback from state[4] in    logic_bench
                                  place of state[5]
 ================================ ================================= ===========================
 
-In scratch runs on patched copies pin_on_sample_strobe also gave 126 wrong
-offsets in the model bench at tt and lfsr_tap 4,336 failures in the logic
-bench.
+In scratch runs on patched copies of an earlier phase generator
+pin_on_sample_strobe also gave 126 wrong offsets in the model bench at tt,
+and lfsr_tap 4,336 failures in the logic bench.
 
 Review runs
 -----------
