@@ -91,20 +91,20 @@ clean clone, named in doc/verification.rst, which holds the whole table.
 =========================== ======================== ============================== ========= ===============================
 Row                         Limit                    Figure                         Source    Run
 =========================== ======================== ============================== ========= ===============================
-tt_decision                 no wrong decision        none wrong: DA at +62.0 mV,    extracted decision bench, tt, stimulus 1
-                                                     DB at -61.3 mV, neither at                to 5
+tt_decision                 no wrong decision        none wrong: DA at +62.1 mV,    extracted decision bench, tt, stimulus 1
+                                                     DB at -61.5 mV, neither at                to 5
                                                      offsets 1, 56 and 126
 corner_decision             no wrong decision        none wrong in 27 runs          extracted decision bench, tt, ss_cold, ff_hot,
                                                                                               stimulus 1 to 3, 3 samples
 core_decision (core.toml)   no wrong decision        none wrong                     extracted core.toml decision bench, ss_cold
                                                                                               and ff_hot, stimulus 1 and 3
-linearity                   at most 5 %              1.52 % (ff_hot)                extracted linearity bench, each corner
-power                       at most 0.8 mW           0.166 mW                       extracted decision bench, tt, in phase
-startup                     at most 10 %             5.5e-8 %                       extracted startup bench, -40 and 85 C
+linearity                   at most 5 %              1.68 % (ff_hot)                extracted linearity bench, each corner
+power                       at most 0.8 mW           0.165 mW                       extracted decision bench, tt, in phase
+startup                     at most 10 %             6.1e-8 %                       extracted startup bench, -40 and 85 C
 model_offsets               0 wrong offsets          0                              model     model bench, 3 corners, 5 samples
-model_interferer            at most 35 %             20.2 %                         model     model bench, 3 corners, 5 samples
+model_interferer            at most 35 %             21.9 %                         model     model bench, 3 corners, 5 samples
 model_interferer_decision   0 wrong cases            0                              model     model bench, 3 corners, 5 samples
-model_agreement             at most 10 %             0.04 %                         model and agreement bench, tt
+model_agreement             at most 10 %             0.78 %                         model and agreement bench, tt
                                                                                     extracted
 logic_bench                 0 failures               0                              RTL       logic bench (Icarus)
 logic_reset                 0 unknown outputs        0                              RTL       logic bench (Icarus)
@@ -116,10 +116,10 @@ decision_128 (stretch)      no wrong decision        none wrong at tt           
 core DRC and LVS            0 errors, match          0 errors, match                layout    core.toml
 =========================== ======================== ============================== ========= ===============================
 
-Power is 0.166 mW for the transistors at 1.2 V, 27 C and 64 Mchip/s. The
+Power is 0.165 mW for the transistors at 1.2 V, 27 C and 64 Mchip/s. The
 routed sequencer adds 0.073 mW at 64 MHz (0.140 mW at 128 MHz) at the
 typical corner, from the flow's power report with OpenSTA's default
-activity, so the IP takes 0.239 mW in all against 0.8 mW.
+activity, so the IP takes 0.238 mW in all against 0.8 mW.
 
 The frame chip is timed from the clock edges: the comparators evaluate
 through the CLK-high half of chip 0, and the loads are reset in its
@@ -136,26 +136,29 @@ Nothing is trimmed. The comparator figures are trip points at the core less
 V_th, from the model bench's trip search without mismatch on the extracted
 core (``make model-records``). The comparator's sigma comes from 30
 mismatch samples of comparator A cut from the extracted core
-(``make comparator-records``, before its output gate was added) and the
+(the comparator bench of bench/comparator.toml on the core drawn in two
+finger input pairs, doc/comparator.rst) and the
 follower's from 30 samples of the schematic (doc/margins.rst). The model
 bounds the comparator's sigma at 3.25 mV from the kit's matching data.
 
 =========================================== ======== ======== ========
 Offset (mV)                                 tt       ss_cold  ff_hot
 =========================================== ======== ======== ========
-Comparator A, systematic at the core        -1.93    -1.56    -2.81
-Comparator B, systematic at the core        -1.18    -1.81    -0.56
-Comparator, sigma (30 samples, extracted)   2.12     1.86     3.59
+Comparator A, systematic at the core        -1.93    -1.81    -2.81
+Comparator B, systematic at the core        -1.68    -1.93    -1.06
+Comparator, sigma (30 samples, extracted)   1.78     1.59     2.86
 Follower pair, mean (30 samples)            0.27     0.24     0.29
 Follower pair, sigma (30 samples)           2.19     2.04     2.34
-System offset at the output, zero input     +0.32    +0.28    +0.74
+System offset at the output, zero input     +0.46    +0.40    +0.94
 (model)
 =========================================== ======== ======== ========
 
 The system offset is the load difference after a period with no input. It
 is the pedestal difference of the two steering sides, the loads' settling
-after PR and, at ff_hot, their leakage through the reset switches. The
-model agrees with the circuit on it within 0.1 mV (doc/model.rst). The follower offset reaches the output only as a^63 (1 - a) of
+after PR and, at ff_hot, their leakage through the reset switches. On the
+circuit before this round the model agreed with the circuit on it within
+0.1 mV (doc/model.rst); that comparison was not repeated on the present
+one. The follower offset reaches the output only as a^63 (1 - a) of
 itself, 8 uV for a 2.2 mV sigma.
 
 Decision margins
@@ -169,9 +172,9 @@ for neither at 3 sigma, which every case meets.
 ================================= ======== ======== ========
 Margin (sigma)                    tt       ss_cold  ff_hot
 ================================= ======== ======== ========
-In phase, 100 mV, above A         12.3     12.2     9.8
-Worst offset (1), below B         6.2      6.2      5.8
-Worst Gold interferer, below B    3.6      3.7      3.3
+In phase, 100 mV, above A         12.6     12.6     9.4
+Worst offset (1), below B         6.3      6.3      5.7
+Worst Gold interferer, below B    3.6      3.6      3.1
 ================================= ======== ======== ========
 
 Curves
@@ -180,7 +183,7 @@ Curves
 .. figure:: plot_window.png
 
    Weight of each chip's share in the output, the ideal window
-   (a = 200/201) and the model at tt (a = 0.99457). The oldest chip keeps
+   (a = 200/201) and the model at tt (a = 0.99458). The oldest chip keeps
    0.71 of the newest in the model.
 
 .. figure:: plot_offsets.png
@@ -192,14 +195,15 @@ Curves
 
    Largest output of each Gold code over its chip offsets and both
    polarities, as a share of the in-phase output (model at tt). The largest
-   is 16.5 % (code 3).
+   is 16.7 % (code 3).
 
 .. figure:: plot_linearity.png
 
    Model output against in-phase amplitude to 150 mV at each corner. The
    model takes the share's bend from shares at plus and minus 100 and
-   150 mV and reads 0.85, 1.05 and 0.24 % at tt, ss_cold and ff_hot; the
-   transistor figure is the linearity row's.
+   150 mV and reads 0.04, 0.56 and 0.17 % at tt, ss_cold and ff_hot,
+   against the linearity row's 0.91, 1.13 and 1.68 % on the transistors,
+   so it understates the bend of the present circuit (doc/model.rst).
 
 .. figure:: plot_startup.png
 
@@ -208,7 +212,7 @@ Curves
 
 .. figure:: layout.png
 
-   The drawn core, 60,701 um2.
+   The drawn core, 64,131 um2.
 
 Tester procedure
 ----------------

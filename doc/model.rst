@@ -129,26 +129,26 @@ Figures
 -------
 
 From ``make model-records`` (the model bench at each corner without
-mismatch, extracted core), 100 mV chips:
+mismatch, extracted core, run on commit 8c9fd3c), 100 mV chips:
 
 ======================================== ======== ======== ========
 Figure                                   tt       ss_cold  ff_hot
 ======================================== ======== ======== ========
-In-phase output (mV)                     62.35    62.53    59.88
-Loads' common mode after chip 126 (mV)   31.0     31.6     29.8
-Output at zero input (mV)                +0.32    +0.28    +0.41
-Worst off-peak output, offset 1 (mV)     -1.85    -1.87    -2.01
-Worst Gold interferer (mV)               +10.26   +10.24   +10.30
-Worst Gold interferer (% of in-phase)    16.46    16.38    17.21
-Trip point A at the common mode (mV)     22.19    22.19    21.70
-Trip point B at the common mode (mV)     22.07    21.94    22.70
-Trip points at 3 sigma adverse (mV)      12.43,   12.43,   11.94,
-                                         12.31    12.18    12.94
+In-phase output (mV)                     63.05    63.33    51.70
+Loads' common mode after chip 126 (mV)   34.1     34.2     28.7
+Output at zero input (mV)                +0.46    +0.40    +0.94
+Worst off-peak output, offset 1 (mV)     -1.73    -1.75    -2.63
+Worst Gold interferer (mV)               +10.52   +10.45   +11.01
+Worst Gold interferer (% of in-phase)    16.68    16.50    21.30
+Trip point A at the common mode (mV)     22.07    22.22    21.20
+Trip point B at the common mode (mV)     22.32    22.10    22.95
+Trip points at 3 sigma adverse (mV)      12.31,   12.46,   11.44,
+                                         12.56    12.34    13.19
 Offsets that fail to give neither        0        0        0
 Interferer cases that fail               0        0        0
-Margin of the in-phase output (sigma)    12.3     12.4     11.7
-Margin of offset 1 (sigma)               6.2      6.2      6.1
-Margin of the worst interferer (sigma)   3.6      3.6      3.5
+Margin of the in-phase output (sigma)    12.6     12.6     9.4
+Margin of offset 1 (sigma)               6.3      6.3      5.7
+Margin of the worst interferer (sigma)   3.6      3.6      3.1
 ======================================== ======== ======== ========
 
 Each margin is the distance from the output to the nearer trip point without
@@ -302,6 +302,14 @@ linearity is more than a factor of 2 below the row's. The wider reset
 switch leaks more at 85 C and leaves the loads below VSS after PR, and the
 model's leakage cubic, fitted from 0 to 150 mV, does not hold that part of
 the bend.
+
+On the circuit of commit 8c9fd3c (the phase generator with fewer edges in
+series, PSB three gates behind PS, the core in fewer fingers) ``make
+model-records`` gives 0.04, 0.56 and 0.17 % at tt, ss_cold and ff_hot,
+against 0.91, 1.13 and 1.68 % from the linearity row in the CI run of that
+commit. The model's linearity is now more than a factor of 2 below the
+row's at every corner, so its share bend no longer follows this circuit.
+The cause was not looked for, and make model-check was not rerun either.
 
 Agreement
 ---------

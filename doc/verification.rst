@@ -4,8 +4,9 @@ Verification records
 The core (correlator and both comparators) is drawn and extracted, and every
 row runs the extracted core with the bias and phase generator on the
 schematic. The figures below come from one CI run of ``.ci/run`` on a clean
-clone of commit 6a0f230, with the frame chip timed from the clock edges, the
-72u reset switch and the comparators' NOR output gate. Its verdicts and run
+clone of commit 8c9fd3c, with the phase generator that puts fewer edges in
+series (PSB still three gates behind PS), the core drawn with fewer fingers
+and the PR driver's PMOS in fingers. Its verdicts and run
 time are under Run time below. The benches run through ``signoff``, which
 supplies the kit's models at the corner, the temperature and the seeds, and
 the solver options ``reltol=1e-3 method=gear trtol=2`` (doc/simulation.rst).
@@ -17,8 +18,8 @@ The decision bench runs the whole IP as transistors, with the sequencer and
 the pattern source in Icarus under d_cosim. The bench gives one clock pulse,
 rests the clock for 392 ns while the bias starts, clocks one reset chip at
 the chip rate, releases RST_N, runs one 127-chip period and reads DA and DB
-1 ns after CMP of chip 0 of the next period has fallen. CMP fell 8.14 to
-8.45 ns after that chip's rising edge, about 0.3 to 0.6 ns after the falling
+1 ns after CMP of chip 0 of the next period has fallen. CMP fell 8.07 to
+8.32 ns after that chip's rising edge, about 0.3 to 0.6 ns after the falling
 edge. ``vout_mv`` is the load difference just before that chip. A run also
 fails when DA and DB are both high at any time from the supply ramp on, and
 none was. The reference is VTHP = 43 mV and VTHN = 19 mV.
@@ -32,33 +33,36 @@ none was. The reference is VTHP = 43 mV and VTHN = 19 mV.
      - Offset 1 (stimulus 3)
      - Power
    * - tt, nominal
-     - 61.98 mV, DA
-     - -61.33 mV, DB
-     - -1.83 mV, neither
-     - 0.166 mW
-   * - tt, samples 1 to 3
-     - 62.06 to 62.38 mV, DA
-     - -61.38 to -61.65 mV, DB
-     - -1.82 to -1.89 mV, neither
+     - 62.14 mV, DA
+     - -61.54 mV, DB
+     - -1.88 mV, neither
      - 0.165 mW
+   * - tt, samples 1 to 3
+     - 62.03 to 62.19 mV, DA
+     - -61.64 to -61.71 mV, DB
+     - -1.90 to -2.02 mV, neither
+     - 0.163 mW
    * - ss_cold, samples 1 to 3
-     - 62.26 to 62.59 mV, DA
-     - -61.72 to -61.91 mV, DB
-     - -1.80 to -1.89 mV, neither
-     - 0.122 mW
+     - 62.31 to 62.46 mV, DA
+     - -61.88 to -61.97 mV, DB
+     - -1.87 to -1.95 mV, neither
+     - 0.120 mW
    * - ff_hot, samples 1 to 3
-     - 53.70 to 54.14 mV, DA
-     - -52.60 to -53.04 mV, DB
-     - -2.56 to -2.57 mV, neither
-     - 0.224 mW
+     - 51.27 to 51.44 mV, DA
+     - -49.90 to -50.51 mV, DB
+     - -2.65 to -2.95 mV, neither
+     - 0.223 mW
 
-At tt the offsets 56 and 126 (stimulus 4 and 5) gave -1.59 and -1.51 mV,
-neither. At 128 Mchip/s and tt (the stretch row) the five stimuli gave 61.76,
--61.13, -1.81, -1.58 and -1.50 mV, all decided correctly, with CMP falling
-4.34 ns after the rising edge. signoff/core.toml ran the core alone at ss_cold and
-ff_hot: 62.24 and 53.79 mV in phase (DA), -1.81 and -2.52 mV at offset 1
-(neither). The in-phase output at ff_hot is about 6 mV below the 60.0 mV of
-the core with the 24u reset switch (doc/design_notes.rst).
+At tt the offsets 56 and 126 (stimulus 4 and 5) gave -1.63 and -1.54 mV,
+neither. At 128 Mchip/s and tt (the stretch row) the five stimuli gave 62.16,
+-61.58, -1.85, -1.62 and -1.53 mV, all decided correctly, with CMP falling
+4.25 ns after the rising edge. signoff/core.toml ran the core alone at ss_cold and
+ff_hot: 62.36 and 51.44 mV in phase (DA), -1.88 and -2.81 mV at offset 1
+(neither). The in-phase output at ff_hot is 8.6 mV below the 60.0 mV of the
+core with the 24u reset switch: about 6 mV went with the 72u switch in six
+fingers (doc/design_notes.rst) and 2.3 mV more with its three 24 um fingers,
+which the kit's NMOS model makes stronger and leakier at 85 C
+(doc/phases.rst).
 
 Linearity (``signoff sim signoff/norcel.toml linearity --corner CORNER`` runs
 the same deck):
@@ -73,31 +77,32 @@ the same deck):
      - 150 mV
      - Deviation from the fit
    * - tt
-     - 12.70 mV
-     - 37.41 mV
-     - 61.97 mV
-     - 92.36 mV
-     - 0.88 %
+     - 12.72 mV
+     - 37.51 mV
+     - 62.14 mV
+     - 92.61 mV
+     - 0.91 %
    * - ss_cold
-     - 12.75 mV
-     - 37.58 mV
-     - 62.23 mV
-     - 92.65 mV
-     - 1.07 %
+     - 12.73 mV
+     - 37.64 mV
+     - 62.36 mV
+     - 92.86 mV
+     - 1.13 %
    * - ff_hot
-     - 11.36 mV
-     - 32.69 mV
-     - 53.79 mV
-     - 79.68 mV
-     - 1.52 %
+     - 10.92 mV
+     - 31.30 mV
+     - 51.45 mV
+     - 76.10 mV
+     - 1.68 %
 
 The deviation grew from 0.04 to 0.37 % on the schematic with its wire-load
 estimates to 0.8 to 1.1 % on the extracted core with the first frame
-timing, and to 0.88, 1.07 and 1.52 % with the present one. doc/model.rst has the runs that separate the
+timing, to 0.88, 1.07 and 1.52 % with the frame chip timed from the clock,
+and to 0.91, 1.13 and 1.68 % with the present generator and core. doc/model.rst has the runs that separate the
 layout from the phase generator.
 
 Start-up, with the bias loaded by the extracted core: IB settles to within
-5.5e-8 % at every corner at -40 and 85 C, at 8.21 to 11.75 uA.
+6.1e-8 % at every corner at -40 and 85 C, at 8.21 to 11.75 uA.
 
 Model
 -----
@@ -108,20 +113,20 @@ mismatch samples each on the extracted core, and every case gave neither:
 ======== ================== ================ ============== ================
 Corner   In phase (model)   Worst offset     Worst Gold     Interferer share
 ======== ================== ================ ============== ================
-tt       61.81 to 62.41 mV  -1.74 to -1.98   10.15 to       16.34 to 16.60 %
-                            mV               10.35 mV
-ss_cold  62.18 to 62.66 mV  -1.77 to -1.98   10.10 to       16.22 to 16.46 %
-                            mV               10.31 mV
-ff_hot   52.63 to 53.82 mV  -2.39 to -2.65   10.57 to       19.94 to 20.21 %
-                            mV               10.73 mV
+tt       62.88 to 63.13 mV  -1.73 to -2.04   10.28 to       16.34 to 16.67 %
+                            mV               10.53 mV
+ss_cold  62.97 to 63.48 mV  -1.70 to -1.97   10.28 to       16.27 to 16.55 %
+                            mV               10.50 mV
+ff_hot   51.04 to 51.46 mV  -2.62 to -2.81   10.81 to       21.04 to 21.90 %
+                            mV               11.18 mV
 ======== ================== ================ ============== ================
 
 model_offsets and model_interferer_decision read 0 in all 15 runs, and
-model_interferer 20.21 % at most, against 35 %. The interferer share rose at
+model_interferer 21.90 % at most, against 35 %. The interferer share rose at
 ff_hot with the in-phase output's fall there.
 
-The agreement bench read 62.118 mV from the model and 62.145 mV from the
-whole circuit at tt, 0.04 % against 10 %. The model's zero-input and
+The agreement bench read 63.052 mV from the model and 62.564 mV from the
+whole circuit at tt, 0.78 % against 10 %. The model's zero-input and
 worst-offset outputs agree with the circuit within 0.1 mV on the circuit
 before the frame chip, the reset switch and the comparator changed
 (doc/model.rst); that comparison was not repeated on the present circuit.
@@ -141,7 +146,7 @@ The flow (doc/flow.rst) routed the sequencer with 0 routing DRC and antenna
 violations, with 0.931 ns of setup slack at the slow corner and 0.151 ns of
 hold slack at the fast corner, at 128 MHz with the 5 % derate. It reports
 0.073 mW at 64 MHz (0.140 mW at 128 MHz) at the typical corner, so the IP
-takes 0.163 + 0.073 = 0.236 mW.
+takes 0.165 + 0.073 = 0.238 mW.
 
 Faults
 ------
@@ -209,15 +214,16 @@ Drawn core (findings 11 to 17)
   doc/margins.rst the mismatch margins.
 
 Run time (findings 6, 10 and 21)
-  The CI run of commit 6a0f230 ended SIGNOFF PASS for signoff/core.toml and
-  signoff/norcel.toml, with every fault caught and pytest 217 passed. It
-  printed 343.2 CPU minutes (user and system time of every process) and took
-  56 minutes of wall time on 8 cores. Its 37 decision runs of norcel.toml
-  took 212.6 CPU minutes (about 5.7 a run), the three linearity runs 63.5,
-  the 15 model runs 33.0, the four decision runs of core.toml 20.0, the two
-  agreement runs 6.7 and the start-up runs 1.6. The same decks took about
-  twice the CPU time on this machine as in the CI runs of earlier commits,
-  which printed 127.7 to 152.5 CPU minutes (a decision run of the design
-  before this round took 290 to 300 CPU seconds here under load), so the
-  figures of different machines do not compare. The decision and CI budgets
-  stay open in signoff/pending, with the attempts in doc/simulation.rst.
+  The CI run of commit 8c9fd3c ended SIGNOFF PASS for signoff/core.toml and
+  signoff/norcel.toml, with every fault caught and pytest 223 passed. It
+  printed 224.8 CPU minutes (user and system time of every process) and took
+  35 minutes of wall time on 8 cores. Its 37 decision runs of norcel.toml
+  took 139.0 CPU minutes (about 3.8 a run), the three linearity runs 40.3,
+  the 15 model runs 20.9, the four decision runs of core.toml 12.5, the two
+  agreement runs 5.5 and the start-up runs 1.0. The CI run of commit 6a0f230,
+  before the phase generator and the core were cut for cost, printed
+  343.2 CPU minutes on the same machine (212.6 for the decision runs). CI
+  runs of earlier commits on another machine printed 127.7 to 152.5 CPU
+  minutes, and those figures do not compare with these. The decision and CI
+  budgets stay open in signoff/pending, with the attempts in
+  doc/simulation.rst, doc/phases.rst and doc/layout.rst.

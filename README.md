@@ -57,34 +57,35 @@ doc/verification.rst the CI run that the figures come from.
 
 | Row | Limit | Figure | Source | Run |
 |---|---|---|---|---|
-| tt_decision | no wrong decision at typical | DA at +61.98 mV in phase, DB at -61.33 mV in anti-phase, neither at -1.83, -1.59 and -1.51 mV for code offsets 1, 56 and 126 | extracted | decision bench, tt, stimulus 1 to 5 |
-| corner_decision | no wrong decision at any corner, with mismatch | none wrong in 27 runs; in phase 53.70 to 62.59 mV, anti-phase -52.60 to -61.91 mV, offset 1 at -1.80 to -2.57 mV | extracted | decision bench, 3 corners, stimulus 1 to 3, 3 samples each |
-| core_decision | no wrong decision, core alone | none wrong; in phase 62.24 mV (ss_cold) and 53.79 mV (ff_hot) | extracted | signoff/core.toml, ss_cold and ff_hot, stimulus 1 and 3 |
-| linearity | at most 5 % | 0.88 % tt, 1.07 % ss_cold, 1.52 % ff_hot | extracted | linearity bench, each corner |
-| power | at most 0.8 mW | 0.166 mW, and 0.239 mW with the routed sequencer at 64 MHz | extracted and flow | decision bench, tt, stimulus 1; flow bench |
-| startup | at most 10 % | 5.5e-8 % or less | extracted | startup bench, 3 corners, -40 and 85 C |
+| tt_decision | no wrong decision at typical | DA at +62.14 mV in phase, DB at -61.54 mV in anti-phase, neither at -1.88, -1.63 and -1.54 mV for code offsets 1, 56 and 126 | extracted | decision bench, tt, stimulus 1 to 5 |
+| corner_decision | no wrong decision at any corner, with mismatch | none wrong in 27 runs; in phase 51.27 to 62.46 mV, anti-phase -49.90 to -61.97 mV, offset 1 at -1.87 to -2.95 mV | extracted | decision bench, 3 corners, stimulus 1 to 3, 3 samples each |
+| core_decision | no wrong decision, core alone | none wrong; in phase 62.36 mV (ss_cold) and 51.44 mV (ff_hot) | extracted | signoff/core.toml, ss_cold and ff_hot, stimulus 1 and 3 |
+| linearity | at most 5 % | 0.91 % tt, 1.13 % ss_cold, 1.68 % ff_hot | extracted | linearity bench, each corner |
+| power | at most 0.8 mW | 0.165 mW, and 0.238 mW with the routed sequencer at 64 MHz | extracted and flow | decision bench, tt, stimulus 1; flow bench |
+| startup | at most 10 % | 6.1e-8 % or less | extracted | startup bench, 3 corners, -40 and 85 C |
 | model_offsets | no offset fails | 0 in 15 runs | model | model bench, 3 corners, 5 samples each |
-| model_interferer | at most 35 % | 20.2 % | model | model bench |
+| model_interferer | at most 35 % | 21.9 % | model | model bench |
 | model_interferer_decision | no case fails | 0 in 15 runs | model | model bench |
-| model_agreement | at most 10 % | 0.04 % (62.12 mV model, 62.14 mV transistors) | model and extracted | agreement bench, tt |
+| model_agreement | at most 10 % | 0.78 % (63.05 mV model, 62.56 mV transistors) | model and extracted | agreement bench, tt |
 | logic_bench | no failure | 0 | RTL | logic bench |
 | logic_reset | no unknown output | 0 | RTL | logic bench |
 | flow_setup_slack | at least 0 ns | 0.931 ns | routed | flow bench, slow and fast, 5 % derate |
 | flow_hold_slack | at least 0 ns | 0.151 ns | routed | flow bench |
 | flow_violations | none | 0 | routed | flow bench |
-| decision_128 (stretch) | no wrong decision | none wrong at tt, in phase +61.76 mV | extracted | decision bench, 128 Mchip/s, tt |
+| decision_128 (stretch) | no wrong decision | none wrong at tt, in phase +62.16 mV | extracted | decision bench, 128 Mchip/s, tt |
 
 The drawn core passes DRC with no error and matches in LVS, and covers
-60,701 um2 (doc/layout.rst). All four planted faults are caught (the start-up
-injector cut off, a load column on OUTN in the layout, PIN fed by the sample
-strobe, a wrong LFSR tap). The CI run of commit 6a0f230 (`.ci/run` on a clean
-clone) ended SIGNOFF PASS for both configurations, with pytest 217 passed.
-It printed 343.2 CPU minutes for the whole run and took 56 minutes on
-8 cores, far above the 150-minute cap, and one decision run took about
-5.7 CPU minutes against its 1.2-minute budget. The cost budgets, the
-comparator's delay, offset and threshold budgets, the frame chip at
-128 Mchip/s at the slow corners and the PR edge stay open in
-signoff/pending, each with its attempts in doc/.
+64,131 um2 with 142 extracted MOS devices (doc/layout.rst). All four planted
+faults are caught (the start-up injector cut off, a load column on OUTN in
+the layout, PIN fed by clock_n and the sample strobe, a wrong LFSR tap). The
+CI run of commit 8c9fd3c (`.ci/run` on a clean clone) ended SIGNOFF PASS for
+both configurations, with pytest 223 passed. It printed 224.8 CPU minutes
+for the whole run and took 35 minutes on 8 cores, against 343.2 CPU minutes
+for commit 6a0f230 on the same machine. That is still above the 150-minute
+cap, and one decision run takes about 3.8 CPU minutes against its
+1.2-minute budget. The cost budgets, the comparator's delay budget, the
+frame chip at 128 Mchip/s at the slow corners and the PC edge at ss,
+1.08 V, 85 C stay open in signoff/pending, each with its attempts in doc/.
 
 ## Use
 
