@@ -152,8 +152,9 @@ Phase generator
 
 The phase generator of doc/phases.rst (frame chip from the clock edges, 72u
 reset NMOS in its bench, phases ended by the clock and one long-PMOS
-inverter a dead time, no hold PMOS) was run with
-``signoff sim bench/crossings.toml phases --corner CORNERS,tt,ss_cold,ff_hot --at mchips=64,128 -j 2``,
+inverter a dead time, PSB three gates behind PS, the PR driver's PMOS in
+fingers, commit 8c9fd3c) was run with
+``signoff sim bench/crossings.toml phases --corner CORNERS,tt,ss_cold,ff_hot --at mchips=64,128 -j 5``,
 with the [spice] options of signoff/norcel.toml (reltol = 1e-3, gear,
 trtol = 2). bench/crossings.toml runs bench/phases.py after the deck. Each
 run covers both ends of the duty-cycle range (45 and 55 %) and a generator
@@ -164,65 +165,56 @@ tt, ss_cold and ff_hot from the same command.
 ============ ==== ====== ======= ====== ======== ===== ======= ====== ======= ======
 Corner       Rate Gap ns Edge ps CMP ns CMP fall PR ns r       PI0 ns Overrun Errors
 ============ ==== ====== ======= ====== ======== ===== ======= ====== ======= ======
-ss_cold_high 64   0.450  96      6.58   0.35     1.35  3.7e-06 4.26   0       0
-ss_cold_high 128  0.450  89      3.07   0.35     1.35  3.5e-06 0.74   0       0
-ff_hot_low   64   0.606  120     6.42   0.36     1.12  1.8e-04 4.09   0       0
-ff_hot_low   128  0.608  124     2.91   0.36     1.12  1.9e-04 0.57   0       0
-ss_cold_bcs  64   0.715  176     6.31   0.55     2.03  2.3e-04 2.72   0       0
+ss_cold_high 64   0.437  81      6.56   0.35     1.35  4.5e-07 4.21   0       0
+ss_cold_high 128  0.436  82      3.04   0.35     1.35  3.2e-07 0.70   0       0
+ff_hot_low   64   0.590  115     6.40   0.36     1.13  1.3e-04 4.05   0       0
+ff_hot_low   128  0.590  116     2.88   0.36     1.12  1.3e-04 0.53   0       0
+ss_cold_bcs  64   0.694  118     6.27   0.56     2.04  8.1e-06 2.68   0       0
 ss_cold_bcs  128  void                                                0       14
-ff_hot_wcs   64   0.448  98      6.59   0.27     0.93  6.3e-04 4.73   0       0
-ff_hot_wcs   128  0.448  93      3.08   0.27     0.94  7.5e-04 1.21   0       0
-ff_cold_high 64   0.366  83      6.67   0.25     0.73  2.3e-04 5.18   0       0
-ff_cold_high 128  0.366  76      3.15   0.25     0.73  3.2e-04 1.67   0       0
-ss_hot_low   64   0.852  157     6.18   0.56     2.26  1.5e-04 2.20   0       0
+ff_hot_wcs   64   0.436  95      6.57   0.27     0.94  5.3e-04 4.70   0       0
+ff_hot_wcs   128  0.436  88      3.06   0.27     0.94  6.4e-04 1.18   0       0
+ff_cold_high 64   0.356  73      6.65   0.25     0.73  1.5e-04 5.16   0       0
+ff_cold_high 128  0.356  69      3.13   0.25     0.73  2.5e-04 1.64   0       0
+ss_hot_low   64   0.826  152     6.14   0.56     2.27  9.0e-06 2.14   0       0
 ss_hot_low   128  void                                                0       14
-sf_cold      64   0.606  112     6.42   0.44     1.71  6.1e-05 3.47   0       0
+sf_cold      64   0.585  112     6.39   0.44     1.72  1.6e-06 3.42   0       0
 sf_cold      128  void                                                0       7
-sf_hot       64   0.706  135     6.32   0.44     1.65  3.6e-05 3.28   0       0
+sf_hot       64   0.683  132     6.30   0.44     1.66  7.8e-06 3.22   0       0
 sf_hot       128  void                                                0       7
-fs_cold      64   0.619  151     6.41   0.45     1.51  9.9e-05 3.58   0       0
+fs_cold      64   0.602  110     6.37   0.46     1.52  2.9e-06 3.54   0       0
 fs_cold      128  void                                                0       7
-fs_hot       64   0.730  148     6.31   0.46     1.50  5.9e-05 3.32   0       0
+fs_hot       64   0.707  138     6.27   0.46     1.51  1.5e-05 3.28   0       0
 fs_hot       128  void                                                0       7
 ============ ==== ====== ======= ====== ======== ===== ======= ====== ======= ======
 
-The smallest non-overlap of any run is 0.366 ns at ff_cold_high (PC to PS).
+The smallest non-overlap of any run is 0.356 ns at ff_cold_high (PC to PS).
 No run had a steering, frame, sequence or overrun error at 64 Mchip/s, and
 the overrun generator recovered within one chip in every run at both rates.
 
-Against the earlier cut of the generator, recorded in this table before the
-change with the same command, CMP falls 0.06 to 0.15 ns earlier after the
-falling edge and lasts longer at every crossing, PI of chip 0 is as long or
-longer, and the non-overlap is wider at every crossing but ff_hot_wcs. These
-figures are not better than before:
-
-- The slowest edge, now the rising PC or PS edge where PR does not set it,
-  rose from 81 to 96 ps at ss_cold_high, from 106 and 103 ps to 120 and
-  124 ps at ff_hot_low, from 91 and 78 ps to 98 and 93 ps at ff_hot_wcs, from
-  79 to 83 ps at ff_cold_high, from 124 to 135 ps at sf_hot, from 137 to
-  148 ps at fs_hot and from 109 to 112 ps at sf_cold. Every one stays within
-  150 ps. The cancel and sample NANDs are driven by the slow ramp of the
-  dead-time inverters (doc/phases.rst, cost section).
-- The non-overlap at ff_hot_wcs is 0.448 ns against 0.460 ns.
-- r rose by a few per cent at ss_cold_high, ff_cold_high, sf_hot and
-  fs_cold, to at most 2.3e-4 there.
+Against the cut with PSB one gate behind PS and single-finger PR drivers
+(recorded in this table before, with the same command at -j 2), the PR edge
+is faster and the residual r smaller at every crossing (176 to 118 ps at
+ss_cold_bcs), and the slowest edge is now the rising PC edge. The dead time
+to PC now starts two gates later, from the PSB lag, so the non-overlap is
+10 to 25 ps narrower and PI of chip 0 at 128 Mchip/s 0.04 ns shorter
+(0.53 ns at ff_hot_low, 0.70 ns at ss_cold_high).
 
 Misses:
 
-- The rising PR edge exceeds 150 ps at the cold corners with slow PMOS and
-  at ss_hot_low (176 ps at ss_cold_bcs, 157 ps at ss_hot_low, 150.6 ps at
-  fs_cold, where it was 150.3 ps). Every other line stays within 148 ps. The
-  attempts on its driver are in doc/phases.rst.
+- The rising PC edge takes 152 ps at ss_hot_low with the 55 % clock, just
+  above 150 ps. The cancel NAND that drives it takes the slow ramp of the
+  dead-time inverter, and a PC driver of 3u / 6u against 2u / 4u gained
+  about 1 ps there. Every other line of every run stays within 138 ps.
 - At 128 Mchip/s PI of chip 0 is lost in the frame chips of ss_cold_bcs and
   ss_hot_low with both clocks and of sf_cold, sf_hot, fs_cold and fs_hot with
   the 55 % clock, so those runs report missing. With the 45 % clock it lasts
-  0.55 to 0.85 ns at sf and fs. It lasts 0.57 to 0.74 ns at ff_hot_low and
-  ss_cold_high, against about 1 ns. In every case the frame ends at the next
+  0.55 to 0.85 ns at sf and fs in the earlier cut. It lasts 0.53 to
+  0.70 ns at ff_hot_low and ss_cold_high, against about 1 ns. In every case the frame ends at the next
   rising edge and the following chips are ordinary.
-- CMP at 128 Mchip/s, read from the traces where the run reports missing,
-  lasts at least 2.67 ns (ss_hot_low, 45 % clock), 2.79 ns at ss_cold_bcs and
+- CMP at 128 Mchip/s, read from the traces of the earlier cut where the run
+  reports missing, lasts at least 2.67 ns (ss_hot_low, 45 % clock), 2.79 ns at ss_cold_bcs and
   2.79 to 2.90 ns at sf and fs, against the 1.85 ns decision estimate at
   5 mV plus 1 ns (2.85 ns) at ss, 1.08 V, 85 C. At 64 Mchip/s CMP lasts at
-  least 6.18 ns.
+  least 6.14 ns.
 - The latest end of CMP over every run is 0.56 ns after the falling clock
   edge (ss_hot_low at both rates).

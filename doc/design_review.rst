@@ -271,8 +271,12 @@ extracted core, outside CI.
        cap_cmim were tried and could not hold 0.3 ns of non-overlap or
        spread too far over the corners. Moving logic into the sequencer
        would take at most 24 of about 320 transistors, and the code latch
-       among them guards the CODE race. The budget stays open
-       (cpu-decision-run).
+       among them guards the CODE race. The phase generator was then
+       rebuilt with 9 and 10 gates in series in its bursts (15 and 14
+       before) and the core drawn with fewer fingers (142 extracted MOS
+       devices against 186): an ordinary chip takes 574 to 597 Newton
+       iterations against 696, and a decision run about 3.8 CPU minutes in
+       CI against 5.7. The budget stays open (cpu-decision-run).
      - ten-chip timepoint counts in doc/simulation.rst, the CPU table that
        .ci/run prints
    * - At 128 Mchip/s with PR in the CLK-low half, about 1 ns is left for PR

@@ -225,8 +225,8 @@ bench/crossings.toml has) for its figures to be printed there.
 Results
 -------
 
-All figures are from the schematic, measured by
-``signoff sim bench/crossings.toml phases --corner ss_cold,tt,ff_hot --at mchips=64,128 -j 2``
+All figures are from the schematic of commit 8c9fd3c, measured by
+``signoff sim bench/crossings.toml phases --corner ss_cold,tt,ff_hot --at mchips=64,128``
 with the [spice] options of signoff/norcel.toml (reltol = 1e-3, gear,
 trtol = 2). Each figure is the worst of the 45 % and 55 % clocks. Gap is the
 non-overlap, CMP fall is the end of CMP after the falling edge at the CLK
@@ -237,12 +237,12 @@ overrun_errors of generator s.
 ======= ==== ====== ======= ====== ======== ===== ======= ====== ======= ======
 Corner  Rate Gap ns Edge ps CMP ns CMP fall PR ns r       PI0 ns Overrun Errors
 ======= ==== ====== ======= ====== ======== ===== ======= ====== ======= ======
-ss_cold 64   0.715  176     6.31   0.55     2.35  2.1e-04 2.40   0       0
+ss_cold 64   0.694  119     6.27   0.56     2.36  6.9e-06 2.36   0       0
 ss_cold 128  void                                                0       14
-tt      64   0.545  113     6.49   0.36     1.23  1.9e-05 4.14   0       0
-tt      128  0.545  109     2.97   0.36     1.23  2.0e-05 0.63   0       0
-ff_hot  64   0.448  98      6.59   0.27     0.81  5.6e-04 4.86   0       0
-ff_hot  128  0.448  93      3.08   0.27     0.81  6.9e-04 1.34   0       0
+tt      64   0.529  98      6.46   0.37     1.23  1.1e-05 4.10   0       0
+tt      128  0.529  98      2.95   0.37     1.23  1.1e-05 0.59   0       0
+ff_hot  64   0.436  93      6.57   0.27     0.81  4.4e-04 4.83   0       0
+ff_hot  128  0.436  92      3.06   0.27     0.81  5.6e-04 1.31   0       0
 ======= ==== ====== ======= ====== ======== ===== ======= ====== ======= ======
 
 The budgets are a non-overlap of at least 0.3 ns, edges of at most 150 ps,
@@ -254,7 +254,7 @@ record. Against the 5 mV estimates (1.64 ns at ss_cold, 1.85 ns at ss,
 1.08 V, 85 C) CMP holds at 64 Mchip/s everywhere.
 
 At ss_cold and 128 Mchip/s the bench reports missing, because PI of chip 0
-never starts: PR runs from 1.63 ns after the falling edge for 2.34 ns and
+never starts. In the cut with PSB one gate behind PS, PR ran from 1.63 ns after the falling edge for 2.34 ns and
 ends 0.32 ns before the next rising edge with the 45 % clock, and ends
 0.47 ns after that edge with the 55 % clock. The frame then ends at that edge
 as designed, chip 1 is ordinary (no overrun or sequence error in chips 9, 10,
@@ -268,19 +268,15 @@ reads them more than 1 ns after CMP has fallen. The shortest CMP of any
 crossing at 128 Mchip/s is 2.67 ns (ss, 1.08 V, 85 C, 45 % clock), against
 the 5 mV estimate plus 1 ns there (2.85 ns).
 
-Against the earlier cut (the same command, recorded in this table before the
-change) PS and PI end closer to the clock edges, so CMP now falls 0.07 to
-0.15 ns earlier and lasts longer, and PI of chip 0 lasts longer at every
-corner and rate that it was measured. Every budget that held before still
-holds, but these figures are not better than before:
-
-- The slowest edge is now the rising PC edge at tt and ff_hot, 113 ps
-  against 101 ps at tt and 64 Mchip/s, 109 against 103 ps at 128, and 98
-  and 93 ps against 91 and 78 ps at ff_hot. The cancel NAND that drives it
-  takes the slow ramp of the dead-time inverter (see the cost section).
-- The non-overlap at ff_hot is 0.448 ns against 0.460 ns (PC to PS), and it
-  is wider at tt and ss_cold.
-- r at ff_hot and 128 Mchip/s is 6.9e-4 against 6.8e-4.
+Against the two-cell generator that came before this round, PS and PI end
+closer to the clock edges, so CMP falls 0.07 to 0.15 ns earlier and lasts
+longer. With the PR driver's PMOS in fingers the PR edge at ss_cold fell
+from 176 to 119 ps and r from 2.1e-4 to 6.9e-6. The slowest edge at tt and
+ff_hot is the rising PC edge (98 and 93 ps), since the cancel NAND takes the
+slow ramp of the dead-time inverter (see the cost section). The non-overlap
+at ff_hot is 0.436 ns against 0.460 ns before this round, because the dead
+time to PC starts from the PSB lag and the PC to PS dead time is one
+long-PMOS inverter.
 
 Whole circuit
 ~~~~~~~~~~~~~
@@ -414,7 +410,7 @@ generator, and each half chip needs one dead time.
 Open points
 -----------
 
-- At 128 Mchip/s PI of chip 0 is lost at ss_cold and lasts 0.62 ns at tt with
+- At 128 Mchip/s PI of chip 0 is lost at ss_cold and lasts 0.59 ns at tt with
   the 55 % clock, against about 1 ns. The short-channel NMOS that sets the
   PR chain slows by about 3.3 times from ff, 1.32 V, -40 C to ss_cold, while
   the reset NMOS's R_on changes by 1.5 to 1.7 times (table above), and the two
