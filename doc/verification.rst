@@ -224,6 +224,10 @@ Run time (findings 6, 10 and 21)
   before the phase generator and the core were cut for cost, printed
   343.2 CPU minutes on the same machine (212.6 for the decision runs). CI
   runs of earlier commits on another machine printed 127.7 to 152.5 CPU
-  minutes, and those figures do not compare with these. The decision and CI
+  minutes, and those figures do not compare with these. A second CI run, of
+  commit febf9ef (documents, records and plots changed since 8c9fd3c, the
+  circuits and decks not), ended SIGNOFF PASS with the same figures and
+  printed 237.2 CPU minutes in 38 minutes, so the total moves by about 5 %
+  from run to run on this machine. The decision and CI
   budgets stay open in signoff/pending, with the attempts in
   doc/simulation.rst, doc/phases.rst and doc/layout.rst.

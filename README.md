@@ -80,8 +80,9 @@ faults are caught (the start-up injector cut off, a load column on OUTN in
 the layout, PIN fed by clock_n and the sample strobe, a wrong LFSR tap). The
 CI run of commit 8c9fd3c (`.ci/run` on a clean clone) ended SIGNOFF PASS for
 both configurations, with pytest 223 passed. It printed 224.8 CPU minutes
-for the whole run and took 35 minutes on 8 cores, against 343.2 CPU minutes
-for commit 6a0f230 on the same machine. That is still above the 150-minute
+for the whole run and took 35 minutes on 8 cores (237.2 CPU minutes in a
+second run of commit febf9ef, same circuits), against 343.2 CPU minutes for
+commit 6a0f230 on the same machine. That is still above the 150-minute
 cap, and one decision run takes about 3.8 CPU minutes against its
 1.2-minute budget. The cost budgets, the comparator's delay budget, the
 frame chip at 128 Mchip/s at the slow corners and the PC edge at ss,
