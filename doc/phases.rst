@@ -325,8 +325,24 @@ be about 0.25 ns longer than seven time constants. That sets the PR chain by
 the ff, 1.32 V, -40 C crossing, and the chain then runs 2.34 ns at
 ss_cold, about twice what the reset NMOS needs there.
 
-The whole-circuit records at 128 Mchip/s (``make records-128``) were not rerun
-with this generator.
+The whole-circuit records at 128 Mchip/s were run on commit d16463d with
+the two commands of ``make records-128`` (at -j 4 each, side by side),
+extracted core, stimulus 1 to 5 without mismatch. Every run decided right
+and neither latch was ever high with the other:
+
+=========== ========= ========== ============================
+Corner      In phase  Anti-phase Offsets 1, 56 and 126
+=========== ========= ========== ============================
+ss_cold     60.32 mV  -60.65 mV  -2.65, -2.41 and -1.58 mV
+ff_hot      56.36 mV  -55.56 mV  -2.46, -2.11 and -2.06 mV
+ss_hot_low  57.54 mV  -57.80 mV  -2.50, -2.27 and -1.51 mV
+sf_hot      59.34 mV  -59.62 mV  -2.67, -2.44 and -1.60 mV
+fs_hot      57.60 mV  -57.65 mV  -2.71, -2.44 and -1.74 mV
+=========== ========= ========== ============================
+
+The phases bench loses PI of chip 0 at ss_cold and ss_hot_low at
+128 Mchip/s with its 45 and 55 % clocks (Results, above). These runs clock
+at 50 % and were not checked for the share of chip 0.
 
 Simulation cost
 ---------------
