@@ -123,11 +123,10 @@ activity, so the IP takes 0.238 mW in all against 0.8 mW.
 
 The frame chip is timed from the clock edges: the comparators evaluate
 through the CLK-high half of chip 0, and the loads are reset in its
-CLK-low half. DA and DB change about 0.3 to 0.6 ns after the falling edge of
-chip 0 (decision bench, every corner) and are low from power-up until the
-first compare. The stretch row at 128 Mchip/s is met at tt, but at the slow
-corners and 1.08 V the share of chip 0 is lost or shortened there
-(doc/phases.rst).
+CLK-low half. DA and DB change while CMP is high, in the CLK-high half of
+chip 0, and are low from power-up until the first compare. The stretch row
+at 128 Mchip/s is met at tt, but at the slow corners and 1.08 V the share of
+chip 0 is lost or shortened there (doc/phases.rst).
 
 Offsets
 -------

@@ -10,7 +10,8 @@ over -40 to 85 C.
 A pair of PMOS source followers drives a 50 fF sampling capacitor C_C. In
 each chip the code bit steers its charge onto one of two 10 pF loads, C_L+ or
 C_L-, so the loads hold a leaky window of the last period in which the oldest
-chip keeps 0.73 of the weight of the newest. The follower offset reaches both
+chip keeps 0.73 of the weight of the newest at tt. Leakage through the reset
+switches shortens the window at ff_hot. The follower offset reaches both
 loads and cancels in their difference. At the start of each period the
 comparators judge the difference against +V_th and -V_th (24 mV) and the loads
 are cleared.
