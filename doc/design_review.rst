@@ -383,8 +383,8 @@ extracted core, outside CI.
        crossing from the traces. ff, 1.32 V, -40 C now reads 0.348 ns of
        non-overlap and a residual of 3.2e-4.
      - the phases bench at every crossing at both rates, tests/test_phases.py
-   * - The datasheet put the change of DA and DB after the falling edge of
-       chip 0, where CMP ends; they change while CMP is high.
+   * - The datasheet put the change of DA and DB at the end of CMP, after
+       the falling edge of chip 0, but they change while CMP is high.
      - minor
-     - The sentence now says so.
+     - Datasheet sentence corrected.
      - no bench times DA and DB; doc/comparator.rst gives the output gate
